@@ -1,0 +1,49 @@
+idle bench of pa_driver
+.include ../spice/pa_driver.spice
+.include network.spice
+.include probes.spice
+
+.param vdd=2.5
+
+xdut rfin rfout vdd vss iref pd pa_driver
+
+* STIMULUS
+vpd pddrive 0 pwl(0 {vdd} 10n {vdd} 11n 0)
+vgenerator generator 0 dc 0
+
+.save v(vdd) v(pd) i(vicc) i(viref) i(vchoke)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
+* CORNER SUPPLY
+tran 1n 1.2u 0 1n
+let icc = i(vicc)
+let iref = i(viref)
+let vsup = v(vdd)
+let iq1 = i(vchoke)
+let pd = v(pd)
+wrdata idle.dat icc iref vsup iq1 pd $probes
+
+* SUPPLY SWEEP
+alterparam vdd=2.25
+reset
+tran 1n 1.2u 0 1n
+meas tran iq1_2p25 avg i(vchoke) from=1.1u to=1.2u
+echo iq1_2p25 = $&iq1_2p25 > idle_supply.dat
+
+alterparam vdd=2.5
+reset
+tran 1n 1.2u 0 1n
+meas tran iq1_2p5 avg i(vchoke) from=1.1u to=1.2u
+echo iq1_2p5 = $&iq1_2p5 >> idle_supply.dat
+
+alterparam vdd=2.75
+reset
+tran 1n 1.2u 0 1n
+meas tran iq1_2p75 avg i(vchoke) from=1.1u to=1.2u
+echo iq1_2p75 = $&iq1_2p75 >> idle_supply.dat
+.endc
+.end

@@ -1,0 +1,43 @@
+* ELEMENT VALUES
+.param f0=2.44g
+.param omega0={6.283185307*f0}
+.param qind=15              ; inductor Q at f0, loss as a parallel resistance
+.param qcap=50              ; capacitor Q at f0, loss as a series resistance
+.param rsource=50           ; RF source impedance
+.param rload=50
+.param linseries=9.6n       ; input L-match to about 80-j180 ohm at rfin, series arm
+.param cinshunt=0.08p       ; input L-match, shunt arm at rfin
+.param lchoke=7.6n          ; tunes out the drain capacitance, so the drain sees about 50 ohm
+.param rchoke=0.2           ; DC resistance of the choke
+.param cblock=5p            ; output DC block
+.param lground=0.15n        ; ground return of the vss pin
+.param irefdc=50u
+.func amplitude(dbm) {sqrt(0.4*pwr(10, dbm/10))}   ; open-circuit peak volts for dBm available from 50 ohm
+
+* SUPPLY AND REFERENCE
+vsupply supply 0 dc {vdd}
+vicc supply vdd dc 0
+viref supply irefsupply dc 0
+iiref irefsupply iref dc {irefdc}
+riref irefsupply iref 1meg
+
+* SOURCE AND INPUT MATCH
+rsource generator source {rsource}
+visrc source inseries dc 0
+linseries inseries rfin {linseries}
+rlinseries inseries rfin {qind*omega0*linseries}
+cinshunt rfin inshuntesr {cinshunt}
+rcinshunt inshuntesr 0 {1/(qcap*omega0*cinshunt)}
+
+* CHOKE AND OUTPUT MATCH
+rchoke vdd chokedc {rchoke}
+vchoke chokedc chokein dc 0
+lchoke chokein rfout {lchoke}
+rlchoke chokein rfout {qind*omega0*lchoke}
+cblock rfout blockesr {cblock}
+rcblock blockesr load {1/(qcap*omega0*cblock)}
+rload load 0 {rload}
+
+* GROUND RETURN AND POWER-DOWN DRIVE
+lground vss 0 {lground}
+rpd pddrive pd 1k

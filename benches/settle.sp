@@ -1,0 +1,30 @@
+settle bench of pa_driver
+.include ../spice/pa_driver.spice
+.include network.spice
+
+.param vdd=2.5
+.param pburst=-5            ; burst power available from the source, dBm
+
+xdut rfin rfout vdd vss iref pd pa_driver
+
+* STIMULUS
+* pd falls at 200 ns and 1750 ns, with the burst from 1200 ns to 1400 ns between
+vpd pddrive 0 pwl(0 {vdd} 200n {vdd} 201n 0 1450n 0 1451n {vdd} 1750n {vdd} 1751n 0)
+venvelope envelope 0 pwl(0 0 1200n 0 1201n {amplitude(pburst)} 1400n {amplitude(pburst)} 1401n 0)
+brf generator 0 v = v(envelope)*sin(2*pi*f0*time)
+
+.save v(envelope) v(pd) i(vicc) i(vchoke)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+tran 100p 2.75u 0 100p
+
+let env = v(envelope)
+let pd = v(pd)
+let icc = i(vicc)
+let iq1 = i(vchoke)
+wrdata settle.dat env pd icc iq1
+.endc
+.end

@@ -1,0 +1,247 @@
+import math
+import os
+import sys
+from contextlib import contextmanager
+from pathlib import Path
+
+import numpy as np
+
+from .compression import added_efficiency, compression_point, dbm, delivered_power, load_power
+from .stability import gain_at, stability_minima
+from .waveform import (F0, check_settled, crossings, cycle_mean, extreme_over, find_steps, fundamental, mean_over,
+                       peak_column, settle_time, settled_window)
+from .wrdata import MeasureError, read_figures, read_wrdata
+
+# Files read from $SIGNOFF_DIR, each a wrdata file (wr_singlescale, wr_vecnames) unless noted
+#   tone.dat, idle.dat, settle.dat, p1db.dat   time first
+#   sparam_gain.dat, sparam_k.dat              frequency first, then re_s11 im_s11 re_s21 im_s21 re_s12 im_s12 re_s22 im_s22
+#   sparam_op.dat                              text lines iq1_op = ... and iq1_tran = ...
+#   idle_supply.dat                            optional text lines iq1_2p25, iq1_2p5, iq1_2p75 = ...
+S_COLUMNS = ["re_s11", "im_s11", "re_s21", "im_s21", "re_s12", "im_s12", "re_s22", "im_s22"]
+IDLE_WINDOW = 100e-9
+SETTLE_WINDOW = 50e-9
+PD_WINDOW = 50e-9
+PD_EDGE_GUARD = 2e-9
+MATCH_TOLERANCE = 0.02
+
+
+@contextmanager
+def about(path):
+    try:
+        yield
+    except MeasureError as error:
+        if str(error).startswith(str(path)):
+            raise
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def figure(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} comes out as {value}")
+    return f"{name} = {value:.6g}"
+
+
+def differ(first, second):
+    return abs(second - first) / abs(first)
+
+
+def s_parameters(table):
+    return [table[f"re_{name}"] + 1j * table[f"im_{name}"] for name in ("s11", "s21", "s12", "s22")]
+
+
+def device_columns(table, prefix):
+    return {name.split("_", 1)[1]: table[name] for name in table.matching(prefix)}
+
+
+# BENCHES
+def tone(folder):
+    path = folder / "tone.dat"
+    table = read_wrdata(path, ["env", "vload"])
+    t = table.scale
+    with about(path):
+        drive = [step for step in find_steps(t, table["env"]) if step.rf]
+        if len(drive) != 1:
+            raise MeasureError(f"expected one RF tone, found {len(drive)} RF steps in env")
+        step = drive[0]
+        vload = fundamental(t, table["vload"], *settled_window(step))
+    return [figure("gain_db", dbm(load_power(vload)) - step.available_dbm)]
+
+
+def sparam(folder):
+    gain_path = folder / "sparam_gain.dat"
+    k_path = folder / "sparam_k.dat"
+    op_path = folder / "sparam_op.dat"
+
+    operating = read_figures(op_path, ["iq1_op", "iq1_tran"])
+    with about(op_path):
+        if not operating["iq1_tran"] > 0:
+            raise MeasureError(f"iq1_tran is {operating['iq1_tran']:.4g} A; the bias did not start")
+        if differ(operating["iq1_tran"], operating["iq1_op"]) > MATCH_TOLERANCE:
+            raise MeasureError(f"Q1 current of .op ({operating['iq1_op']:.4g} A) differs from the enable transient's "
+                               f"({operating['iq1_tran']:.4g} A) by more than {100 * MATCH_TOLERANCE:g} %")
+
+    table = read_wrdata(gain_path, S_COLUMNS)
+    with about(gain_path):
+        gain = gain_at(table.scale, s_parameters(table)[1], F0)
+
+    table = read_wrdata(k_path, S_COLUMNS)
+    with about(k_path):
+        k_min, k_frequency, mu_min, mu_frequency = stability_minima(table.scale, *s_parameters(table))
+
+    return [figure("gain_db", gain), figure("k_min", k_min), figure("mu_min", mu_min),
+            figure("k_min_ghz", k_frequency / 1e9), figure("mu_min_ghz", mu_frequency / 1e9)]
+
+
+def idle(folder):
+    path = folder / "idle.dat"
+    table = read_wrdata(path, ["icc", "iref", "vsup", "iq1"])
+    t = table.scale
+    lines = []
+    with about(path):
+        start, end = t[-1] - IDLE_WINDOW, t[-1]
+        power = mean_over(t, table["vsup"] * (table["icc"] + table["iref"]), start, end)
+        iq1 = mean_over(t, table["iq1"], start, end)
+        if not (power > 0 and iq1 > 0):
+            raise MeasureError(f"supply power ({power:.4g} W) and Q1 current ({iq1:.4g} A) must both be positive; "
+                               f"check the sign of icc, iref and iq1")
+        lines += [figure("pq_mw", 1e3 * power), figure("iq1_ma", 1e3 * iq1)]
+        columns = device_columns(table, "vce_")
+        if columns:
+            device, vce = peak_column(t, columns, t[0], t[-1])
+            lines += [figure("vce_max_idle_v", vce), f"vce_max_idle_device: {device}"]
+
+    supply_path = folder / "idle_supply.dat"
+    if supply_path.exists():
+        supply = read_figures(supply_path, ["iq1_2p25", "iq1_2p5", "iq1_2p75"])
+        values = [supply["iq1_2p25"], supply["iq1_2p5"], supply["iq1_2p75"]]
+        with about(supply_path):
+            if not supply["iq1_2p5"] > 0:
+                raise MeasureError(f"iq1_2p5 is {supply['iq1_2p5']:.4g} A; the bias did not start")
+        lines.append(figure("iq1_spread_pct", 100 * (max(values) - min(values)) / supply["iq1_2p5"]))
+    return lines
+
+
+def settle(folder):
+    path = folder / "settle.dat"
+    table = read_wrdata(path, ["pd", "iq1", "icc", "env"])
+    t = table.scale
+    pd = table["pd"]
+    with about(path):
+        high = float(np.max(pd))
+        if not high > 0:
+            raise MeasureError("pd never rises above 0 V")
+        falls = crossings(t, pd, high / 2, rising=False)
+        rises = crossings(t, pd, high / 2, rising=True)
+        if len(falls) < 2:
+            raise MeasureError(f"pd falls {len(falls)} time(s); the bench must enable twice")
+
+        # the settled value is taken before RF starts, so the burst never enters it
+        env = np.abs(table["env"])
+        rf = env > 1e-6 * max(float(env.max()), 1e-9)
+        rf_starts = t[np.flatnonzero(~rf[:-1] & rf[1:])]
+        events = np.sort(np.concatenate((falls, rises, rf_starts)))
+
+        times, currents, standby = [], [], []
+        for fall in falls:
+            later = events[events > fall]
+            stop = later[0] if len(later) else t[-1]
+            time, current = settle_time(t, table["iq1"], fall, stop, SETTLE_WINDOW)
+            times.append(time)
+            currents.append(current)
+
+            # pd edge excluded from the power-down window
+            earlier = rises[rises < fall]
+            begin = earlier[-1] if len(earlier) else t[0]
+            if fall - PD_EDGE_GUARD - PD_WINDOW < begin:
+                raise MeasureError(f"pd is high for less than {PD_WINDOW * 1e9:g} ns before its fall at {fall * 1e9:.3f} ns")
+            standby.append(mean_over(t, table["icc"], fall - PD_EDGE_GUARD - PD_WINDOW, fall - PD_EDGE_GUARD))
+
+        if differ(currents[0], currents[-1]) > MATCH_TOLERANCE:
+            raise MeasureError(f"settled Q1 current after the last enable ({currents[-1]:.4g} A) differs from the first "
+                               f"({currents[0]:.4g} A) by more than {100 * MATCH_TOLERANCE:g} %")
+    return [figure("settle_ns", 1e9 * max(times)), figure("ipd_ua", 1e6 * max(standby))]
+
+
+def p1db(folder):
+    path = folder / "p1db.dat"
+    table = read_wrdata(path, ["env", "vsrc", "isrc", "vload", "icc", "iref", "vsup", "vgs_m1"])
+    t = table.scale
+    with about(path):
+        steps = find_steps(t, table["env"])
+        if len(steps) < 4 or steps[0].rf or steps[-1].rf:
+            raise MeasureError(f"expected a no-RF step first and last around the drive steps, found "
+                               f"{', '.join(step.describe() for step in steps) or 'no step'}")
+        settled = [check_settled(t, table["icc"], step) for step in steps]
+        drive = [(step, current) for step, current in zip(steps, settled) if step.rf]
+
+        first, last = settled[0], settled[-1]
+        if not first > 0:
+            raise MeasureError(f"supply current of the first no-RF step is {first:.4g} A; icc must be positive")
+        if differ(first, last) > MATCH_TOLERANCE:
+            raise MeasureError(f"supply current of the final no-RF step ({last:.4g} A) differs from the first "
+                               f"({first:.4g} A) by more than {100 * MATCH_TOLERANCE:g} %")
+
+        # per drive step over its settled window
+        supply = table["vsup"] * table["icc"] + table["vsup"] * table["iref"]
+        output_dbm, efficiency, current = [], [], []
+        for step, icc in drive:
+            start, end = settled_window(step)
+            pout = load_power(fundamental(t, table["vload"], start, end))
+            pin = delivered_power(fundamental(t, table["vsrc"], start, end), fundamental(t, table["isrc"], start, end))
+            if not 0 < pin <= 1.01 * step.available_w:
+                raise MeasureError(f"{step.describe()}: power delivered at the source terminal is {dbm(pin) if pin > 0 else pin:.4g}"
+                                   f"{' dBm' if pin > 0 else ' W'}, outside 0 to the available power; check the sign of isrc")
+            pdc = cycle_mean(t, supply, start, end)
+            if not pdc > 0:
+                raise MeasureError(f"{step.describe()}: DC supply power is {pdc:.4g} W; icc and iref must be positive")
+            output_dbm.append(dbm(pout))
+            efficiency.append(added_efficiency(pout, pin, pdc))
+            current.append(icc)
+
+        point = compression_point([step.available_dbm for step, _ in drive], output_dbm)
+        step = next(step for step, _ in drive if step.available_dbm >= point.input_dbm - 1e-9)
+
+        # device stress over the whole step of P1dB drive
+        vce = device_columns(table, "vce_")
+        vds = device_columns(table, "vds_")
+        q1 = device_columns(table, "vce_q1")
+        for prefix, columns in (("vce_", vce), ("vds_", vds), ("vce_q1", q1)):
+            if not columns:
+                raise MeasureError(f"no column named {prefix}*")
+        vce_device, vce_peak = peak_column(t, vce, step.start, step.end)
+        vds_device, vds_peak = peak_column(t, vds, step.start, step.end)
+        _, q1_least = peak_column(t, q1, step.start, step.end, lowest=True)
+        vgs_idle = cycle_mean(t, table["vgs_m1"], *settled_window(steps[0]))
+        vgs_swing = extreme_over(t, table["vgs_m1"], step.start, step.end) - vgs_idle
+
+    return [figure("op1db_dbm", point.output_dbm), figure("ip1db_dbm", point.input_dbm),
+            figure("pae_pct", 100 * point.interpolate(efficiency)),
+            figure("icc_ratio", point.interpolate(current) / first),
+            figure("vce_peak_v", vce_peak), f"vce_peak_device: {vce_device}",
+            figure("vds_peak_v", vds_peak), f"vds_peak_device: {vds_device}",
+            figure("q1_vce_min_v", q1_least), figure("m1_vgs_swing_v", vgs_swing)]
+
+
+BENCHES = {"tone": tone, "sparam": sparam, "idle": idle, "settle": settle, "p1db": p1db}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m rfmeas {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    bench = arguments[0]
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"rfmeas {bench}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        lines = BENCHES[bench](Path(folder))
+    except MeasureError as error:
+        print(f"rfmeas {bench}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

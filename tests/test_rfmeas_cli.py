@@ -1,0 +1,302 @@
+import math
+
+import numpy as np
+import pytest
+
+from rfmeas_synthetic import W0, env_for_dbm, run_cli, time_grid, write_figures, write_wrdata
+
+VSUP = 2.5
+IREF = 50e-6
+
+
+def reorder(columns, reverse):
+    if not reverse:
+        return columns
+    names = list(columns)
+    return {name: columns[name] for name in names[:1] + names[:0:-1]}
+
+
+def assert_failed(result, *words):
+    assert result.returncode != 0
+    assert result.stdout.strip() == ""
+    for word in words:
+        assert word in result.stderr
+
+
+# P1DB
+# input dBm, gain dB, settled icc, Q1 Vce swing; the hand-worked point lies a third of the way from -7 to -6 dBm
+DRIVE = [(-25, 18.0, 2.7e-3, 0.02), (-15, 18.3, 3.5e-3, 0.06), (-8, 17.5, 8e-3, 0.25),
+         (-7, 17.2, 10e-3, 0.30), (-6, 16.6, 12e-3, 0.33), (-5, 16.0, 14e-3, 0.50)]
+STEP = 60e-9
+
+
+def p1db_columns(drive=DRIVE, final_icc=2.62e-3, slow=None, reverse=False):
+    plan = [(None, 0.0, 2.6e-3, 0.0)] + list(drive) + [(None, 0.0, final_icc, 0.0)]
+    t = time_grid(len(plan) * STEP, 10e-12)
+    index = np.minimum((t / STEP).astype(int), len(plan) - 1)
+    begin = index * STEP
+
+    env = np.array([0.0 if power is None else env_for_dbm(power) for power, *_ in plan])[index]
+    gain = np.array([gain for _, gain, *_ in plan])[index]
+    swing = np.array([swing for *_, swing in plan])[index]
+    target = np.array([current for _, _, current, _ in plan])
+    previous = np.concatenate(([target[0]], target[:-1]))
+    tau = np.full(len(plan), 3e-9)
+    if slow is not None:
+        tau[slow] = 30e-9
+    settling = np.exp(-(t - begin) / tau[index])
+    icc = target[index] + (previous[index] - target[index]) * settling
+
+    # 150 ohm input, so 3/4 of the available power is delivered
+    vsrc = 0.75 * env * np.cos(W0 * t + 0.4)
+    isrc = env / 200 * np.cos(W0 * t + 0.4)
+    vload = np.sqrt(2 * 50 * env ** 2 / 400 * 10 ** (gain / 10)) * np.cos(W0 * t - 1.2)
+    carrier = np.cos(W0 * t + math.pi)
+    columns = {
+        "time": t, "env": env, "vsrc": vsrc, "isrc": isrc, "vload": vload,
+        "icc": icc + 0.3 * icc * np.cos(2 * W0 * t), "iref": np.full_like(t, IREF), "vsup": np.full_like(t, VSUP),
+        "vce_q1a": 1.0 + 0.9 * swing * carrier, "vce_q1b": 1.0 + swing * carrier,
+        "vce_q2": np.full_like(t, 0.75), "vce_q4": np.full_like(t, 1.2),
+        "vds_m1": 1.5 + 2 * swing * carrier, "vds_mp1": np.full_like(t, 1.9),
+        "vgs_m1": 0.9 + 0.1 * swing + 0.6 * swing * carrier,
+    }
+    return reorder(columns, reverse)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_p1db(tmp_path, reverse):
+    write_wrdata(tmp_path / "p1db.dat", p1db_columns(reverse=reverse))
+    result, figures = run_cli("p1db", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["op1db_dbm"] == pytest.approx(10.3333, abs=0.005)
+    assert figures["ip1db_dbm"] == pytest.approx(-6.6667, abs=0.005)
+    # (Pout - 3/4 Pavail) / (2.5 V (icc + 50 uA)) is 41.081 % at -7 dBm and 37.488 % at -6 dBm
+    assert figures["pae_pct"] == pytest.approx(39.883, abs=0.03)
+    assert figures["icc_ratio"] == pytest.approx(10.6667 / 2.6, rel=1e-3)
+    assert figures["vce_peak_v"] == pytest.approx(1.33, abs=0.005)
+    assert figures["vds_peak_v"] == pytest.approx(2.16, abs=0.01)
+    assert figures["q1_vce_min_v"] == pytest.approx(0.67, abs=0.005)
+    assert figures["m1_vgs_swing_v"] == pytest.approx(0.231, abs=0.005)
+    assert "vce_peak_device: q1b" in result.stdout.splitlines()
+    assert "vds_peak_device: m1" in result.stdout.splitlines()
+
+
+def test_p1db_unsettled_step(tmp_path):
+    write_wrdata(tmp_path / "p1db.dat", p1db_columns(slow=4))
+    result, _ = run_cli("p1db", tmp_path)
+    assert_failed(result, "p1db.dat", "-7.00 dBm available", "has not settled")
+
+
+def test_p1db_return_step(tmp_path):
+    write_wrdata(tmp_path / "p1db.dat", p1db_columns(final_icc=2.7e-3))
+    result, _ = run_cli("p1db", tmp_path)
+    assert_failed(result, "final no-RF step", "2 %")
+
+
+def test_p1db_no_compression(tmp_path):
+    drive = [(power, 18.0 - 0.1 * index, current, swing) for index, (power, _, current, swing) in enumerate(DRIVE)]
+    write_wrdata(tmp_path / "p1db.dat", p1db_columns(drive))
+    result, _ = run_cli("p1db", tmp_path)
+    assert_failed(result, "no 1 dB compression")
+
+
+def test_p1db_reversed_source_current(tmp_path):
+    columns = p1db_columns()
+    columns["isrc"] = -columns["isrc"]
+    write_wrdata(tmp_path / "p1db.dat", columns)
+    result, _ = run_cli("p1db", tmp_path)
+    assert_failed(result, "sign of isrc")
+
+
+def test_p1db_garbled(tmp_path):
+    path = tmp_path / "p1db.dat"
+    write_wrdata(path, p1db_columns())
+    lines = path.read_text().splitlines()
+    lines[1000] = lines[1000][:40]
+    path.write_text("\n".join(lines) + "\n")
+    result, _ = run_cli("p1db", tmp_path)
+    assert_failed(result, str(path), "line 1001")
+
+
+def test_p1db_missing_column(tmp_path):
+    columns = p1db_columns()
+    del columns["vgs_m1"]
+    write_wrdata(tmp_path / "p1db.dat", columns)
+    result, _ = run_cli("p1db", tmp_path)
+    assert_failed(result, "no column named vgs_m1")
+
+
+# TONE
+def test_tone(tmp_path):
+    t = time_grid(300e-9, 10e-12)
+    env = np.where(t >= 200e-9, env_for_dbm(-20), 0.0)
+    vload = env * 10 ** (18.5 / 20) / 2 * np.cos(W0 * t + 2.0)   # 18.5 dB transducer gain into 50 ohms
+    write_wrdata(tmp_path / "tone.dat", {"time": t, "env": env, "vload": vload})
+    result, figures = run_cli("tone", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures == {"gain_db": pytest.approx(18.5, abs=0.01)}
+
+
+def test_tone_without_rf(tmp_path):
+    t = time_grid(300e-9, 10e-12)
+    write_wrdata(tmp_path / "tone.dat", {"time": t, "env": 0 * t, "vload": 0 * t})
+    result, _ = run_cli("tone", tmp_path)
+    assert_failed(result, "found 0 RF steps")
+
+
+# SPARAM
+def s_columns(frequency, s11, s21, s12, s22):
+    columns = {"frequency": frequency}
+    for name, value in (("s11", s11), ("s21", s21), ("s12", s12), ("s22", s22)):
+        value = np.broadcast_to(np.asarray(value, dtype=complex), frequency.shape)
+        columns["re_" + name] = value.real
+        columns["im_" + name] = value.imag
+    return columns
+
+
+def write_sparam(folder, iq1_op=2.01e-3):
+    frequency = np.arange(1, 121) * 1e8
+    gain = 10 ** ((10 + 4 * frequency / 1e9) / 20) * np.exp(-1j * frequency / 1e9)   # 19.76 dB at 2.44 GHz
+    write_wrdata(folder / "sparam_gain.dat", s_columns(frequency, 0.2, gain, 0.01, 0.3))
+    s11 = np.full(frequency.shape, 0, dtype=complex)
+    s11[frequency == 3e9] = 0.5j     # K 0.903125, mu 0.909091
+    s11[frequency == 11e9] = 0.9     # outside the band
+    s22 = np.where((frequency == 3e9) | (frequency == 11e9), 0.5, 0)
+    s21 = np.where((frequency == 3e9) | (frequency == 11e9), 2, 0.5)
+    s12 = np.where((frequency == 3e9) | (frequency == 11e9), 0.2, 0.5)
+    write_wrdata(folder / "sparam_k.dat", s_columns(frequency, s11, s21, s12, s22))
+    write_figures(folder / "sparam_op.dat", {"iq1_op": iq1_op, "iq1_tran": 2.0e-3})
+
+
+def test_sparam(tmp_path):
+    write_sparam(tmp_path)
+    result, figures = run_cli("sparam", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["gain_db"] == pytest.approx(19.76, abs=1e-6)
+    assert figures["k_min"] == pytest.approx(0.903125, rel=1e-5)
+    assert figures["mu_min"] == pytest.approx(0.909091, rel=1e-5)
+    assert figures["k_min_ghz"] == pytest.approx(3.0)
+    assert figures["mu_min_ghz"] == pytest.approx(3.0)
+
+
+def test_sparam_operating_point(tmp_path):
+    write_sparam(tmp_path, iq1_op=2.05e-3)
+    result, _ = run_cli("sparam", tmp_path)
+    assert_failed(result, "sparam_op.dat", ".op")
+
+
+def test_sparam_missing_file(tmp_path):
+    write_sparam(tmp_path)
+    (tmp_path / "sparam_k.dat").unlink()
+    result, _ = run_cli("sparam", tmp_path)
+    assert_failed(result, "sparam_k.dat: file not found")
+
+
+# IDLE
+@pytest.mark.parametrize("reverse", [False, True])
+def test_idle(tmp_path, reverse):
+    t = time_grid(300e-9, 20e-12)
+    start = 1 - np.exp(-t / 20e-9)
+    columns = {"time": t, "icc": 2.6e-3 * start, "iref": np.full_like(t, IREF), "vsup": np.full_like(t, VSUP),
+               "iq1": 2.0e-3 * start, "vce_q1a": 1.0 * start, "vce_qd1": np.full_like(t, 0.8),
+               "vce_q4": 0.9 * start + 0.4 * np.exp(-((t - 150e-9) / 5e-9) ** 2)}
+    write_wrdata(tmp_path / "idle.dat", reorder(columns, reverse))
+    write_figures(tmp_path / "idle_supply.dat", {"iq1_2p25": 1.95e-3, "iq1_2p5": 2.0e-3, "iq1_2p75": 2.08e-3})
+    result, figures = run_cli("idle", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["pq_mw"] == pytest.approx(2.5 * 2.65, rel=1e-4)
+    assert figures["iq1_ma"] == pytest.approx(2.0, rel=1e-4)
+    assert figures["iq1_spread_pct"] == pytest.approx(6.5)
+    assert figures["vce_max_idle_v"] == pytest.approx(1.3, abs=0.01)
+    assert "vce_max_idle_device: q4" in result.stdout.splitlines()
+
+
+def test_idle_garbled_supply(tmp_path):
+    t = time_grid(300e-9, 20e-12)
+    ones = np.ones_like(t)
+    write_wrdata(tmp_path / "idle.dat", {"time": t, "icc": 2e-3 * ones, "iref": IREF * ones, "vsup": VSUP * ones,
+                                         "iq1": 2e-3 * ones})
+    (tmp_path / "idle_supply.dat").write_text("iq1_2p25 = 1.9e-3\niq1_2p5 = \niq1_2p75 = 2e-3\n")
+    result, _ = run_cli("idle", tmp_path)
+    assert_failed(result, "idle_supply.dat, line 2")
+
+
+# SETTLE
+def ramp_back(t, edge, rise, final):
+    # up to 5 % over for one rise time, back to the final value over the next; leaves the 2 % band at 1.6 rise times
+    x = np.clip((t - edge) / rise, 0, 2)
+    return final * np.where(x < 1, 1.05 * x, 1.05 - 0.05 * (x - 1))
+
+
+def settle_columns(first_rise, second_rise, first_standby, second_standby, second_current=2e-3):
+    t = time_grid(850e-9, 20e-12)
+    pd = VSUP * (np.clip((t - 100e-9) / 1e-9, 0, 1) - np.clip((t - 400e-9) / 1e-9, 0, 1)
+                 + np.clip((t - 550e-9) / 1e-9, 0, 1))
+    pd = VSUP - pd
+    pd = np.where(t < 100e-9, VSUP, pd)
+    burst = (t >= 320e-9) & (t < 370e-9)
+    env = np.where(burst, env_for_dbm(-6), 0.0)
+    first = np.where(t < 400.5e-9, ramp_back(t, 100.5e-9, first_rise, 2e-3), 0)
+    second = ramp_back(t, 550.5e-9, second_rise, second_current)
+    iq1 = first + second + np.where(burst, 4e-3 * (1 + np.cos(W0 * t)), 0)
+    standby = np.where(t < 100e-9, first_standby, np.where(t > 402e-9, second_standby, 0))
+    icc = np.where(pd > VSUP / 2, standby, iq1 + 0.5e-3)
+    return {"time": t, "pd": pd, "env": env, "iq1": iq1, "icc": icc}
+
+
+@pytest.mark.parametrize("rises, standby", [((50e-9, 80e-9), (5e-6, 8e-6)), ((80e-9, 50e-9), (8e-6, 5e-6))])
+def test_settle(tmp_path, rises, standby):
+    write_wrdata(tmp_path / "settle.dat", settle_columns(*rises, *standby))
+    result, figures = run_cli("settle", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["settle_ns"] == pytest.approx(128.0, abs=0.1)
+    assert figures["ipd_ua"] == pytest.approx(8.0, rel=1e-6)
+
+
+def test_settle_currents_differ(tmp_path):
+    write_wrdata(tmp_path / "settle.dat", settle_columns(50e-9, 50e-9, 5e-6, 5e-6, second_current=2.1e-3))
+    result, _ = run_cli("settle", tmp_path)
+    assert_failed(result, "settle.dat", "differs from the first")
+
+
+def test_settle_single_enable(tmp_path):
+    columns = settle_columns(50e-9, 50e-9, 5e-6, 5e-6)
+    columns["pd"] = np.where(columns["time"] < 100e-9, VSUP, 0.0)
+    write_wrdata(tmp_path / "settle.dat", columns)
+    result, _ = run_cli("settle", tmp_path)
+    assert_failed(result, "pd falls 1 time(s)")
+
+
+# INVOCATION
+@pytest.mark.parametrize("bench", ["tone", "sparam", "idle", "settle", "p1db"])
+def test_missing_input(tmp_path, bench):
+    result, _ = run_cli(bench, tmp_path)
+    assert_failed(result, str(tmp_path), "file not found")
+
+
+def test_empty_input(tmp_path):
+    (tmp_path / "tone.dat").write_text("")
+    result, _ = run_cli("tone", tmp_path)
+    assert_failed(result, "tone.dat: file is empty")
+
+
+def test_usage(tmp_path):
+    result, _ = run_cli("ac", tmp_path)
+    assert result.returncode == 2 and "usage" in result.stderr
+
+
+def test_p1db_reversed_supply_current(tmp_path):
+    columns = p1db_columns()
+    columns["icc"] = -columns["icc"]
+    write_wrdata(tmp_path / "p1db.dat", columns)
+    result, _ = run_cli("p1db", tmp_path)
+    assert_failed(result, "icc must be positive")
+
+
+def test_idle_reversed_current(tmp_path):
+    t = time_grid(300e-9, 20e-12)
+    ones = np.ones_like(t)
+    write_wrdata(tmp_path / "idle.dat", {"time": t, "icc": -2e-3 * ones, "iref": -IREF * ones, "vsup": VSUP * ones,
+                                         "iq1": 2e-3 * ones})
+    result, _ = run_cli("idle", tmp_path)
+    assert_failed(result, "check the sign of icc")
