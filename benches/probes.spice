@@ -1,34 +1,49 @@
 * DEVICE PROBES
-bvce_q1 vce_q1 0 v = v(xdut.xrf.x) - v(vss)  ; q1a q1b q1c q1d q1e q1f q1g q1h
+* One probe for each distinct pair of terminals, so parallel units of a group share the group's probe. pmos
+* probes read source minus drain. Rewrite this list by hand whenever a device or a net of the cells changes.
+
+* PA_RF
+bvce_q1 vce_q1 0 v = v(xdut.xrf.x) - v(vss)         ; q1a to q1h
 bvce_q2 vce_q2 0 v = v(xdut.q) - v(vss)
-bvds_m1 vds_m1 0 v = v(rfout) - v(xdut.xrf.x)  ; m1a m1b m1c m1d m1e m1f m1g m1h m1i m1j
-bvds_mr vds_mr 0 v = v(iref) - v(vss)  ; mr1 mr2
-bvds_mt vds_mt 0 v = v(xdut.xbias.pg) - v(xdut.xbias.nt)  ; mt1 mt2
+bvds_m1 vds_m1 0 v = v(rfout) - v(xdut.xrf.x)       ; m1a to m1j
+bvgs_m1 vgs_m1 0 v = v(xdut.cg) - v(xdut.xrf.x)
+
+* PA_BIAS
+bvds_mr vds_mr 0 v = v(iref) - v(vss)               ; mr1 mr2
+bvds_mt vds_mt 0 v = v(xdut.xbias.pg) - v(xdut.xbias.nt)   ; mt1 mt2
 bvds_mten vds_mten 0 v = v(xdut.xbias.nt) - v(vss)
-bvds_pd vds_pd 0 v = v(vdd) - v(xdut.xbias.pg)  ; pd1 pd2
+bvds_pd vds_pd 0 v = v(vdd) - v(xdut.xbias.pg)      ; pd1 pd2
 bvds_poff vds_poff 0 v = v(vdd) - v(xdut.xbias.pg)
-bvds_pz vds_pz 0 v = v(vdd) - v(xdut.xbias.z)  ; pz1 pz2 pz3 pz4 pz5 pz6
-bvds_pa vds_pa 0 v = v(vdd) - v(xdut.q)  ; pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10
-bvce_qd1 vce_qd1 0 v = v(xdut.xbias.z) - v(xdut.xbias.m)  ; qd1a qd1b
-bvce_qd2 vce_qd2 0 v = v(xdut.xbias.m) - v(vss)  ; qd2a qd2b
+bvds_pz vds_pz 0 v = v(vdd) - v(xdut.xbias.z)       ; pz1 to pz6
+bvds_pa vds_pa 0 v = v(vdd) - v(xdut.q)             ; pa1 to pa10
+bvce_qd1 vce_qd1 0 v = v(xdut.xbias.z) - v(xdut.xbias.m)   ; qd1a qd1b
+bvce_qd2 vce_qd2 0 v = v(xdut.xbias.m) - v(vss)     ; qd2a qd2b
 bvce_q4 vce_q4 0 v = v(xdut.xbias.c4) - v(xdut.vb)  ; q4a q4b
 bvds_pc4 vds_pc4 0 v = v(vdd) - v(xdut.xbias.c4)
-bvds_mb vds_mb 0 v = v(xdut.vb) - v(vss)  ; mb1 mb2 mb3 mb4
+bvds_mb vds_mb 0 v = v(xdut.vb) - v(vss)            ; mb1 to mb4
 bvds_mpv vds_mpv 0 v = v(xdut.vb) - v(vss)
-bvce_q3d vce_q3d 0 v = v(xdut.q) - v(xdut.xbias.e3d)  ; q3da q3db q3dc q3dd q3de
+bvce_q3d vce_q3d 0 v = v(xdut.q) - v(xdut.xbias.e3d)       ; q3da to q3de
 bvce_q3 vce_q3 0 v = v(xdut.xbias.c3) - v(xdut.xbias.e3)
 bvds_mc3 vds_mc3 0 v = v(xdut.xbias.z) - v(xdut.xbias.c3)
 bvds_mbl vds_mbl 0 v = v(xdut.xbias.c3) - v(vss)
 bvds_mpz vds_mpz 0 v = v(xdut.xbias.z) - v(vss)
-bvds_pinv vds_pinv 0 v = v(vdd) - v(xdut.pdb)
-bvds_ninv vds_ninv 0 v = v(xdut.pdb) - v(vss)
-bvds_psw vds_psw 0 v = v(vdd) - v(xdut.xgate.t)
-bvds_rep vds_rep 0 v = v(xdut.cg) - v(xdut.xgate.rep)
-bvce_qdn vce_qdn 0 v = v(xdut.xgate.nd) - v(vss)
-bvds_mcg vds_mcg 0 v = v(xdut.cg) - v(vss)
-bvgs_m1 vgs_m1 0 v = v(xdut.cg) - v(xdut.xrf.x)
-.save vce_q1 vce_q2 vds_m1 vds_mr vds_mt vds_mten vds_pd vds_poff vds_pz vds_pa vce_qd1 vce_qd2 vce_q4 vds_pc4 vds_mb vds_mpv vce_q3d vce_q3 vds_mc3 vds_mbl vds_mpz vds_pinv vds_ninv vds_psw vds_rep vce_qdn vds_mcg vgs_m1
+
+* PA_GATE
+bvds_msw vds_msw 0 v = v(vdd) - v(xdut.xgate.top)
+bvds_mrep vds_mrep 0 v = v(xdut.cg) - v(xdut.xgate.rep)
+bvce_qd vce_qd 0 v = v(xdut.xgate.qd) - v(vss)
+bvds_mpd vds_mpd 0 v = v(xdut.cg) - v(vss)
+bvds_mpinv vds_mpinv 0 v = v(vdd) - v(xdut.pdb)
+bvds_mninv vds_mninv 0 v = v(xdut.pdb) - v(vss)
+
+.save vce_q1 vce_q2 vds_m1 vgs_m1
++ vds_mr vds_mt vds_mten vds_pd vds_poff vds_pz vds_pa vce_qd1 vce_qd2 vce_q4 vds_pc4 vds_mb vds_mpv
++ vce_q3d vce_q3 vds_mc3 vds_mbl vds_mpz
++ vds_msw vds_mrep vce_qd vds_mpd vds_mpinv vds_mninv
 
 .control
-set probes = ( vce_q1 vce_q2 vds_m1 vds_mr vds_mt vds_mten vds_pd vds_poff vds_pz vds_pa vce_qd1 vce_qd2 vce_q4 vds_pc4 vds_mb vds_mpv vce_q3d vce_q3 vds_mc3 vds_mbl vds_mpz vds_pinv vds_ninv vds_psw vds_rep vce_qdn vds_mcg vgs_m1 )
+set probes = ( vce_q1 vce_q2 vds_m1 vgs_m1
++ vds_mr vds_mt vds_mten vds_pd vds_poff vds_pz vds_pa vce_qd1 vce_qd2 vce_q4 vds_pc4 vds_mb vds_mpv
++ vce_q3d vce_q3 vds_mc3 vds_mbl vds_mpz
++ vds_msw vds_mrep vce_qd vds_mpd vds_mpinv vds_mninv )
 .endc
