@@ -26,8 +26,9 @@ Q3's cascode gate} 1000 -130 0 0 0.25 0.25 {}
 T {drives only the gates of the
 pa_bias switches, with the pmos
 twice as wide for equal edges} 1320 -60 0 0 0.25 0.25 {}
-T {four 50 x 50 um plates, 15 pF,
-decouple vdd at the divider} 1740 -120 0 0 0.25 0.25 {}
+T {four 50 x 50 um plates, 15 pF, each behind
+about 20 ohm to damp its resonance
+with the ground return} 1740 -60 0 0 0.25 0.25 {}
 N 400 -400 400 -370 {lab=vdd}
 N 400 -340 460 -340 {lab=vdd}
 N 400 -310 400 -295 {lab=top}
@@ -69,10 +70,10 @@ N 1700 -260 1700 -230 {lab=vdd}
 N 1700 -230 1900 -230 {lab=vdd}
 N 1900 -230 2100 -230 {lab=vdd}
 N 2100 -230 2300 -230 {lab=vdd}
-N 1700 -170 1900 -170 {lab=vss}
-N 1900 -170 2100 -170 {lab=vss}
-N 2100 -170 2300 -170 {lab=vss}
-N 1700 -170 1700 -140 {lab=vss}
+N 1700 -110 1900 -110 {lab=vss}
+N 1900 -110 2100 -110 {lab=vss}
+N 2100 -110 2300 -110 {lab=vss}
+N 1700 -110 1700 -80 {lab=vss}
 C {iopin.sym} -40 -420 0 0 {name=p1 lab=vdd sim_pinnumber=1}
 C {iopin.sym} -40 -390 0 0 {name=p2 lab=vss sim_pinnumber=2}
 C {ipin.sym} -40 -360 0 0 {name=p3 lab=pd sim_pinnumber=3}
@@ -184,28 +185,28 @@ C {lab_pin.sym} 1360 -140 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 1300 -80 3 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1200 -200 0 0 {name=l20 lab=pd}
 C {lab_pin.sym} 1400 -200 0 1 {name=l21 lab=pdb}
-C {sg13g2_pr/cap_cmim.sym} 1700 -200 0 0 {name=Cdec1
+C {sg13g2_pr/cap_cmim.sym} 1700 -140 0 0 {name=Cdec1
 model=cap_cmim
 w=50e-6
 l=50e-6
 m=1
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} 1900 -200 0 0 {name=Cdec2
+C {sg13g2_pr/cap_cmim.sym} 1900 -140 0 0 {name=Cdec2
 model=cap_cmim
 w=50e-6
 l=50e-6
 m=1
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} 2100 -200 0 0 {name=Cdec3
+C {sg13g2_pr/cap_cmim.sym} 2100 -140 0 0 {name=Cdec3
 model=cap_cmim
 w=50e-6
 l=50e-6
 m=1
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} 2300 -200 0 0 {name=Cdec4
+C {sg13g2_pr/cap_cmim.sym} 2300 -140 0 0 {name=Cdec4
 model=cap_cmim
 w=50e-6
 l=50e-6
@@ -213,4 +214,44 @@ m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1700 -260 3 1 {name=l22 lab=vdd}
-C {lab_pin.sym} 1700 -140 3 0 {name=l23 lab=vss}
+C {lab_pin.sym} 1700 -80 3 0 {name=l23 lab=vss}
+C {sg13g2_pr/rppd.sym} 1700 -200 0 0 {name=Rdec1
+w=10u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=20
+}
+C {sg13g2_pr/rppd.sym} 1900 -200 0 0 {name=Rdec2
+w=10u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=20
+}
+C {sg13g2_pr/rppd.sym} 2100 -200 0 0 {name=Rdec3
+w=10u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=20
+}
+C {sg13g2_pr/rppd.sym} 2300 -200 0 0 {name=Rdec4
+w=10u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=20
+}

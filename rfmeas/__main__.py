@@ -107,7 +107,8 @@ def idle(folder):
         lines += [figure("pq_mw", 1e3 * power), figure("iq1_ma", 1e3 * iq1)]
         columns = device_columns(table, "vce_")
         if columns:
-            device, vce = peak_column(t, columns, t[0], t[-1])
+            # Settled idle only: with pd high the follower's collector floats up to vdd at zero current.
+            device, vce = peak_column(t, columns, start, end)
             lines += [figure("vce_max_idle_v", vce), f"vce_max_idle_device: {device}"]
 
     supply_path = folder / "idle_supply.dat"

@@ -198,8 +198,10 @@ def test_idle(tmp_path, reverse):
     t = time_grid(300e-9, 20e-12)
     start = 1 - np.exp(-t / 20e-9)
     columns = {"time": t, "icc": 2.6e-3 * start, "iref": np.full_like(t, IREF), "vsup": np.full_like(t, VSUP),
-               "iq1": 2.0e-3 * start, "vce_q1a": 1.0 * start, "vce_qd1": np.full_like(t, 0.8),
-               "vce_q4": 0.9 * start + 0.4 * np.exp(-((t - 150e-9) / 5e-9) ** 2)}
+               "iq1": 2.0e-3 * start, "vce_q1a": 1.0 * start,
+               "vce_qd1": 0.8 + 1.6 * np.exp(-((t - 20e-9) / 5e-9) ** 2),
+               "vce_q4": 0.9 * start + 0.4 * np.exp(-((t - 250e-9) / 5e-9) ** 2)}
+    # The qd1 spike falls in the power-down start, before the settled window, and must not count
     write_wrdata(tmp_path / "idle.dat", reorder(columns, reverse))
     write_figures(tmp_path / "idle_supply.dat", {"iq1_2p25": 1.95e-3, "iq1_2p5": 2.0e-3, "iq1_2p75": 2.08e-3})
     result, figures = run_cli("idle", tmp_path)
