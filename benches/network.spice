@@ -5,8 +5,8 @@
 .param qcap=50              ; capacitor Q at f0, loss as a series resistance
 .param rsource=50           ; RF source impedance
 .param rload=50
-.param linseries=9.6n       ; input L-match to about 80-j180 ohm at rfin, series arm
-.param cinshunt=0.08p       ; input L-match, shunt arm at rfin
+.param linseries=14.2n      ; input L-match to about 60-j237 ohm at rfin, series arm
+.param cinshunt=0.025p     ; input L-match, shunt arm at rfin
 .param lchoke=7.6n          ; tunes out the drain capacitance, so the drain sees about 50 ohm
 .param rchoke=0.2           ; DC resistance of the choke
 .param cblock=5p            ; output DC block

@@ -448,7 +448,7 @@ Nx=1
 }
 C {lab_pin.sym} 770 970 1 0 {name=l101 lab=m}
 C {lab_pin.sym} 730 1000 0 0 {name=l102 lab=bd2a}
-C {lab_pin.sym} 770 1030 3 0 {name=l103 lab=vss}
+C {lab_pin.sym} 770 1030 3 0 {name=l103 lab=ed2a}
 C {lab_pin.sym} 860 1000 0 1 {name=l104 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1000 1000 0 0 {name=Qd2b
 model=npn13G2
@@ -457,11 +457,11 @@ Nx=1
 }
 C {lab_pin.sym} 1020 970 1 0 {name=l105 lab=m}
 C {lab_pin.sym} 980 1000 0 0 {name=l106 lab=bd2b}
-C {lab_pin.sym} 1020 1030 3 0 {name=l107 lab=vss}
+C {lab_pin.sym} 1020 1030 3 0 {name=l107 lab=ed2b}
 C {lab_pin.sym} 1110 1000 0 1 {name=l108 lab=vss}
 C {sg13g2_pr/rppd.sym} 1250 1000 0 0 {name=Rd2a1
 w=0.5u
-l=10u
+l=40u
 model=rppd
 body=vss
 spiceprefix=X
@@ -471,7 +471,7 @@ value=5.2k
 }
 C {sg13g2_pr/rppd.sym} 1250 1060 0 0 {name=Rd2a2
 w=0.5u
-l=10u
+l=40u
 model=rppd
 body=vss
 spiceprefix=X
@@ -481,7 +481,7 @@ value=5.2k
 }
 C {sg13g2_pr/rppd.sym} 1250 1120 0 0 {name=Rd2a3
 w=0.5u
-l=10u
+l=40u
 model=rppd
 body=vss
 spiceprefix=X
@@ -491,7 +491,7 @@ value=5.2k
 }
 C {sg13g2_pr/rppd.sym} 1250 1180 0 0 {name=Rd2a4
 w=0.5u
-l=10u
+l=40u
 model=rppd
 body=vss
 spiceprefix=X
@@ -501,7 +501,7 @@ value=5.2k
 }
 C {sg13g2_pr/rppd.sym} 1250 1240 0 0 {name=Rd2a5
 w=0.5u
-l=10u
+l=40u
 model=rppd
 body=vss
 spiceprefix=X
@@ -517,7 +517,7 @@ C {lab_pin.sym} 1250 1210 0 0 {name=l113 lab=rd2a4}
 C {lab_pin.sym} 1250 1270 3 0 {name=l114 lab=bd2a}
 C {sg13g2_pr/rppd.sym} 1450 1000 0 0 {name=Rd2b1
 w=0.5u
-l=10u
+l=40u
 model=rppd
 body=vss
 spiceprefix=X
@@ -527,7 +527,7 @@ value=5.2k
 }
 C {sg13g2_pr/rppd.sym} 1450 1060 0 0 {name=Rd2b2
 w=0.5u
-l=10u
+l=40u
 model=rppd
 body=vss
 spiceprefix=X
@@ -537,7 +537,7 @@ value=5.2k
 }
 C {sg13g2_pr/rppd.sym} 1450 1120 0 0 {name=Rd2b3
 w=0.5u
-l=10u
+l=40u
 model=rppd
 body=vss
 spiceprefix=X
@@ -547,7 +547,7 @@ value=5.2k
 }
 C {sg13g2_pr/rppd.sym} 1450 1180 0 0 {name=Rd2b4
 w=0.5u
-l=10u
+l=40u
 model=rppd
 body=vss
 spiceprefix=X
@@ -557,7 +557,7 @@ value=5.2k
 }
 C {sg13g2_pr/rppd.sym} 1450 1240 0 0 {name=Rd2b5
 w=0.5u
-l=10u
+l=40u
 model=rppd
 body=vss
 spiceprefix=X
@@ -872,3 +872,149 @@ C {lab_pin.sym} 1450 2170 1 0 {name=l203 lab=q}
 C {lab_pin.sym} 1450 2230 3 0 {name=l204 lab=vss}
 C {lab_pin.sym} 1600 2170 1 0 {name=l205 lab=m}
 C {lab_pin.sym} 1600 2230 3 0 {name=l206 lab=vss}
+T {STACK BALLAST AND BYPASS} 100 2400 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 200 2560 0 0 {name=Red2a1
+w=3u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=66
+}
+C {lab_pin.sym} 200 2530 0 1 {name=lred2a1t lab=ed2a}
+C {lab_pin.sym} 200 2590 0 1 {name=lred2a1b lab=ed2a1}
+C {sg13g2_pr/rppd.sym} 290 2560 0 0 {name=Red2a2
+w=3u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=66
+}
+C {lab_pin.sym} 290 2530 0 1 {name=lred2a2t lab=ed2a1}
+C {lab_pin.sym} 290 2590 0 1 {name=lred2a2b lab=ed2a2}
+C {sg13g2_pr/rppd.sym} 380 2560 0 0 {name=Red2a3
+w=3u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=66
+}
+C {lab_pin.sym} 380 2530 0 1 {name=lred2a3t lab=ed2a2}
+C {lab_pin.sym} 380 2590 0 1 {name=lred2a3b lab=ed2a3}
+C {sg13g2_pr/rppd.sym} 470 2560 0 0 {name=Red2a4
+w=3u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=66
+}
+C {lab_pin.sym} 470 2530 0 1 {name=lred2a4t lab=ed2a3}
+C {lab_pin.sym} 470 2590 0 1 {name=lred2a4b lab=ed2a4}
+C {sg13g2_pr/rppd.sym} 560 2560 0 0 {name=Red2a5
+w=3u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=66
+}
+C {lab_pin.sym} 560 2530 0 1 {name=lred2a5t lab=ed2a4}
+C {lab_pin.sym} 560 2590 0 1 {name=lred2a5b lab=vss}
+C {sg13g2_pr/rppd.sym} 200 2760 0 0 {name=Red2b1
+w=3u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=66
+}
+C {lab_pin.sym} 200 2730 0 1 {name=lred2b1t lab=ed2b}
+C {lab_pin.sym} 200 2790 0 1 {name=lred2b1b lab=ed2b1}
+C {sg13g2_pr/rppd.sym} 290 2760 0 0 {name=Red2b2
+w=3u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=66
+}
+C {lab_pin.sym} 290 2730 0 1 {name=lred2b2t lab=ed2b1}
+C {lab_pin.sym} 290 2790 0 1 {name=lred2b2b lab=ed2b2}
+C {sg13g2_pr/rppd.sym} 380 2760 0 0 {name=Red2b3
+w=3u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=66
+}
+C {lab_pin.sym} 380 2730 0 1 {name=lred2b3t lab=ed2b2}
+C {lab_pin.sym} 380 2790 0 1 {name=lred2b3b lab=ed2b3}
+C {sg13g2_pr/rppd.sym} 470 2760 0 0 {name=Red2b4
+w=3u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=66
+}
+C {lab_pin.sym} 470 2730 0 1 {name=lred2b4t lab=ed2b3}
+C {lab_pin.sym} 470 2790 0 1 {name=lred2b4b lab=ed2b4}
+C {sg13g2_pr/rppd.sym} 560 2760 0 0 {name=Red2b5
+w=3u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=66
+}
+C {lab_pin.sym} 560 2730 0 1 {name=lred2b5t lab=ed2b4}
+C {lab_pin.sym} 560 2790 0 1 {name=lred2b5b lab=vss}
+T {five Re units under each Qd2 device, the emitter
+ballast of an Nx=1 device, so Qd2 copies Q1's Ic Re} 200 2460 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 900 2600 0 0 {name=Cvb
+model=cap_cmim
+w=58u
+l=58u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 900 2570 0 1 {name=lcvbt lab=vb}
+C {lab_pin.sym} 900 2630 3 0 {name=lcvbb lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1100 2600 0 0 {name=Cq
+model=cap_cmim
+w=36u
+l=36u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1100 2570 0 1 {name=lcqt lab=q}
+C {lab_pin.sym} 1100 2630 3 0 {name=lcqb lab=vss}
+T {58u x 58u (about 5 pF) holds vb at RF ground, so
+the follower Q4 does not peak-detect the RF
+that leaks back through the ballast; 1.3 ns with Q4} 850 2450 0 0 0.25 0.25 {}
+T {36u x 36u (about 2 pF) keeps Q2's RF
+current out of Q3d; under 1 ns at q} 1100 2680 0 0 0.25 0.25 {}

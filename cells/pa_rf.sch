@@ -9,9 +9,9 @@ T {Q2 SENSE} 100 200 0 0 0.4 0.4 {}
 T {CASCODE} 100 860 0 0 0.4 0.4 {}
 T {STABILISER} 100 1300 0 0 0.4 0.4 {}
 T {WIRE LOADS} 1200 1300 0 0 0.4 0.4 {}
-T {Rb1 to Rb8 are 0.5u x 10u (about 5.2 kohm),
-large beside the base's RF impedance and small
-enough for their input loss to keep K above 1} 100 -340 0 0 0.25 0.25 {}
+T {Rb1 to Rb8 are 0.5u x 40u (about 20 kohm),
+large beside the base's RF impedance, with their
+shunt loss to the bypassed vb keeping K above 1} 100 -340 0 0 0.25 0.25 {}
 T {C1 to C8 are 25u x 25u (about 0.94 pF),
 ten times the base capacitance} 900 -340 0 0 0.25 0.25 {}
 T {eight Nx=5 units, 40 emitters, 0.25 mA a unit
@@ -37,63 +37,54 @@ N 240 -70 240 0 {lab=b1}
 N 240 0 280 0 {lab=b1}
 N 320 0 360 0 {lab=vss}
 N 360 0 360 30 {lab=vss}
-N 360 30 320 30 {lab=vss}
 N 450 -70 450 0 {lab=b2}
 N 450 0 540 0 {lab=b2}
 N 540 -70 540 0 {lab=b2}
 N 540 0 580 0 {lab=b2}
 N 620 0 660 0 {lab=vss}
 N 660 0 660 30 {lab=vss}
-N 660 30 620 30 {lab=vss}
 N 750 -70 750 0 {lab=b3}
 N 750 0 840 0 {lab=b3}
 N 840 -70 840 0 {lab=b3}
 N 840 0 880 0 {lab=b3}
 N 920 0 960 0 {lab=vss}
 N 960 0 960 30 {lab=vss}
-N 960 30 920 30 {lab=vss}
 N 1050 -70 1050 0 {lab=b4}
 N 1050 0 1140 0 {lab=b4}
 N 1140 -70 1140 0 {lab=b4}
 N 1140 0 1180 0 {lab=b4}
 N 1220 0 1260 0 {lab=vss}
 N 1260 0 1260 30 {lab=vss}
-N 1260 30 1220 30 {lab=vss}
 N 1350 -70 1350 0 {lab=b5}
 N 1350 0 1440 0 {lab=b5}
 N 1440 -70 1440 0 {lab=b5}
 N 1440 0 1480 0 {lab=b5}
 N 1520 0 1560 0 {lab=vss}
 N 1560 0 1560 30 {lab=vss}
-N 1560 30 1520 30 {lab=vss}
 N 1650 -70 1650 0 {lab=b6}
 N 1650 0 1740 0 {lab=b6}
 N 1740 -70 1740 0 {lab=b6}
 N 1740 0 1780 0 {lab=b6}
 N 1820 0 1860 0 {lab=vss}
 N 1860 0 1860 30 {lab=vss}
-N 1860 30 1820 30 {lab=vss}
 N 1950 -70 1950 0 {lab=b7}
 N 1950 0 2040 0 {lab=b7}
 N 2040 -70 2040 0 {lab=b7}
 N 2040 0 2080 0 {lab=b7}
 N 2120 0 2160 0 {lab=vss}
 N 2160 0 2160 30 {lab=vss}
-N 2160 30 2120 30 {lab=vss}
 N 2250 -70 2250 0 {lab=b8}
 N 2250 0 2340 0 {lab=b8}
 N 2340 -70 2340 0 {lab=b8}
 N 2340 0 2380 0 {lab=b8}
 N 2420 0 2460 0 {lab=vss}
 N 2460 0 2460 30 {lab=vss}
-N 2460 30 2420 30 {lab=vss}
 N 200 670 200 700 {lab=bs}
 N 200 700 400 700 {lab=bs}
 N 400 670 400 700 {lab=bs}
 N 400 700 540 700 {lab=bs}
 N 580 700 620 700 {lab=vss}
 N 620 700 620 730 {lab=vss}
-N 620 730 580 730 {lab=vss}
 N 320 1100 410 1100 {lab=vss}
 N 570 1100 660 1100 {lab=vss}
 N 820 1100 910 1100 {lab=vss}
@@ -117,7 +108,7 @@ C {ipin.sym} -200 -320 0 0 {name=p5 lab=cg sim_pinnumber=5}
 C {iopin.sym} -200 -290 0 0 {name=p6 lab=vss sim_pinnumber=6}
 C {sg13g2_pr/rppd.sym} 150 -100 0 0 {name=Rb1
 w=0.5u
-l=10u
+l=40u
 model=rppd
 body=vss
 spiceprefix=X
@@ -141,10 +132,10 @@ C {lab_pin.sym} 150 -130 1 0 {name=l1 lab=vb}
 C {lab_pin.sym} 240 -130 1 0 {name=l2 lab=rfin}
 C {lab_pin.sym} 150 0 0 0 {name=l3 lab=b1}
 C {lab_pin.sym} 320 -30 1 0 {name=l4 lab=x}
-C {lab_pin.sym} 320 30 3 0 {name=l5 lab=vss}
+C {lab_pin.sym} 320 30 0 1 {name=l5 lab=e1}
 C {sg13g2_pr/rppd.sym} 450 -100 0 0 {name=Rb2
 w=0.5u
-l=10u
+l=40u
 model=rppd
 body=vss
 spiceprefix=X
@@ -168,10 +159,10 @@ C {lab_pin.sym} 450 -130 1 0 {name=l6 lab=vb}
 C {lab_pin.sym} 540 -130 1 0 {name=l7 lab=rfin}
 C {lab_pin.sym} 450 0 0 0 {name=l8 lab=b2}
 C {lab_pin.sym} 620 -30 1 0 {name=l9 lab=x}
-C {lab_pin.sym} 620 30 3 0 {name=l10 lab=vss}
+C {lab_pin.sym} 620 30 0 1 {name=l10 lab=e2}
 C {sg13g2_pr/rppd.sym} 750 -100 0 0 {name=Rb3
 w=0.5u
-l=10u
+l=40u
 model=rppd
 body=vss
 spiceprefix=X
@@ -195,10 +186,10 @@ C {lab_pin.sym} 750 -130 1 0 {name=l11 lab=vb}
 C {lab_pin.sym} 840 -130 1 0 {name=l12 lab=rfin}
 C {lab_pin.sym} 750 0 0 0 {name=l13 lab=b3}
 C {lab_pin.sym} 920 -30 1 0 {name=l14 lab=x}
-C {lab_pin.sym} 920 30 3 0 {name=l15 lab=vss}
+C {lab_pin.sym} 920 30 0 1 {name=l15 lab=e3}
 C {sg13g2_pr/rppd.sym} 1050 -100 0 0 {name=Rb4
 w=0.5u
-l=10u
+l=40u
 model=rppd
 body=vss
 spiceprefix=X
@@ -222,10 +213,10 @@ C {lab_pin.sym} 1050 -130 1 0 {name=l16 lab=vb}
 C {lab_pin.sym} 1140 -130 1 0 {name=l17 lab=rfin}
 C {lab_pin.sym} 1050 0 0 0 {name=l18 lab=b4}
 C {lab_pin.sym} 1220 -30 1 0 {name=l19 lab=x}
-C {lab_pin.sym} 1220 30 3 0 {name=l20 lab=vss}
+C {lab_pin.sym} 1220 30 0 1 {name=l20 lab=e4}
 C {sg13g2_pr/rppd.sym} 1350 -100 0 0 {name=Rb5
 w=0.5u
-l=10u
+l=40u
 model=rppd
 body=vss
 spiceprefix=X
@@ -249,10 +240,10 @@ C {lab_pin.sym} 1350 -130 1 0 {name=l21 lab=vb}
 C {lab_pin.sym} 1440 -130 1 0 {name=l22 lab=rfin}
 C {lab_pin.sym} 1350 0 0 0 {name=l23 lab=b5}
 C {lab_pin.sym} 1520 -30 1 0 {name=l24 lab=x}
-C {lab_pin.sym} 1520 30 3 0 {name=l25 lab=vss}
+C {lab_pin.sym} 1520 30 0 1 {name=l25 lab=e5}
 C {sg13g2_pr/rppd.sym} 1650 -100 0 0 {name=Rb6
 w=0.5u
-l=10u
+l=40u
 model=rppd
 body=vss
 spiceprefix=X
@@ -276,10 +267,10 @@ C {lab_pin.sym} 1650 -130 1 0 {name=l26 lab=vb}
 C {lab_pin.sym} 1740 -130 1 0 {name=l27 lab=rfin}
 C {lab_pin.sym} 1650 0 0 0 {name=l28 lab=b6}
 C {lab_pin.sym} 1820 -30 1 0 {name=l29 lab=x}
-C {lab_pin.sym} 1820 30 3 0 {name=l30 lab=vss}
+C {lab_pin.sym} 1820 30 0 1 {name=l30 lab=e6}
 C {sg13g2_pr/rppd.sym} 1950 -100 0 0 {name=Rb7
 w=0.5u
-l=10u
+l=40u
 model=rppd
 body=vss
 spiceprefix=X
@@ -303,10 +294,10 @@ C {lab_pin.sym} 1950 -130 1 0 {name=l31 lab=vb}
 C {lab_pin.sym} 2040 -130 1 0 {name=l32 lab=rfin}
 C {lab_pin.sym} 1950 0 0 0 {name=l33 lab=b7}
 C {lab_pin.sym} 2120 -30 1 0 {name=l34 lab=x}
-C {lab_pin.sym} 2120 30 3 0 {name=l35 lab=vss}
+C {lab_pin.sym} 2120 30 0 1 {name=l35 lab=e7}
 C {sg13g2_pr/rppd.sym} 2250 -100 0 0 {name=Rb8
 w=0.5u
-l=10u
+l=40u
 model=rppd
 body=vss
 spiceprefix=X
@@ -330,10 +321,10 @@ C {lab_pin.sym} 2250 -130 1 0 {name=l36 lab=vb}
 C {lab_pin.sym} 2340 -130 1 0 {name=l37 lab=rfin}
 C {lab_pin.sym} 2250 0 0 0 {name=l38 lab=b8}
 C {lab_pin.sym} 2420 -30 1 0 {name=l39 lab=x}
-C {lab_pin.sym} 2420 30 3 0 {name=l40 lab=vss}
+C {lab_pin.sym} 2420 30 0 1 {name=l40 lab=e8}
 C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=Rs1
 w=0.5u
-l=10u
+l=40u
 model=rppd
 body=vss
 spiceprefix=X
@@ -343,7 +334,7 @@ value=5.2k
 }
 C {sg13g2_pr/rppd.sym} 200 460 0 0 {name=Rs2
 w=0.5u
-l=10u
+l=40u
 model=rppd
 body=vss
 spiceprefix=X
@@ -353,7 +344,7 @@ value=5.2k
 }
 C {sg13g2_pr/rppd.sym} 200 520 0 0 {name=Rs3
 w=0.5u
-l=10u
+l=40u
 model=rppd
 body=vss
 spiceprefix=X
@@ -363,7 +354,7 @@ value=5.2k
 }
 C {sg13g2_pr/rppd.sym} 200 580 0 0 {name=Rs4
 w=0.5u
-l=10u
+l=40u
 model=rppd
 body=vss
 spiceprefix=X
@@ -373,7 +364,7 @@ value=5.2k
 }
 C {sg13g2_pr/rppd.sym} 200 640 0 0 {name=Rs5
 w=0.5u
-l=10u
+l=40u
 model=rppd
 body=vss
 spiceprefix=X
@@ -401,7 +392,8 @@ spiceprefix=X
 Nx=1
 }
 C {lab_pin.sym} 580 670 1 0 {name=l48 lab=q}
-C {lab_pin.sym} 580 730 3 0 {name=l49 lab=vss}
+C {lab_pin.sym} 580 730 3 0 {name=l49 lab=es}
+C {lab_pin.sym} 620 730 0 1 {name=lq2sub lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1100 0 0 {name=M1a
 l=0.45u
 w=150u
@@ -618,3 +610,172 @@ C {lab_pin.sym} 1600 1440 1 0 {name=l101 lab=rfin}
 C {lab_pin.sym} 1600 1500 3 0 {name=l102 lab=vss}
 C {lab_pin.sym} 1750 1440 1 0 {name=l103 lab=vb}
 C {lab_pin.sym} 1750 1500 3 0 {name=l104 lab=vss}
+C {sg13g2_pr/rppd.sym} 320 90 0 0 {name=Re1
+w=3u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=66
+}
+C {lab_pin.sym} 320 60 0 1 {name=lre1t lab=e1}
+C {lab_pin.sym} 320 120 3 0 {name=lre1b lab=vss}
+C {sg13g2_pr/rppd.sym} 620 90 0 0 {name=Re2
+w=3u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=66
+}
+C {lab_pin.sym} 620 60 0 1 {name=lre2t lab=e2}
+C {lab_pin.sym} 620 120 3 0 {name=lre2b lab=vss}
+C {sg13g2_pr/rppd.sym} 920 90 0 0 {name=Re3
+w=3u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=66
+}
+C {lab_pin.sym} 920 60 0 1 {name=lre3t lab=e3}
+C {lab_pin.sym} 920 120 3 0 {name=lre3b lab=vss}
+C {sg13g2_pr/rppd.sym} 1220 90 0 0 {name=Re4
+w=3u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=66
+}
+C {lab_pin.sym} 1220 60 0 1 {name=lre4t lab=e4}
+C {lab_pin.sym} 1220 120 3 0 {name=lre4b lab=vss}
+C {sg13g2_pr/rppd.sym} 1520 90 0 0 {name=Re5
+w=3u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=66
+}
+C {lab_pin.sym} 1520 60 0 1 {name=lre5t lab=e5}
+C {lab_pin.sym} 1520 120 3 0 {name=lre5b lab=vss}
+C {sg13g2_pr/rppd.sym} 1820 90 0 0 {name=Re6
+w=3u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=66
+}
+C {lab_pin.sym} 1820 60 0 1 {name=lre6t lab=e6}
+C {lab_pin.sym} 1820 120 3 0 {name=lre6b lab=vss}
+C {sg13g2_pr/rppd.sym} 2120 90 0 0 {name=Re7
+w=3u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=66
+}
+C {lab_pin.sym} 2120 60 0 1 {name=lre7t lab=e7}
+C {lab_pin.sym} 2120 120 3 0 {name=lre7b lab=vss}
+C {sg13g2_pr/rppd.sym} 2420 90 0 0 {name=Re8
+w=3u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=66
+}
+C {lab_pin.sym} 2420 60 0 1 {name=lre8t lab=e8}
+C {lab_pin.sym} 2420 120 3 0 {name=lre8b lab=vss}
+T {Re1 to Re8 are 3u x 0.5u (about 66 ohm), so the DC
+drop Ic Re is about kT/q at idle and the rectified
+current under drive is held in check} 100 150 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 720 760 0 0 {name=Res1
+w=3u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=66
+}
+C {lab_pin.sym} 720 730 0 1 {name=lres1t lab=es}
+C {lab_pin.sym} 720 790 0 1 {name=lres1b lab=es1}
+C {sg13g2_pr/rppd.sym} 810 760 0 0 {name=Res2
+w=3u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=66
+}
+C {lab_pin.sym} 810 730 0 1 {name=lres2t lab=es1}
+C {lab_pin.sym} 810 790 0 1 {name=lres2b lab=es2}
+C {sg13g2_pr/rppd.sym} 900 760 0 0 {name=Res3
+w=3u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=66
+}
+C {lab_pin.sym} 900 730 0 1 {name=lres3t lab=es2}
+C {lab_pin.sym} 900 790 0 1 {name=lres3b lab=es3}
+C {sg13g2_pr/rppd.sym} 990 760 0 0 {name=Res4
+w=3u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=66
+}
+C {lab_pin.sym} 990 730 0 1 {name=lres4t lab=es3}
+C {lab_pin.sym} 990 790 0 1 {name=lres4b lab=es4}
+C {sg13g2_pr/rppd.sym} 1080 760 0 0 {name=Res5
+w=3u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=66
+}
+C {lab_pin.sym} 1080 730 0 1 {name=lres5t lab=es4}
+C {lab_pin.sym} 1080 790 0 1 {name=lres5b lab=vss}
+T {five Re units in series, the
+inverse of Q2's 1/5 area} 720 820 0 0 0.25 0.25 {}
+C {lab_pin.sym} 360 30 0 1 {name=lq1sub1 lab=vss}
+C {lab_pin.sym} 660 30 0 1 {name=lq1sub2 lab=vss}
+C {lab_pin.sym} 960 30 0 1 {name=lq1sub3 lab=vss}
+C {lab_pin.sym} 1260 30 0 1 {name=lq1sub4 lab=vss}
+C {lab_pin.sym} 1560 30 0 1 {name=lq1sub5 lab=vss}
+C {lab_pin.sym} 1860 30 0 1 {name=lq1sub6 lab=vss}
+C {lab_pin.sym} 2160 30 0 1 {name=lq1sub7 lab=vss}
+C {lab_pin.sym} 2460 30 0 1 {name=lq1sub8 lab=vss}
