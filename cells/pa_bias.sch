@@ -874,122 +874,122 @@ C {lab_pin.sym} 1600 2170 1 0 {name=l205 lab=m}
 C {lab_pin.sym} 1600 2230 3 0 {name=l206 lab=vss}
 T {STACK BALLAST AND BYPASS} 100 2400 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 200 2560 0 0 {name=Red2a1
-w=3u
+w=5u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=66
+value=38
 }
 C {lab_pin.sym} 200 2530 0 1 {name=lred2a1t lab=ed2a}
 C {lab_pin.sym} 200 2590 0 1 {name=lred2a1b lab=ed2a1}
 C {sg13g2_pr/rppd.sym} 290 2560 0 0 {name=Red2a2
-w=3u
+w=5u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=66
+value=38
 }
 C {lab_pin.sym} 290 2530 0 1 {name=lred2a2t lab=ed2a1}
 C {lab_pin.sym} 290 2590 0 1 {name=lred2a2b lab=ed2a2}
 C {sg13g2_pr/rppd.sym} 380 2560 0 0 {name=Red2a3
-w=3u
+w=5u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=66
+value=38
 }
 C {lab_pin.sym} 380 2530 0 1 {name=lred2a3t lab=ed2a2}
 C {lab_pin.sym} 380 2590 0 1 {name=lred2a3b lab=ed2a3}
 C {sg13g2_pr/rppd.sym} 470 2560 0 0 {name=Red2a4
-w=3u
+w=5u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=66
+value=38
 }
 C {lab_pin.sym} 470 2530 0 1 {name=lred2a4t lab=ed2a3}
 C {lab_pin.sym} 470 2590 0 1 {name=lred2a4b lab=ed2a4}
 C {sg13g2_pr/rppd.sym} 560 2560 0 0 {name=Red2a5
-w=3u
+w=5u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=66
+value=38
 }
 C {lab_pin.sym} 560 2530 0 1 {name=lred2a5t lab=ed2a4}
 C {lab_pin.sym} 560 2590 0 1 {name=lred2a5b lab=vss}
 C {sg13g2_pr/rppd.sym} 200 2760 0 0 {name=Red2b1
-w=3u
+w=5u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=66
+value=38
 }
 C {lab_pin.sym} 200 2730 0 1 {name=lred2b1t lab=ed2b}
 C {lab_pin.sym} 200 2790 0 1 {name=lred2b1b lab=ed2b1}
 C {sg13g2_pr/rppd.sym} 290 2760 0 0 {name=Red2b2
-w=3u
+w=5u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=66
+value=38
 }
 C {lab_pin.sym} 290 2730 0 1 {name=lred2b2t lab=ed2b1}
 C {lab_pin.sym} 290 2790 0 1 {name=lred2b2b lab=ed2b2}
 C {sg13g2_pr/rppd.sym} 380 2760 0 0 {name=Red2b3
-w=3u
+w=5u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=66
+value=38
 }
 C {lab_pin.sym} 380 2730 0 1 {name=lred2b3t lab=ed2b2}
 C {lab_pin.sym} 380 2790 0 1 {name=lred2b3b lab=ed2b3}
 C {sg13g2_pr/rppd.sym} 470 2760 0 0 {name=Red2b4
-w=3u
+w=5u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=66
+value=38
 }
 C {lab_pin.sym} 470 2730 0 1 {name=lred2b4t lab=ed2b3}
 C {lab_pin.sym} 470 2790 0 1 {name=lred2b4b lab=ed2b4}
 C {sg13g2_pr/rppd.sym} 560 2760 0 0 {name=Red2b5
-w=3u
+w=5u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=66
+value=38
 }
 C {lab_pin.sym} 560 2730 0 1 {name=lred2b5t lab=ed2b4}
 C {lab_pin.sym} 560 2790 0 1 {name=lred2b5b lab=vss}

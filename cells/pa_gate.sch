@@ -27,8 +27,15 @@ T {drives only the gates of the
 pa_bias switches, with the pmos
 twice as wide for equal edges} 1320 -60 0 0 0.25 0.25 {}
 T {four 50 x 50 um plates, 15 pF, each behind
-about 20 ohm to damp its resonance
-with the ground return} 1740 -60 0 0 0.25 0.25 {}
+about 87 ohm, 22 ohm in all. At 5 ohm the plates
+and the ground return made a parallel resonance
+near 3.3 GHz that raised vss and pulled K below 1} 1740 -60 0 0 0.25 0.25 {}
+T {CASCODE GATE BYPASS} 2500 -540 0 0 0.4 0.4 {}
+T {Ccg1 and Ccg2 (2 x 50u x 50u, 7.5 pF) hold M1's gate
+to vdd. Returned to vss they resonated with the
+ground return near 4 GHz and K fell to 0.1} 2860 -330 0 0 0.25 0.25 {}
+T {about 2 ohm, damps the bypass
+with little loss of its hold} 2380 -330 0 1 0.25 0.25 {}
 N 400 -400 400 -370 {lab=vdd}
 N 400 -340 460 -340 {lab=vdd}
 N 400 -310 400 -295 {lab=top}
@@ -74,6 +81,7 @@ N 1700 -110 1900 -110 {lab=vss}
 N 1900 -110 2100 -110 {lab=vss}
 N 2100 -110 2300 -110 {lab=vss}
 N 1700 -110 1700 -80 {lab=vss}
+N 2600 -270 2760 -270 {lab=cgb}
 C {iopin.sym} -40 -420 0 0 {name=p1 lab=vdd sim_pinnumber=1}
 C {iopin.sym} -40 -390 0 0 {name=p2 lab=vss sim_pinnumber=2}
 C {ipin.sym} -40 -360 0 0 {name=p3 lab=pd sim_pinnumber=3}
@@ -216,42 +224,70 @@ spiceprefix=X
 C {lab_pin.sym} 1700 -260 3 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 1700 -80 3 0 {name=l23 lab=vss}
 C {sg13g2_pr/rppd.sym} 1700 -200 0 0 {name=Rdec1
-w=10u
-l=0.5u
+w=2u
+l=0.4u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=20
+value=87
 }
 C {sg13g2_pr/rppd.sym} 1900 -200 0 0 {name=Rdec2
-w=10u
-l=0.5u
+w=2u
+l=0.4u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=20
+value=87
 }
 C {sg13g2_pr/rppd.sym} 2100 -200 0 0 {name=Rdec3
-w=10u
-l=0.5u
+w=2u
+l=0.4u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=20
+value=87
 }
 C {sg13g2_pr/rppd.sym} 2300 -200 0 0 {name=Rdec4
-w=10u
-l=0.5u
+w=2u
+l=0.4u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=20
+value=87
 }
+C {sg13g2_pr/rppd.sym} 2600 -300 0 0 {name=Rbyp
+w=80u
+l=0.4u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=2.2
+}
+C {sg13g2_pr/cap_cmim.sym} 2600 -240 0 0 {name=Ccg1
+model=cap_cmim
+w=50e-6
+l=50e-6
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 2760 -240 0 0 {name=Ccg2
+model=cap_cmim
+w=50e-6
+l=50e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2600 -330 1 0 {name=l24 lab=cg}
+C {lab_pin.sym} 2600 -210 3 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 2760 -210 3 0 {name=l26 lab=vdd}
+C {lab_pin.sym} 2760 -270 0 1 {name=l27 lab=cgb}

@@ -25,9 +25,9 @@ T {Nx=1, 1/40 of Q1,
 collector on q} 700 680 0 0 0.25 0.25 {}
 T {ten 150u/0.45u ng=30 units, 1.5 mm in all, so Vgs
 rises under 0.3 V from idle to the P1dB peak} 280 940 0 0 0.25 0.25 {}
-T {Ccg1 and Ccg2 (2 x 50u x 50u, 7.5 pF) bypass
-M1's gate, and Rd (a few ohm) damps their
-resonance with the ground return} 2700 920 0 0 0.25 0.25 {}
+T {M1's gate is bypassed to vdd in pa_gate,
+because a bypass to vss returns through the
+ground inductance and makes the cascode unstable} 2700 920 0 0 0.25 0.25 {}
 T {about 1 kohm with 2 pF lowers S22
 enough for K above 1 and costs
 about 0.3 dB of gain} 400 1460 0 0 0.25 0.25 {}
@@ -95,9 +95,6 @@ N 1820 1100 1910 1100 {lab=vss}
 N 2070 1100 2160 1100 {lab=vss}
 N 2320 1100 2410 1100 {lab=vss}
 N 2570 1100 2660 1100 {lab=vss}
-N 2800 1100 2800 1130 {lab=cgd}
-N 2800 1130 2920 1130 {lab=cgd}
-N 2920 1130 3040 1130 {lab=cgd}
 N 300 1500 300 1520 {lab=st}
 N 300 1520 300 1540 {lab=st}
 C {ipin.sym} -200 -440 0 0 {name=p1 lab=rfin sim_pinnumber=1}
@@ -534,34 +531,6 @@ C {lab_pin.sym} 2570 1070 1 0 {name=l86 lab=rfout}
 C {lab_pin.sym} 2530 1100 0 0 {name=l87 lab=cg}
 C {lab_pin.sym} 2570 1130 3 0 {name=l88 lab=x}
 C {lab_pin.sym} 2660 1100 0 1 {name=l89 lab=vss}
-C {sg13g2_pr/rppd.sym} 2800 1070 0 0 {name=Rd
-w=40u
-l=0.4u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=4.4
-}
-C {sg13g2_pr/cap_cmim.sym} 2920 1160 0 0 {name=Ccg1
-model=cap_cmim
-w=50u
-l=50u
-m=1
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cmim.sym} 3040 1160 0 0 {name=Ccg2
-model=cap_cmim
-w=50u
-l=50u
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 2800 1040 1 0 {name=l90 lab=cg}
-C {lab_pin.sym} 2800 1130 0 0 {name=l91 lab=cgd}
-C {lab_pin.sym} 2920 1190 3 0 {name=l92 lab=vss}
-C {lab_pin.sym} 3040 1190 3 0 {name=l93 lab=vss}
 C {sg13g2_pr/rppd.sym} 300 1470 0 0 {name=Rst
 w=1u
 l=3.3u
@@ -611,161 +580,161 @@ C {lab_pin.sym} 1600 1500 3 0 {name=l102 lab=vss}
 C {lab_pin.sym} 1750 1440 1 0 {name=l103 lab=vb}
 C {lab_pin.sym} 1750 1500 3 0 {name=l104 lab=vss}
 C {sg13g2_pr/rppd.sym} 320 90 0 0 {name=Re1
-w=3u
+w=5u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=66
+value=38
 }
 C {lab_pin.sym} 320 60 0 1 {name=lre1t lab=e1}
 C {lab_pin.sym} 320 120 3 0 {name=lre1b lab=vss}
 C {sg13g2_pr/rppd.sym} 620 90 0 0 {name=Re2
-w=3u
+w=5u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=66
+value=38
 }
 C {lab_pin.sym} 620 60 0 1 {name=lre2t lab=e2}
 C {lab_pin.sym} 620 120 3 0 {name=lre2b lab=vss}
 C {sg13g2_pr/rppd.sym} 920 90 0 0 {name=Re3
-w=3u
+w=5u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=66
+value=38
 }
 C {lab_pin.sym} 920 60 0 1 {name=lre3t lab=e3}
 C {lab_pin.sym} 920 120 3 0 {name=lre3b lab=vss}
 C {sg13g2_pr/rppd.sym} 1220 90 0 0 {name=Re4
-w=3u
+w=5u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=66
+value=38
 }
 C {lab_pin.sym} 1220 60 0 1 {name=lre4t lab=e4}
 C {lab_pin.sym} 1220 120 3 0 {name=lre4b lab=vss}
 C {sg13g2_pr/rppd.sym} 1520 90 0 0 {name=Re5
-w=3u
+w=5u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=66
+value=38
 }
 C {lab_pin.sym} 1520 60 0 1 {name=lre5t lab=e5}
 C {lab_pin.sym} 1520 120 3 0 {name=lre5b lab=vss}
 C {sg13g2_pr/rppd.sym} 1820 90 0 0 {name=Re6
-w=3u
+w=5u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=66
+value=38
 }
 C {lab_pin.sym} 1820 60 0 1 {name=lre6t lab=e6}
 C {lab_pin.sym} 1820 120 3 0 {name=lre6b lab=vss}
 C {sg13g2_pr/rppd.sym} 2120 90 0 0 {name=Re7
-w=3u
+w=5u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=66
+value=38
 }
 C {lab_pin.sym} 2120 60 0 1 {name=lre7t lab=e7}
 C {lab_pin.sym} 2120 120 3 0 {name=lre7b lab=vss}
 C {sg13g2_pr/rppd.sym} 2420 90 0 0 {name=Re8
-w=3u
+w=5u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=66
+value=38
 }
 C {lab_pin.sym} 2420 60 0 1 {name=lre8t lab=e8}
 C {lab_pin.sym} 2420 120 3 0 {name=lre8b lab=vss}
-T {Re1 to Re8 are 3u x 0.5u (about 66 ohm), so the DC
-drop Ic Re is about kT/q at idle and the rectified
-current under drive is held in check} 100 150 0 0 0.25 0.25 {}
+T {Re1 to Re8 are 5u x 0.5u (about 38 ohm); the DC drop
+Ic Re holds the rectified current under drive in
+check, and the RF degeneration flattens the gain} 100 150 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 720 760 0 0 {name=Res1
-w=3u
+w=5u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=66
+value=38
 }
 C {lab_pin.sym} 720 730 0 1 {name=lres1t lab=es}
 C {lab_pin.sym} 720 790 0 1 {name=lres1b lab=es1}
 C {sg13g2_pr/rppd.sym} 810 760 0 0 {name=Res2
-w=3u
+w=5u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=66
+value=38
 }
 C {lab_pin.sym} 810 730 0 1 {name=lres2t lab=es1}
 C {lab_pin.sym} 810 790 0 1 {name=lres2b lab=es2}
 C {sg13g2_pr/rppd.sym} 900 760 0 0 {name=Res3
-w=3u
+w=5u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=66
+value=38
 }
 C {lab_pin.sym} 900 730 0 1 {name=lres3t lab=es2}
 C {lab_pin.sym} 900 790 0 1 {name=lres3b lab=es3}
 C {sg13g2_pr/rppd.sym} 990 760 0 0 {name=Res4
-w=3u
+w=5u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=66
+value=38
 }
 C {lab_pin.sym} 990 730 0 1 {name=lres4t lab=es3}
 C {lab_pin.sym} 990 790 0 1 {name=lres4b lab=es4}
 C {sg13g2_pr/rppd.sym} 1080 760 0 0 {name=Res5
-w=3u
+w=5u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=66
+value=38
 }
 C {lab_pin.sym} 1080 730 0 1 {name=lres5t lab=es4}
 C {lab_pin.sym} 1080 790 0 1 {name=lres5b lab=vss}
