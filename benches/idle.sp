@@ -1,7 +1,6 @@
 idle bench of pa_driver
 .include ../spice/pa_driver.spice
 .include network.spice
-.include probes.spice
 
 .param vdd=2.5
 
@@ -25,6 +24,11 @@ let iref = i(viref)
 let vsup = v(vdd)
 let iq1 = i(vchoke)
 let pd = v(pd)
+.endc
+
+.include probes.spice
+
+.control
 wrdata idle.dat icc iref vsup iq1 pd $probes
 
 * SUPPLY SWEEP

@@ -1,7 +1,6 @@
 p1db bench of pa_driver
 .include ../spice/pa_driver.spice
 .include network.spice
-.include probes.spice
 
 .param vdd=2.5
 .param tfirst=810n          ; first drive step, after the enable has settled
@@ -49,6 +48,11 @@ let vload = v(load)
 let icc = i(vicc)
 let iref = i(viref)
 let vsup = v(vdd)
+.endc
+
+.include probes.spice
+
+.control
 wrdata p1db.dat env vsrc isrc vload icc iref vsup $probes
 .endc
 .end

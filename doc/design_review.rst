@@ -37,14 +37,14 @@ under R4. "Not run yet" means exactly that: the run is planned and its result is
        idle current a sigma near 18 %, so one of 8 mismatch samples could exceed 8 mW.
      - major
      - Ratioed devices are repeated instances (Q1 as eight Nx=5, the stack, Q4, Q3d and Q3, the mirrors), and
-       the idle loop gain is about 0.18.
+       the idle loop gain is about 0.16.
      - The sign-off row pq_mismatch runs 8 fixed-seed samples. The 300-sample idle run is not run yet and stays
        on the pending list.
    * - DR4
      - The loop gain peaked above 1 between idle and P1dB drive, so the bias snapped with hysteresis and could
        latch with Q3 off.
      - major
-     - The diversion ratio R4/R5 is 1/5, which holds the loop gain near 0.2. p1db ends with a no-RF step that
+     - The diversion ratio R4/R5 is 1/5, which holds the loop gain near 0.16 at idle. p1db ends with a no-RF step that
        must return within 2 %, and sparam compares its .op with an enable transient.
      - The loopgain bench (loop broken at q, Q2's current swept from zero past Ia) runs in CI at every corner
        under the own row loop_gain (at most 0.8). The up and down drive sweep is not run yet.
@@ -66,8 +66,8 @@ under R4. "Not run yet" means exactly that: the run is planned and its result is
      - Inductor loss as a parallel resistance holds Q 15 only at 2.44 GHz, so K above 4 GHz leaned on loss, and
        Ccg with the 0.15 nH ground return is series-resonant at 4 to 6 GHz.
      - major
-     - K and mu are taken with lossless networks and gain with the stated Q. Ccg has a series damping resistor
-       of a few ohms.
+     - K and mu are taken with lossless networks and gain with the stated Q. Ccg bypasses cg to vdd, not to
+       vss, through about 2 ohm, so its current does not return through the ground inductance.
      - sparam prints k_min and mu_min with their frequencies at every corner. tests/test_network.py holds the
        bench's inductor to Q 15 within 0.5 at 2.44 GHz.
    * - R4.1

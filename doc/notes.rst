@@ -16,41 +16,53 @@ Ccg damping resistor set the reverse isolation
 ----------------------------------------------
 
 With about 19 ohm in series with Ccg, M1's gate followed its drain through Cgd, S12 was -34 dB and K fell to 0.5 at
-2.44 GHz in our first small-signal runs. A few ohms (rppd 40 x 0.4 um) bring S12 to about -38 dB. The resistor stays,
-because the architecture needs it against the resonance of Ccg with the ground return.
+2.44 GHz in our first small-signal runs. A few ohms bring S12 to about -38 dB. The damping resistor is now about 2 ohm
+(rppd 80 x 0.4 um) beside Ccg in pa_gate, for the reason in the stability entry below.
 
-Gain expansion and bias runaway under drive (open)
---------------------------------------------------
+Gain expansion and bias runaway under drive
+-------------------------------------------
 
-With the first-cut ballast (about 5.2 kohm per Q1 unit) the gain rises from about 18 dB at -30 dBm to about 27 dB
-at -12 dBm, and the supply current reaches 50 mA at tt and 65 mA at ff_cold before the stage compresses. At 2.75 V
-the drain then swings far enough to put about 4 V across M1, against the 3.3 V limit.
+With the first-cut ballast (about 5.2 kohm per Q1 unit, no emitter ballast) the gain rose from about 18 dB at
+-30 dBm to about 27 dB at -12 dBm, and the supply current reached 50 mA at tt and 65 mA at ff_cold before the stage
+compressed. At 2.75 V the drain then swung far enough to put about 4 V across M1, against the 3.3 V limit.
 
-The cause is that Q1's base is fed from a nearly stiff voltage. The npn13G2 card gives a current gain of 320 to 2200
-over the corners at Q1's idle density, so the ballast drop Ib x Rb is a small fraction of kT/q, and the rectified
-collector current grows with drive unchecked. Flat gain needs Ib x Rb of about kT/q, which is 80 to 170 kohm per unit
-at tt. What we tried at the typical corner:
+Two causes added up. First, the npn13G2 card gives a current gain of 320 to 2200 over the corners at Q1's idle
+density, so a base ballast drop Ib x Rb stays far below kT/q, and the rectified collector current grows with drive
+unchecked. Second, RF leaked back through the ballast onto vb, and the follower Q4, which can source but only sink
+its 100 uA bleed, peak-detected it and raised vb by up to 0.24 V under drive.
+
+What we tried at the typical corner, with our own stepped-drive runs:
 
 - Rb of 21, 42 and 84 kohm with smaller coupling caps: expansion fell from 7 to 4.6 dB, but the input lost the loss
-  that held K above 1 (K 0.7 at 0.8 GHz), and above about 100 kohm the stage oscillated near 2.7 GHz. The base node
-  time constant Rb x (Cc + Cbe) also reaches 60 to 170 ns, too slow for 200 ns drive steps.
-- An emitter resistor per unit, bypassed at RF by 5 or 10 pF: K fell below 1 near 1 GHz, because a capacitive
+  that held K above 1, above about 100 kohm the stage oscillated near 2.7 GHz, and the base node time constant
+  Rb x (Cc + Cbe) reached 60 to 170 ns, too slow for 200 ns drive steps.
+- An emitter resistor per unit bypassed at RF by 5 or 10 pF: K fell below 1 near 1 GHz, because a capacitive
   emitter gives the base a negative input resistance.
-- A series resistor per unit between the coupling cap and the base: it costs small-signal gain and leaves the
-  large-signal gain where it was, so the expansion grows.
+- A series resistor per unit between the coupling cap and the base: small-signal gain fell and the large-signal
+  gain did not, so the expansion grew.
+- An unbypassed emitter resistor per unit, with vb and q bypassed to vss: this is the fix.
 
-The rows that this sets (op1db, pae, vce_peak, vds_peak) stay on the pending list with their best figures.
+Each Q1 unit now has an emitter ballast Re (38 ohm), Q2 and each Qd2 device have five Re units in series, so the
+current ratios of the stack still hold, and vb (5 pF) and q (2 pF) are bypassed so that neither Q4 nor Q3d sees the
+RF. The base ballast went up to about 20 kohm, which no longer has to hold the current and costs less input loss.
+In the stepped-drive runs at tt the expansion fell to 1 to 3 dB and P1dB to 10 to 13 dBm, with M1's peak Vds near
+2.2 to 2.4 V at 2.5 V. The RF degeneration costs about 3 dB of small-signal gain, so the gain margin at ss_hot is the
+open question now.
 
-Stability with the bench's networks (open)
-------------------------------------------
+Stability with the bench's networks
+-----------------------------------
 
-With our own ideal matching networks the first cut had K above 1.4 and mu above 1.01 at tt. With the bench's
-networks (input L-match with a shunt arm, 7.6 nH choke, 5 pF block) the sparam bench gives k_min 0.12 at 3.96 GHz and
-mu_min 0.76 at 4.2 GHz. The input is almost lossless there (|S11| up to 0.996), so small changes of the networks
-move K a lot. The rows k_min and mu_min stay pending.
+With our own ideal matching networks the first cut had K above 1.4 at tt, but with the bench's networks the sparam
+bench gave k_min 0.12 at 3.96 GHz and mu_min 0.76 at 4.2 GHz. With lossless networks K does not depend on the
+matching values, so the cause is in the cells. Ccg bypassed M1's gate to vss, and its current returned through the
+0.15 nH ground return, near 4 GHz M1's gate was no longer at RF ground. Ccg (7.5 pF with about 2 ohm) now sits in
+pa_gate and bypasses cg to vdd. The decoupling plates got about 87 ohm each, because at 5 ohm in all they formed a
+parallel resonance with the ground return near 3.3 GHz that raised vss. K at tt came to 1.4 and mu to 1.01. The
+fix relies on vdd being an RF ground, and it held with 0.15 nH in series with vdd in a side run.
 
 Transient run time
 ------------------
 
 A 2.7 us stepped-drive run with every node saved took 19 minutes and 2.2 GB. Saving only the nodes that the
-measurement reads and keeping the maximum step at 10 to 20 ps brings a p1db run to a few minutes.
+measurement reads cut the memory. The step size under drive is set by ngspice's error control at reltol 1e-4
+(4 to 9 ps), not by the maximum step, so a p1db run still takes PLACEHOLDER_P1DB.
