@@ -3,13 +3,15 @@ p1db bench of pa_driver
 .include network.spice
 
 .param vdd=2.5
-.param tfirst=810n          ; first drive step, after the enable has settled
-.param tstep=200n
+.param tfirst=100n          ; first drive step, after one no-RF step
+.param tstep=100n           ; five times the slowest bias time constant, the base ballast with its coupling cap
 
 xdut rfin rfout vdd vss iref pd pa_driver
 
 * STIMULUS
-vpd pddrive 0 pwl(0 {vdd} 10n {vdd} 11n 0)
+* The driver starts enabled at its operating point. The settle bench covers the enable itself, and sparam
+* checks the operating point against an enable transient.
+vpd pddrive 0 dc 0
 venvelope envelope 0 pwl(0 0 {tfirst} 0
 + {tfirst+0*tstep+1n} {amplitude(-25)} {tfirst+1*tstep} {amplitude(-25)}
 + {tfirst+1*tstep+1n} {amplitude(-20)} {tfirst+2*tstep} {amplitude(-20)}
@@ -39,7 +41,7 @@ brf generator 0 v = v(envelope)*sin(2*pi*f0*time)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 10p 4810n 0 10p
+tran 10p 2100n 0 10p
 
 let env = v(envelope)
 let vsrc = v(source)
