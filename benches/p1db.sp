@@ -5,6 +5,7 @@ p1db bench of pa_driver
 .param vdd=2.5
 .param tfirst=100n          ; first drive step, after one no-RF step
 .param tstep=100n           ; five times the slowest bias time constant, the base ballast with its coupling cap
+* The last no-RF step runs 300 ns, because the bias takes longer to come back from deep compression.
 
 xdut rfin rfout vdd vss iref pd pa_driver
 
@@ -41,7 +42,7 @@ brf generator 0 v = v(envelope)*sin(2*pi*f0*time)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 10p 2100n 0 10p
+tran 10p 2300n 0 10p
 
 let env = v(envelope)
 let vsrc = v(source)
