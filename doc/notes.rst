@@ -65,4 +65,33 @@ Transient run time
 
 A 2.7 us stepped-drive run with every node saved took 19 minutes and 2.2 GB. Saving only the nodes that the
 measurement reads cut the memory. The step size under drive is set by ngspice's error control at reltol 1e-4
-(4 to 9 ps), not by the maximum step, so a p1db run still takes PLACEHOLDER_P1DB.
+(4 to 9 ps), not by the maximum step. A p1db run with 200 ns steps and an 800 ns enable ran past 20 minutes at tt.
+We now start p1db enabled at its operating point (settle covers the enable, and sparam checks the operating point
+against an enable transient) and hold each step 100 ns, five times the slowest bias time constant (the base
+ballast with its coupling cap, about 20 ns). Device probes are formed after the run from saved nodes instead of
+B-sources, and KLU is used. A p1db run still takes about 20 CPU minutes, which sets the length of CI.
+
+Recovery from deep compression (open)
+-------------------------------------
+
+After the +5 dBm step the supply current of the last no-RF step was still moving by 16 to 38 % between its last two
+20 ns windows at 100 ns, and p1db failed its own settling check. The last no-RF step now runs 300 ns. Whether that
+is enough is seen in the next whole run.
+
+Operating point at ff_cold in power-down
+----------------------------------------
+
+Every bench that starts with pd high failed its operating point at ff_cold with a singular matrix at the emitter
+nodes of Qd2 and Q2. With pd high these nodes sit between junctions that carry no current, and at -20 C their
+leakage is far below ngspice's gmin. A shunt of 1e12 ohm from every node (option rshunt) fixes it and loads no
+node measurably.
+
+Time step too small at the hot corners under deep drive (open)
+--------------------------------------------------------------
+
+At ss_hot and ff_hot the p1db transient stops at the +4 dBm step with 'timestep too small' in Q1's VBIC model.
+The kit's decoupling resistors report a voltage above their vmax at the same time, so vss bounces hard on the
+ground return there. A looser reltol, trapezoidal integration and a larger gmin all stopped at the same point.
+P1dB lies below 0 dBm of drive at every corner that finished, so the cause is past the range that the rows need,
+but the run gives no figure, and the p1db rows stay pending.
+

@@ -27,7 +27,8 @@ ground are lumped elements of the testbench, each with a stated Q.
 ## Results
 
 All figures below come from the schematic (the xschem cells with estimated wire loads) in ngspice, from the
-`signoff run` of the commit before the last one, and from no extracted layout or model. The limits are the
+`signoff run` of commit eaa947b (stopped before its p1db runs at ff_cold and ff_hot with 2.75 V finished), and from
+no extracted layout or model. The limits are the
 specification's. Rows not met are on signoff/pending with their reasons.
 
 | Row | Limit | tt | Worst corner | Status |
