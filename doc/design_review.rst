@@ -31,7 +31,8 @@ under R4. "Not run yet" means exactly that: the run is planned and its result is
      - Q2's collector is q, Q3 has an sg13_hv_nmos cascode with its gate on cg, and Q4's collector reaches vdd
        through a diode-connected pmos.
      - p1db at 2.75 V at every corner prints the peak Vce of every npn13G2 and the peak Vds of every sg13_hv
-       device, naming the device. The idle bench prints every npn13G2's Vce.
+       device, naming the device. The idle bench prints every npn13G2's Vce. At ss_hot and ff_hot the p1db run
+       stops before it prints (see the design notes), so those corners are open.
    * - DR3
      - With single-instance stack and follower devices, the 10 % area sigma of each npn13G2 instance gave Q1's
        idle current a sigma near 18 %, so one of 8 mismatch samples could exceed 8 mW.
@@ -61,7 +62,8 @@ under R4. "Not run yet" means exactly that: the run is planned and its result is
      - M1 is 1.5 mm wide. The divider's lower leg is a replica of M1 on Rbot and a diode-connected npn13G2, so
        Q1's idle Vce is one Vbe plus the drop on Rbot.
      - p1db prints Q1's least Vce (q1_vce_min_v) and M1's Vgs excursion (m1_vgs_swing_v) at every corner,
-       the ss corners included.
+       the ss corners included. In the run of commit eaa947b Q1's least Vce at P1dB drive was 0.18 V at ss_cold
+       against the 0.45 V aim, so Q1 saturates on its current peaks. This stays open with the p1db rows.
    * - DR7
      - Inductor loss as a parallel resistance holds Q 15 only at 2.44 GHz, so K above 4 GHz leaned on loss, and
        Ccg with the 0.15 nH ground return is series-resonant at 4 to 6 GHz.
