@@ -62,7 +62,7 @@ under R4. "Not run yet" means exactly that: the run is planned and its result is
      - M1 is 1.5 mm wide. The divider's lower leg is a replica of M1 on Rbot and a diode-connected npn13G2, so
        Q1's idle Vce is one Vbe plus the drop on Rbot.
      - p1db prints Q1's least Vce (q1_vce_min_v) and M1's Vgs excursion (m1_vgs_swing_v) at every corner,
-       the ss corners included. In the run of commit eaa947b Q1's least Vce at P1dB drive was 0.18 V at ss_cold
+       the ss corners included. In the signoff run of commit 6438fdc Q1's least Vce at P1dB drive was 0.18 V at ss_cold
        against the 0.45 V aim, so Q1 saturates on its current peaks. This stays open with the p1db rows.
    * - DR7
      - Inductor loss as a parallel resistance holds Q 15 only at 2.44 GHz, so K above 4 GHz leaned on loss, and

@@ -27,8 +27,7 @@ ground are lumped elements of the testbench, each with a stated Q.
 ## Results
 
 All figures below come from the schematic (the xschem cells with estimated wire loads) in ngspice, from the
-`signoff run` of commit eaa947b (stopped before its p1db runs at ff_cold and ff_hot with 2.75 V finished), and from
-no extracted layout or model. The limits are the
+whole `signoff run` of commit 6438fdc in a clean clone, and from no extracted layout or model. The limits are the
 specification's. Rows not met are on signoff/pending with their reasons.
 
 | Row | Limit | tt | Worst corner | Status |
@@ -37,11 +36,11 @@ specification's. Rows not met are on signoff/pending with their reasons.
 | Small-signal gain S21 (sparam) | at least 14 dB | 14.99 dB | 11.92 dB at ss_hot | missed at ss_hot |
 | Rollett K, 0.5 to 10 GHz, lossless networks | above 1 | 1.41 | 1.20 at ss_cold | met |
 | mu, 0.5 to 10 GHz, lossless networks | above 1 | 1.014 | 1.011 at ss_cold | met |
-| Output P1dB (p1db) | at least 8 dBm | 13.2 dBm (1) | 11.7 dBm at ss_cold (1), none at the hot corners (2) | open |
-| PAE at P1dB | at least 15 % | 33.6 % (1) | 32.0 % at ss_cold (1) | open |
-| Supply current at P1dB over idle | at least 3 | 9.5 (1) | 8.4 at ss_cold (1) | open |
-| Peak npn13G2 Vce at 2.75 V | at most 1.5 V | 1.40 V (1) | 1.53 V at ff_cold (1) | open |
-| Peak sg13_hv Vds at 2.75 V | at most 3.3 V | 2.91 V (1) | 3.29 V at ff_cold (1) | open |
+| Output P1dB (p1db) | at least 8 dBm | 13.2 dBm | 11.7 dBm at ss_cold, none at the hot corners (1) | open |
+| PAE at P1dB | at least 15 % | 33.6 % | 32.0 % at ss_cold (1) | open |
+| Supply current at P1dB over idle | at least 3 | 9.5 | 8.4 at ss_cold (1) | open |
+| Peak npn13G2 Vce at 2.75 V | at most 1.5 V | 1.40 V | 1.53 V at ff_cold (1) | open |
+| Peak sg13_hv Vds at 2.75 V | at most 3.3 V | 2.91 V | 3.29 V at ff_cold (1) | open |
 | Quiescent power (idle) | at most 8 mW | 6.38 mW | | met |
 | Quiescent power, 8 mismatch samples | at most 8 mW | 7.18 mW highest | | met |
 | Bias settled after pd falls (settle) | at most 1000 ns | 129 ns | 197 ns at ss_cold | met |
@@ -49,9 +48,8 @@ specification's. Rows not met are on signoff/pending with their reasons.
 | Q1 idle current over 2.25 to 2.75 V (idle) | at most 10 % | 8.7 % | 9.1 % at ff_cold | met |
 | Model against transistors | at most 0.5 dB | | | not built yet |
 
-(1) Read by rfmeas from the p1db run's data with the check of its last no-RF step left out, because that step had
-not settled within 100 ns. (2) At ss_hot and ff_hot the transient stops with 'timestep too small' in Q1 at the
-+4 dBm step.
+(1) At ss_hot and ff_hot the p1db transient stops with 'timestep too small' in Q1 at the +4 dBm step, so the
+worst corner is taken over tt, ss_cold and ff_cold only, and the row stays open.
 
 ## Build and test
 
