@@ -10,7 +10,7 @@ xdut rfin rfout vdd vss iref pd pa_driver
 vpd pddrive 0 pwl(0 {vdd} 10n {vdd} 11n 0)
 vgenerator generator 0 dc 0
 
-.save v(vdd) v(pd) i(vicc) i(viref) i(vchoke)
+.save v(supply) v(pd) i(vicc) i(viref) i(vchoke)
 
 .control
 set wr_singlescale
@@ -21,7 +21,7 @@ option numdgt=10
 tran 1n 1.2u 0 1n
 let icc = i(vicc)
 let iref = i(viref)
-let vsup = v(vdd)
+let vsup = v(supply)
 let iq1 = i(vchoke)
 let pd = v(pd)
 .endc

@@ -11,12 +11,16 @@
 .param rchoke=0.2           ; DC resistance of the choke
 .param cblock=5p            ; output DC block
 .param lground=0.15n        ; ground return of the vss pin
+.param lsupply=0.15n        ; bond wire of the vdd pin
 .param irefdc=50u
 .func amplitude(dbm) {sqrt(0.4*pwr(10, dbm/10))}   ; open-circuit peak volts for dBm available from 50 ohm
 
 * SUPPLY AND REFERENCE
+* The board supply feeds the vdd pin through its bond wire and the choke directly, so M1's gate bypass to vdd
+* sees the same package as the ground return.
 vsupply supply 0 dc {vdd}
-vicc supply vdd dc 0
+vicc supply board dc 0
+lsupply board vdd {lsupply}
 viref supply irefsupply dc 0
 iiref irefsupply iref dc {irefdc}
 riref irefsupply iref 1meg
@@ -30,7 +34,7 @@ cinshunt rfin inshuntesr {cinshunt}
 rcinshunt inshuntesr 0 {1/(qcap*omega0*cinshunt)}
 
 * CHOKE AND OUTPUT MATCH
-rchoke vdd chokedc {rchoke}
+rchoke board chokedc {rchoke}
 vchoke chokedc chokein dc 0
 lchoke chokein rfout {lchoke}
 rlchoke chokein rfout {qind*omega0*lchoke}

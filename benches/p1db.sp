@@ -36,7 +36,7 @@ venvelope envelope 0 pwl(0 0 {tfirst} 0
 + {tfirst+19*tstep+1n} 0)
 brf generator 0 v = v(envelope)*sin(2*pi*f0*time)
 
-.save v(envelope) v(source) i(visrc) v(load) v(vdd) i(vicc) i(viref)
+.save v(envelope) v(source) i(visrc) v(load) v(supply) i(vicc) i(viref)
 
 .control
 set wr_singlescale
@@ -50,7 +50,7 @@ let isrc = i(visrc)
 let vload = v(load)
 let icc = i(vicc)
 let iref = i(viref)
-let vsup = v(vdd)
+let vsup = v(supply)
 .endc
 
 .include probes.spice

@@ -6,7 +6,7 @@
 
 .save v(xdut.xrf.x) v(xdut.xrf.e1) v(xdut.xrf.e2) v(xdut.xrf.e3) v(xdut.xrf.e4) v(xdut.xrf.e5) v(xdut.xrf.e6)
 + v(xdut.xrf.e7) v(xdut.xrf.e8) v(xdut.q) v(xdut.xrf.es) v(rfout) v(xdut.cg) v(iref) v(vss) v(xdut.xbias.pg)
-+ v(xdut.xbias.nt) v(vdd) v(xdut.xbias.z) v(xdut.xbias.m) v(xdut.xbias.ed2a) v(xdut.xbias.ed2b)
++ v(xdut.xbias.nt) v(vdd) v(xdut.xbias.z) v(xdut.m) v(xdut.xrf.ed2a) v(xdut.xrf.ed2b)
 + v(xdut.xbias.c4) v(xdut.vb) v(xdut.xbias.e3d) v(xdut.xbias.c3) v(xdut.xbias.e3) v(xdut.xgate.top)
 + v(xdut.xgate.rep) v(xdut.xgate.qd) v(xdut.pdb)
 
@@ -25,15 +25,15 @@ let vds_m1 = v(rfout) - v(xdut.xrf.x)
 let vgs_m1 = v(xdut.cg) - v(xdut.xrf.x)
 * PA_BIAS
 let vds_mr = v(iref) - v(vss)
-let vds_mt = v(xdut.xbias.pg) - v(xdut.xbias.nt)
-let vds_mten = v(xdut.xbias.nt) - v(vss)
+let vds_mt = v(xdut.xbias.nt) - v(vss)
+let vds_mten = v(xdut.xbias.pg) - v(xdut.xbias.nt)
 let vds_pd = v(vdd) - v(xdut.xbias.pg)
 let vds_poff = v(vdd) - v(xdut.xbias.pg)
 let vds_pz = v(vdd) - v(xdut.xbias.z)
 let vds_pa = v(vdd) - v(xdut.q)
-let vce_qd1 = v(xdut.xbias.z) - v(xdut.xbias.m)
-let vce_qd2a = v(xdut.xbias.m) - v(xdut.xbias.ed2a)
-let vce_qd2b = v(xdut.xbias.m) - v(xdut.xbias.ed2b)
+let vce_qd1 = v(xdut.xbias.z) - v(xdut.m)
+let vce_qd2a = v(xdut.m) - v(xdut.xrf.ed2a)
+let vce_qd2b = v(xdut.m) - v(xdut.xrf.ed2b)
 let vce_q4 = v(xdut.xbias.c4) - v(xdut.vb)
 let vds_pc4 = v(vdd) - v(xdut.xbias.c4)
 let vds_mb = v(xdut.vb) - v(vss)

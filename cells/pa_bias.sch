@@ -14,8 +14,9 @@ T {two 4u/2u diodes, 25 uA a unit,
 long L for mirror accuracy} 240 -180 0 0 0.25 0.25 {}
 T {two units fold 50 uA
 into the pmos diode} 790 -180 0 0 0.25 0.25 {}
-T {enables the folded
-branch, gate on pdb} 1340 -180 0 0 0.25 0.25 {}
+T {enable switch in Mt's
+drain, where its drop
+leaves the mirror ratio} 1340 -180 0 0 0.25 0.25 {}
 T {pmos diode, 6u/1u,
 25 uA a unit} 1640 -180 0 0 0.25 0.25 {}
 T {six units, 150 uA into z} 240 320 0 0 0.25 0.25 {}
@@ -23,9 +24,6 @@ T {ten units, 250 uA into q,
 five times Q2's idle current} 1790 320 0 0 0.25 0.25 {}
 T {Qd1 on Qd2, two Nx=1 each at 50 uA
 an emitter, Q1's density at idle} 240 820 0 0 0.25 0.25 {}
-T {five Rb units each, the ballast of an
-Nx=1 device, so Q1's ballast drop is
-copied and beta drops out} 1190 820 0 0 0.25 0.25 {}
 T {Q4 matches Qd1 at the same
 current, so vb copies Qd2} 1640 820 0 0 0.25 0.25 {}
 T {diode load holds Q4 near
@@ -73,8 +71,6 @@ N 3870 500 3960 500 {lab=vdd}
 N 4120 500 4210 500 {lab=vdd}
 N 320 1000 410 1000 {lab=vss}
 N 520 1000 610 1000 {lab=vss}
-N 770 1000 860 1000 {lab=vss}
-N 1020 1000 1110 1000 {lab=vss}
 N 1720 1000 1810 1000 {lab=vss}
 N 1920 1000 2010 1000 {lab=vss}
 N 2170 1000 2260 1000 {lab=vdd}
@@ -139,9 +135,9 @@ model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {lab_pin.sym} 870 -30 1 0 {name=l9 lab=pg}
+C {lab_pin.sym} 870 -30 1 0 {name=l9 lab=nt}
 C {lab_pin.sym} 830 0 0 0 {name=l10 lab=iref}
-C {lab_pin.sym} 870 30 3 0 {name=l11 lab=nt}
+C {lab_pin.sym} 870 30 3 0 {name=l11 lab=vss}
 C {lab_pin.sym} 960 0 0 1 {name=l12 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 0 0 0 {name=Mt2
 l=2u
@@ -153,9 +149,9 @@ model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {lab_pin.sym} 1120 -30 1 0 {name=l13 lab=pg}
+C {lab_pin.sym} 1120 -30 1 0 {name=l13 lab=nt}
 C {lab_pin.sym} 1080 0 0 0 {name=l14 lab=iref}
-C {lab_pin.sym} 1120 30 3 0 {name=l15 lab=nt}
+C {lab_pin.sym} 1120 30 3 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1210 0 0 1 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=Mten
 l=0.45u
@@ -167,9 +163,9 @@ model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {lab_pin.sym} 1420 -30 1 0 {name=l17 lab=nt}
+C {lab_pin.sym} 1420 -30 1 0 {name=l17 lab=pg}
 C {lab_pin.sym} 1380 0 0 0 {name=l18 lab=pdb}
-C {lab_pin.sym} 1420 30 3 0 {name=l19 lab=vss}
+C {lab_pin.sym} 1420 30 3 0 {name=l19 lab=nt}
 C {lab_pin.sym} 1510 0 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 0 0 0 {name=Pd1
 l=1u
@@ -441,136 +437,6 @@ C {lab_pin.sym} 520 970 1 0 {name=l97 lab=z}
 C {lab_pin.sym} 480 1000 0 0 {name=l98 lab=z}
 C {lab_pin.sym} 520 1030 3 0 {name=l99 lab=m}
 C {lab_pin.sym} 610 1000 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 750 1000 0 0 {name=Qd2a
-model=npn13G2
-spiceprefix=X
-Nx=1
-}
-C {lab_pin.sym} 770 970 1 0 {name=l101 lab=m}
-C {lab_pin.sym} 730 1000 0 0 {name=l102 lab=bd2a}
-C {lab_pin.sym} 770 1030 3 0 {name=l103 lab=ed2a}
-C {lab_pin.sym} 860 1000 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1000 1000 0 0 {name=Qd2b
-model=npn13G2
-spiceprefix=X
-Nx=1
-}
-C {lab_pin.sym} 1020 970 1 0 {name=l105 lab=m}
-C {lab_pin.sym} 980 1000 0 0 {name=l106 lab=bd2b}
-C {lab_pin.sym} 1020 1030 3 0 {name=l107 lab=ed2b}
-C {lab_pin.sym} 1110 1000 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/rppd.sym} 1250 1000 0 0 {name=Rd2a1
-w=0.5u
-l=40u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=5.2k
-}
-C {sg13g2_pr/rppd.sym} 1250 1060 0 0 {name=Rd2a2
-w=0.5u
-l=40u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=5.2k
-}
-C {sg13g2_pr/rppd.sym} 1250 1120 0 0 {name=Rd2a3
-w=0.5u
-l=40u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=5.2k
-}
-C {sg13g2_pr/rppd.sym} 1250 1180 0 0 {name=Rd2a4
-w=0.5u
-l=40u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=5.2k
-}
-C {sg13g2_pr/rppd.sym} 1250 1240 0 0 {name=Rd2a5
-w=0.5u
-l=40u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=5.2k
-}
-C {lab_pin.sym} 1250 970 1 0 {name=l109 lab=m}
-C {lab_pin.sym} 1250 1030 0 0 {name=l110 lab=rd2a1}
-C {lab_pin.sym} 1250 1090 0 0 {name=l111 lab=rd2a2}
-C {lab_pin.sym} 1250 1150 0 0 {name=l112 lab=rd2a3}
-C {lab_pin.sym} 1250 1210 0 0 {name=l113 lab=rd2a4}
-C {lab_pin.sym} 1250 1270 3 0 {name=l114 lab=bd2a}
-C {sg13g2_pr/rppd.sym} 1450 1000 0 0 {name=Rd2b1
-w=0.5u
-l=40u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=5.2k
-}
-C {sg13g2_pr/rppd.sym} 1450 1060 0 0 {name=Rd2b2
-w=0.5u
-l=40u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=5.2k
-}
-C {sg13g2_pr/rppd.sym} 1450 1120 0 0 {name=Rd2b3
-w=0.5u
-l=40u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=5.2k
-}
-C {sg13g2_pr/rppd.sym} 1450 1180 0 0 {name=Rd2b4
-w=0.5u
-l=40u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=5.2k
-}
-C {sg13g2_pr/rppd.sym} 1450 1240 0 0 {name=Rd2b5
-w=0.5u
-l=40u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=5.2k
-}
-C {lab_pin.sym} 1450 970 1 0 {name=l115 lab=m}
-C {lab_pin.sym} 1450 1030 0 0 {name=l116 lab=rd2b1}
-C {lab_pin.sym} 1450 1090 0 0 {name=l117 lab=rd2b2}
-C {lab_pin.sym} 1450 1150 0 0 {name=l118 lab=rd2b3}
-C {lab_pin.sym} 1450 1210 0 0 {name=l119 lab=rd2b4}
-C {lab_pin.sym} 1450 1270 3 0 {name=l120 lab=bd2b}
 C {sg13g2_pr/npn13G2.sym} 1700 1000 0 0 {name=Q4a
 model=npn13G2
 spiceprefix=X
@@ -873,128 +739,6 @@ C {lab_pin.sym} 1450 2230 3 0 {name=l204 lab=vss}
 C {lab_pin.sym} 1600 2170 1 0 {name=l205 lab=m}
 C {lab_pin.sym} 1600 2230 3 0 {name=l206 lab=vss}
 T {STACK BALLAST AND BYPASS} 100 2400 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 200 2560 0 0 {name=Red2a1
-w=5u
-l=0.5u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=38
-}
-C {lab_pin.sym} 200 2530 0 1 {name=lred2a1t lab=ed2a}
-C {lab_pin.sym} 200 2590 0 1 {name=lred2a1b lab=ed2a1}
-C {sg13g2_pr/rppd.sym} 290 2560 0 0 {name=Red2a2
-w=5u
-l=0.5u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=38
-}
-C {lab_pin.sym} 290 2530 0 1 {name=lred2a2t lab=ed2a1}
-C {lab_pin.sym} 290 2590 0 1 {name=lred2a2b lab=ed2a2}
-C {sg13g2_pr/rppd.sym} 380 2560 0 0 {name=Red2a3
-w=5u
-l=0.5u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=38
-}
-C {lab_pin.sym} 380 2530 0 1 {name=lred2a3t lab=ed2a2}
-C {lab_pin.sym} 380 2590 0 1 {name=lred2a3b lab=ed2a3}
-C {sg13g2_pr/rppd.sym} 470 2560 0 0 {name=Red2a4
-w=5u
-l=0.5u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=38
-}
-C {lab_pin.sym} 470 2530 0 1 {name=lred2a4t lab=ed2a3}
-C {lab_pin.sym} 470 2590 0 1 {name=lred2a4b lab=ed2a4}
-C {sg13g2_pr/rppd.sym} 560 2560 0 0 {name=Red2a5
-w=5u
-l=0.5u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=38
-}
-C {lab_pin.sym} 560 2530 0 1 {name=lred2a5t lab=ed2a4}
-C {lab_pin.sym} 560 2590 0 1 {name=lred2a5b lab=vss}
-C {sg13g2_pr/rppd.sym} 200 2760 0 0 {name=Red2b1
-w=5u
-l=0.5u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=38
-}
-C {lab_pin.sym} 200 2730 0 1 {name=lred2b1t lab=ed2b}
-C {lab_pin.sym} 200 2790 0 1 {name=lred2b1b lab=ed2b1}
-C {sg13g2_pr/rppd.sym} 290 2760 0 0 {name=Red2b2
-w=5u
-l=0.5u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=38
-}
-C {lab_pin.sym} 290 2730 0 1 {name=lred2b2t lab=ed2b1}
-C {lab_pin.sym} 290 2790 0 1 {name=lred2b2b lab=ed2b2}
-C {sg13g2_pr/rppd.sym} 380 2760 0 0 {name=Red2b3
-w=5u
-l=0.5u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=38
-}
-C {lab_pin.sym} 380 2730 0 1 {name=lred2b3t lab=ed2b2}
-C {lab_pin.sym} 380 2790 0 1 {name=lred2b3b lab=ed2b3}
-C {sg13g2_pr/rppd.sym} 470 2760 0 0 {name=Red2b4
-w=5u
-l=0.5u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=38
-}
-C {lab_pin.sym} 470 2730 0 1 {name=lred2b4t lab=ed2b3}
-C {lab_pin.sym} 470 2790 0 1 {name=lred2b4b lab=ed2b4}
-C {sg13g2_pr/rppd.sym} 560 2760 0 0 {name=Red2b5
-w=5u
-l=0.5u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=38
-}
-C {lab_pin.sym} 560 2730 0 1 {name=lred2b5t lab=ed2b4}
-C {lab_pin.sym} 560 2790 0 1 {name=lred2b5b lab=vss}
-T {five Re units under each Qd2 device, the emitter
-ballast of an Nx=1 device, so Qd2 copies Q1's Ic Re} 200 2460 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 900 2600 0 0 {name=Cvb
 model=cap_cmim
 w=58u
@@ -1018,3 +762,4 @@ the follower Q4 does not peak-detect the RF
 that leaks back through the ballast; 1.3 ns with Q4} 850 2450 0 0 0.25 0.25 {}
 T {36u x 36u (about 2 pF) keeps Q2's RF
 current out of Q3d; under 1 ns at q} 1100 2680 0 0 0.25 0.25 {}
+C {iopin.sym} -200 -200 0 0 {name=p9 lab=m sim_pinnumber=9}

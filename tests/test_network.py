@@ -6,7 +6,7 @@ import pytest
 
 NETWORK = Path(__file__).resolve().parent.parent / "benches" / "network.spice"
 F0 = 2.44e9
-GROUND_RETURN = "lground"  # package parasitic, lossless
+PACKAGE = {"lground", "lsupply"}  # bond wires, lossless
 
 
 def network_lines():
@@ -30,7 +30,7 @@ def inductor_models():
     resistors = elements("r")
     models = {}
     for name, (first, second, value) in elements("l").items():
-        if name != GROUND_RETURN:
+        if name not in PACKAGE:
             across = [other for other, (a, b, _) in resistors.items() if {a, b} == {first, second}]
             assert len(across) == 1, f"{name} has {len(across)} resistors across it"
             models[name] = (f"{name} node 0 {value}", f"{across[0]} node 0 {resistors[across[0]][2]}")
