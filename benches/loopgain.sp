@@ -7,8 +7,8 @@ iiref vdd iref dc 50u
 riref vdd iref 1meg
 vpd pd 0 dc 0
 
-xrf rfin rfout vb qsense cg 0 pa_rf
-xbias vdd 0 iref pd pdb cg vb qbias pa_bias
+xrf rfin rfout vb qsense cg 0 m pa_rf
+xbias vdd 0 iref pd pdb cg vb qbias m pa_bias
 xgate vdd 0 pd cg pdb pa_gate
 vdrain rfout 0 dc {vdd}
 rsource rfin 0 50

@@ -7,9 +7,9 @@
 .param rload=50
 .param linseries=14.2n      ; input L-match to about 60-j237 ohm at rfin, series arm
 .param cinshunt=0.025p     ; input L-match, shunt arm at rfin
-.param lchoke=7.6n          ; tunes out the drain capacitance, so the drain sees about 50 ohm
+.param lchoke=3.54n         ; shunt arm of the output L-section, with the drain capacitance
 .param rchoke=0.2           ; DC resistance of the choke
-.param cblock=5p            ; output DC block
+.param cblock=1.559p        ; series arm, so the drain sees about 85 ohm
 .param lground=0.15n        ; ground return of the vss pin
 .param lsupply=0.15n        ; bond wire of the vdd pin
 .param irefdc=50u

@@ -9,7 +9,6 @@ T {MIRROR} 100 200 0 0 0.4 0.4 {}
 T {STACK AND FOLLOWER} 100 700 0 0 0.4 0.4 {}
 T {INVERTING STAGE} 100 1360 0 0 0.4 0.4 {}
 T {POWER-DOWN} 100 1960 0 0 0.4 0.4 {}
-T {WIRE LOADS} 1200 1960 0 0 0.4 0.4 {}
 T {two 4u/2u diodes, 25 uA a unit,
 long L for mirror accuracy} 240 -180 0 0 0.25 0.25 {}
 T {two units fold 50 uA
@@ -251,33 +250,7 @@ C {lab_pin.sym} 1070 470 1 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 1030 500 0 0 {name=l42 lab=pg}
 C {lab_pin.sym} 1070 530 3 0 {name=l43 lab=z}
 C {lab_pin.sym} 1160 500 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 500 0 0 {name=Pz5
-l=1u
-w=6u
-ng=1
-m=1
-as=2.04p ad=2.04p ps=12.68u pd=12.68u
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-}
-C {lab_pin.sym} 1320 470 1 0 {name=l45 lab=vdd}
-C {lab_pin.sym} 1280 500 0 0 {name=l46 lab=pg}
-C {lab_pin.sym} 1320 530 3 0 {name=l47 lab=z}
 C {lab_pin.sym} 1410 500 0 1 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1550 500 0 0 {name=Pz6
-l=1u
-w=6u
-ng=1
-m=1
-as=2.04p ad=2.04p ps=12.68u pd=12.68u
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-}
-C {lab_pin.sym} 1570 470 1 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 1530 500 0 0 {name=l50 lab=pg}
-C {lab_pin.sym} 1570 530 3 0 {name=l51 lab=z}
 C {lab_pin.sym} 1660 500 0 1 {name=l52 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1850 500 0 0 {name=Pa1
 l=1u
@@ -363,61 +336,9 @@ C {lab_pin.sym} 3120 470 1 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 3080 500 0 0 {name=l74 lab=pg}
 C {lab_pin.sym} 3120 530 3 0 {name=l75 lab=q}
 C {lab_pin.sym} 3210 500 0 1 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3350 500 0 0 {name=Pa7
-l=1u
-w=6u
-ng=1
-m=1
-as=2.04p ad=2.04p ps=12.68u pd=12.68u
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-}
-C {lab_pin.sym} 3370 470 1 0 {name=l77 lab=vdd}
-C {lab_pin.sym} 3330 500 0 0 {name=l78 lab=pg}
-C {lab_pin.sym} 3370 530 3 0 {name=l79 lab=q}
 C {lab_pin.sym} 3460 500 0 1 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3600 500 0 0 {name=Pa8
-l=1u
-w=6u
-ng=1
-m=1
-as=2.04p ad=2.04p ps=12.68u pd=12.68u
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-}
-C {lab_pin.sym} 3620 470 1 0 {name=l81 lab=vdd}
-C {lab_pin.sym} 3580 500 0 0 {name=l82 lab=pg}
-C {lab_pin.sym} 3620 530 3 0 {name=l83 lab=q}
 C {lab_pin.sym} 3710 500 0 1 {name=l84 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3850 500 0 0 {name=Pa9
-l=1u
-w=6u
-ng=1
-m=1
-as=2.04p ad=2.04p ps=12.68u pd=12.68u
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-}
-C {lab_pin.sym} 3870 470 1 0 {name=l85 lab=vdd}
-C {lab_pin.sym} 3830 500 0 0 {name=l86 lab=pg}
-C {lab_pin.sym} 3870 530 3 0 {name=l87 lab=q}
 C {lab_pin.sym} 3960 500 0 1 {name=l88 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4100 500 0 0 {name=Pa10
-l=1u
-w=6u
-ng=1
-m=1
-as=2.04p ad=2.04p ps=12.68u pd=12.68u
-model=sg13_hv_pmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-}
-C {lab_pin.sym} 4120 470 1 0 {name=l89 lab=vdd}
-C {lab_pin.sym} 4080 500 0 0 {name=l90 lab=pg}
-C {lab_pin.sym} 4120 530 3 0 {name=l91 lab=q}
 C {lab_pin.sym} 4210 500 0 1 {name=l92 lab=vdd}
 C {sg13g2_pr/npn13G2.sym} 300 1000 0 0 {name=Qd1a
 model=npn13G2
@@ -497,33 +418,7 @@ C {lab_pin.sym} 2670 970 1 0 {name=l137 lab=vb}
 C {lab_pin.sym} 2630 1000 0 0 {name=l138 lab=iref}
 C {lab_pin.sym} 2670 1030 3 0 {name=l139 lab=vss}
 C {lab_pin.sym} 2760 1000 0 1 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 1000 0 0 {name=Mb3
-l=2u
-w=4u
-ng=1
-m=1
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-}
-C {lab_pin.sym} 2920 970 1 0 {name=l141 lab=vb}
-C {lab_pin.sym} 2880 1000 0 0 {name=l142 lab=iref}
-C {lab_pin.sym} 2920 1030 3 0 {name=l143 lab=vss}
 C {lab_pin.sym} 3010 1000 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3150 1000 0 0 {name=Mb4
-l=2u
-w=4u
-ng=1
-m=1
-as=1.36p ad=1.36p ps=8.68u pd=8.68u
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-}
-C {lab_pin.sym} 3170 970 1 0 {name=l145 lab=vb}
-C {lab_pin.sym} 3130 1000 0 0 {name=l146 lab=iref}
-C {lab_pin.sym} 3170 1030 3 0 {name=l147 lab=vss}
 C {lab_pin.sym} 3260 1000 0 1 {name=l148 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 300 1600 0 0 {name=Q3da
 model=npn13G2
@@ -717,27 +612,6 @@ C {lab_pin.sym} 870 2170 1 0 {name=l197 lab=vb}
 C {lab_pin.sym} 830 2200 0 0 {name=l198 lab=pd}
 C {lab_pin.sym} 870 2230 3 0 {name=l199 lab=vss}
 C {lab_pin.sym} 960 2200 0 1 {name=l200 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 2200 0 0 {name=Cwz
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 1450 2200 0 0 {name=Cwq
-model=cparasitic
-C=30f
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 1600 2200 0 0 {name=Cwm
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 1300 2170 1 0 {name=l201 lab=z}
-C {lab_pin.sym} 1300 2230 3 0 {name=l202 lab=vss}
-C {lab_pin.sym} 1450 2170 1 0 {name=l203 lab=q}
-C {lab_pin.sym} 1450 2230 3 0 {name=l204 lab=vss}
-C {lab_pin.sym} 1600 2170 1 0 {name=l205 lab=m}
-C {lab_pin.sym} 1600 2230 3 0 {name=l206 lab=vss}
 T {STACK BALLAST AND BYPASS} 100 2400 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 900 2600 0 0 {name=Cvb
 model=cap_cmim

@@ -9,15 +9,17 @@ T {PD INVERTER} 1180 -540 0 0 0.4 0.4 {}
 T {SUPPLY DECOUPLING} 1620 -540 0 0 0.4 0.4 {}
 T {opens the divider when pd is high,
 about 0.35 kohm on, small beside Rtop} 290 -360 0 1 0.25 0.25 {}
-T {50 uA at 2.5 V with Rbot, and
+T {25 uA at 2.5 V with Rbot, and
 Rbot/(Rtop+Rbot) = 0.31 keeps the
 supply slope just under 0.3 V/V} 330 -270 0 1 0.25 0.25 {}
-T {M1 over 40 at equal finger width,
-so 50 uA gives M1's Vgs at 2 mA} 290 -150 0 1 0.25 0.25 {}
-T {0.27 V drop sets rep
-near 1.04 V at tt} 330 -50 0 1 0.25 0.25 {}
-T {one Q1 emitter unit at 50 uA,
-Q1's own current density} 290 50 0 1 0.25 0.25 {}
+T {M1 over 100 at equal finger width,
+so 25 uA gives M1's Vgs at 2.5 mA} 290 -150 0 1 0.25 0.25 {}
+T {about 55 mV, trims Q1's
+idle Vce near 1.0 V at tt} 330 -50 0 1 0.25 0.25 {}
+T {hv nmos diode, 8u/1u at 25 uA: its Vgs
+hardly moves with temperature and follows
+the nmos corner, so Q1 keeps its Vce at the
+slow hot corner without rising at the fast cold one} 290 50 0 1 0.25 0.25 {}
 T {short local route} 600 -50 0 0 0.25 0.25 {}
 T {pulls cg to vss when pd is high,
 empties 10 pF of Ccg in under 60 ns} 700 0 0 0 0.25 0.25 {}
@@ -103,20 +105,20 @@ C {lab_pin.sym} 460 -340 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 370 -295 0 0 {name=l4 lab=top}
 C {sg13g2_pr/rppd.sym} 400 -250 0 0 {name=Rtop
 w=1u
-l=44u
+l=88u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=11.4k
+value=23k
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 380 -130 0 0 {name=Mrep
 l=0.45u
-w=37.5u
-ng=10
+w=15u
+ng=3
 m=1
-as=8.25p ad=7.125p ps=49.4u pd=41.3u
+as=3.4p ad=2.55p ps=22.7u pd=17.4u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -124,13 +126,13 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {lab_pin.sym} 460 -130 0 1 {name=l5 lab=vss}
 C {sg13g2_pr/rppd.sym} 400 -40 0 0 {name=Rbot
 w=1u
-l=20u
+l=8u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=5.24k
+value=2.2k
 }
 C {lab_wire.sym} 470 -85 0 0 {name=l6 lab=rep}
 C {sg13g2_pr/cap_cpara.sym} 520 -55 0 0 {name=Cwire_rep
@@ -139,10 +141,15 @@ C=5f
 spiceprefix=X
 }
 C {lab_pin.sym} 520 0 3 0 {name=l7 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 380 60 0 0 {name=Qd
-model=npn13G2
+C {sg13g2_pr/sg13_hv_nmos.sym} 380 60 0 0 {name=Md
+l=1u
+w=8u
+ng=1
+m=1
+as=2.72p ad=2.72p ps=16.68u pd=16.68u
+model=sg13_hv_nmos
 spiceprefix=X
-Nx=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 360 10 0 0 {name=l8 lab=qd}
 C {lab_pin.sym} 460 60 0 1 {name=l9 lab=vss}

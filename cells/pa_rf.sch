@@ -580,161 +580,162 @@ C {lab_pin.sym} 1600 1500 3 0 {name=l102 lab=vss}
 C {lab_pin.sym} 1750 1440 1 0 {name=l103 lab=vb}
 C {lab_pin.sym} 1750 1500 3 0 {name=l104 lab=vss}
 C {sg13g2_pr/rppd.sym} 320 90 0 0 {name=Re1
-w=5u
+w=2.7u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=38
+value=70
 }
 C {lab_pin.sym} 320 60 0 1 {name=lre1t lab=e1}
 C {lab_pin.sym} 320 120 3 0 {name=lre1b lab=vss}
 C {sg13g2_pr/rppd.sym} 620 90 0 0 {name=Re2
-w=5u
+w=2.7u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=38
+value=70
 }
 C {lab_pin.sym} 620 60 0 1 {name=lre2t lab=e2}
 C {lab_pin.sym} 620 120 3 0 {name=lre2b lab=vss}
 C {sg13g2_pr/rppd.sym} 920 90 0 0 {name=Re3
-w=5u
+w=2.7u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=38
+value=70
 }
 C {lab_pin.sym} 920 60 0 1 {name=lre3t lab=e3}
 C {lab_pin.sym} 920 120 3 0 {name=lre3b lab=vss}
 C {sg13g2_pr/rppd.sym} 1220 90 0 0 {name=Re4
-w=5u
+w=2.7u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=38
+value=70
 }
 C {lab_pin.sym} 1220 60 0 1 {name=lre4t lab=e4}
 C {lab_pin.sym} 1220 120 3 0 {name=lre4b lab=vss}
 C {sg13g2_pr/rppd.sym} 1520 90 0 0 {name=Re5
-w=5u
+w=2.7u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=38
+value=70
 }
 C {lab_pin.sym} 1520 60 0 1 {name=lre5t lab=e5}
 C {lab_pin.sym} 1520 120 3 0 {name=lre5b lab=vss}
 C {sg13g2_pr/rppd.sym} 1820 90 0 0 {name=Re6
-w=5u
+w=2.7u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=38
+value=70
 }
 C {lab_pin.sym} 1820 60 0 1 {name=lre6t lab=e6}
 C {lab_pin.sym} 1820 120 3 0 {name=lre6b lab=vss}
 C {sg13g2_pr/rppd.sym} 2120 90 0 0 {name=Re7
-w=5u
+w=2.7u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=38
+value=70
 }
 C {lab_pin.sym} 2120 60 0 1 {name=lre7t lab=e7}
 C {lab_pin.sym} 2120 120 3 0 {name=lre7b lab=vss}
 C {sg13g2_pr/rppd.sym} 2420 90 0 0 {name=Re8
-w=5u
+w=2.7u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=38
+value=70
 }
 C {lab_pin.sym} 2420 60 0 1 {name=lre8t lab=e8}
 C {lab_pin.sym} 2420 120 3 0 {name=lre8b lab=vss}
-T {Re1 to Re8 are 5u x 0.5u (about 38 ohm); the DC drop
-Ic Re holds the rectified current under drive in
-check, and the RF degeneration flattens the gain} 100 150 0 0 0.25 0.25 {}
+T {Re1 to Re8 are 2.7u x 0.5u (about 70 ohm); the DC drop
+Ic Re holds the rectified current under drive in check,
+so the fast corners compress before the drain peak
+reaches the stress limits} 100 150 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 720 760 0 0 {name=Res1
-w=5u
+w=2.7u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=38
+value=70
 }
 C {lab_pin.sym} 720 730 0 1 {name=lres1t lab=es}
 C {lab_pin.sym} 720 790 0 1 {name=lres1b lab=es1}
 C {sg13g2_pr/rppd.sym} 810 760 0 0 {name=Res2
-w=5u
+w=2.7u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=38
+value=70
 }
 C {lab_pin.sym} 810 730 0 1 {name=lres2t lab=es1}
 C {lab_pin.sym} 810 790 0 1 {name=lres2b lab=es2}
 C {sg13g2_pr/rppd.sym} 900 760 0 0 {name=Res3
-w=5u
+w=2.7u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=38
+value=70
 }
 C {lab_pin.sym} 900 730 0 1 {name=lres3t lab=es2}
 C {lab_pin.sym} 900 790 0 1 {name=lres3b lab=es3}
 C {sg13g2_pr/rppd.sym} 990 760 0 0 {name=Res4
-w=5u
+w=2.7u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=38
+value=70
 }
 C {lab_pin.sym} 990 730 0 1 {name=lres4t lab=es3}
 C {lab_pin.sym} 990 790 0 1 {name=lres4b lab=es4}
 C {sg13g2_pr/rppd.sym} 1080 760 0 0 {name=Res5
-w=5u
+w=2.7u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=38
+value=70
 }
 C {lab_pin.sym} 1080 730 0 1 {name=lres5t lab=es4}
 C {lab_pin.sym} 1080 790 0 1 {name=lres5b lab=vss}
@@ -750,11 +751,10 @@ C {lab_pin.sym} 2160 30 0 1 {name=lq1sub7 lab=vss}
 C {lab_pin.sym} 2460 30 0 1 {name=lq1sub8 lab=vss}
 T {STACK REPLICA} 2000 200 0 0 0.4 0.4 {}
 C {iopin.sym} -200 -260 0 0 {name=p7 lab=m sim_pinnumber=7}
-T {five Rb units each, the ballast of an
-Nx=1 device, so Q1's ballast drop is
-copied and beta drops out} 3090 120 0 0 0.25 0.25 {}
+T {five half-length Rb units, the ballast of
+an Nx=1 device at twice Q1's density,
+so Q1's ballast drop is copied} 3090 120 0 0 0.25 0.25 {}
 N 2670 300 2760 300 {lab=vss}
-N 2920 300 3010 300 {lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2650 300 0 0 {name=Qd2a
 model=npn13G2
 spiceprefix=X
@@ -764,64 +764,56 @@ C {lab_pin.sym} 2670 270 1 0 {name=l101 lab=m}
 C {lab_pin.sym} 2630 300 0 0 {name=l102 lab=bd2a}
 C {lab_pin.sym} 2670 330 3 0 {name=l103 lab=ed2a}
 C {lab_pin.sym} 2760 300 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2900 300 0 0 {name=Qd2b
-model=npn13G2
-spiceprefix=X
-Nx=1
-}
 C {lab_pin.sym} 2920 270 1 0 {name=l105 lab=m}
-C {lab_pin.sym} 2880 300 0 0 {name=l106 lab=bd2b}
-C {lab_pin.sym} 2920 330 3 0 {name=l107 lab=ed2b}
-C {lab_pin.sym} 3010 300 0 1 {name=l108 lab=vss}
 C {sg13g2_pr/rppd.sym} 3150 300 0 0 {name=Rd2a1
 w=0.5u
-l=40u
+l=20u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=5.2k
+value=10.5k
 }
 C {sg13g2_pr/rppd.sym} 3150 360 0 0 {name=Rd2a2
 w=0.5u
-l=40u
+l=20u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=5.2k
+value=10.5k
 }
 C {sg13g2_pr/rppd.sym} 3150 420 0 0 {name=Rd2a3
 w=0.5u
-l=40u
+l=20u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=5.2k
+value=10.5k
 }
 C {sg13g2_pr/rppd.sym} 3150 480 0 0 {name=Rd2a4
 w=0.5u
-l=40u
+l=20u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=5.2k
+value=10.5k
 }
 C {sg13g2_pr/rppd.sym} 3150 540 0 0 {name=Rd2a5
 w=0.5u
-l=40u
+l=20u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=5.2k
+value=10.5k
 }
 C {lab_pin.sym} 3150 270 1 0 {name=l109 lab=m}
 C {lab_pin.sym} 3150 330 0 0 {name=l110 lab=rd2a1}
@@ -829,181 +821,21 @@ C {lab_pin.sym} 3150 390 0 0 {name=l111 lab=rd2a2}
 C {lab_pin.sym} 3150 450 0 0 {name=l112 lab=rd2a3}
 C {lab_pin.sym} 3150 510 0 0 {name=l113 lab=rd2a4}
 C {lab_pin.sym} 3150 570 3 0 {name=l114 lab=bd2a}
-C {sg13g2_pr/rppd.sym} 3350 300 0 0 {name=Rd2b1
-w=0.5u
-l=40u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=5.2k
-}
-C {sg13g2_pr/rppd.sym} 3350 360 0 0 {name=Rd2b2
-w=0.5u
-l=40u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=5.2k
-}
-C {sg13g2_pr/rppd.sym} 3350 420 0 0 {name=Rd2b3
-w=0.5u
-l=40u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=5.2k
-}
-C {sg13g2_pr/rppd.sym} 3350 480 0 0 {name=Rd2b4
-w=0.5u
-l=40u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=5.2k
-}
-C {sg13g2_pr/rppd.sym} 3350 540 0 0 {name=Rd2b5
-w=0.5u
-l=40u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=5.2k
-}
 C {lab_pin.sym} 3350 270 1 0 {name=l115 lab=m}
-C {lab_pin.sym} 3350 330 0 0 {name=l116 lab=rd2b1}
-C {lab_pin.sym} 3350 390 0 0 {name=l117 lab=rd2b2}
-C {lab_pin.sym} 3350 450 0 0 {name=l118 lab=rd2b3}
-C {lab_pin.sym} 3350 510 0 0 {name=l119 lab=rd2b4}
-C {lab_pin.sym} 3350 570 3 0 {name=l120 lab=bd2b}
 C {sg13g2_pr/rppd.sym} 3800 360 0 0 {name=Red2a1
-w=5u
+w=4u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=38
+value=47
 }
 C {lab_pin.sym} 3800 330 0 1 {name=lred2a1t lab=ed2a}
-C {lab_pin.sym} 3800 390 0 1 {name=lred2a1b lab=ed2a1}
-C {sg13g2_pr/rppd.sym} 3890 360 0 0 {name=Red2a2
-w=5u
-l=0.5u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=38
-}
-C {lab_pin.sym} 3890 330 0 1 {name=lred2a2t lab=ed2a1}
-C {lab_pin.sym} 3890 390 0 1 {name=lred2a2b lab=ed2a2}
-C {sg13g2_pr/rppd.sym} 3980 360 0 0 {name=Red2a3
-w=5u
-l=0.5u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=38
-}
-C {lab_pin.sym} 3980 330 0 1 {name=lred2a3t lab=ed2a2}
-C {lab_pin.sym} 3980 390 0 1 {name=lred2a3b lab=ed2a3}
-C {sg13g2_pr/rppd.sym} 4070 360 0 0 {name=Red2a4
-w=5u
-l=0.5u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=38
-}
-C {lab_pin.sym} 4070 330 0 1 {name=lred2a4t lab=ed2a3}
-C {lab_pin.sym} 4070 390 0 1 {name=lred2a4b lab=ed2a4}
-C {sg13g2_pr/rppd.sym} 4160 360 0 0 {name=Red2a5
-w=5u
-l=0.5u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=38
-}
-C {lab_pin.sym} 4160 330 0 1 {name=lred2a5t lab=ed2a4}
-C {lab_pin.sym} 4160 390 0 1 {name=lred2a5b lab=vss}
-C {sg13g2_pr/rppd.sym} 3800 560 0 0 {name=Red2b1
-w=5u
-l=0.5u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=38
-}
-C {lab_pin.sym} 3800 530 0 1 {name=lred2b1t lab=ed2b}
-C {lab_pin.sym} 3800 590 0 1 {name=lred2b1b lab=ed2b1}
-C {sg13g2_pr/rppd.sym} 3890 560 0 0 {name=Red2b2
-w=5u
-l=0.5u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=38
-}
-C {lab_pin.sym} 3890 530 0 1 {name=lred2b2t lab=ed2b1}
-C {lab_pin.sym} 3890 590 0 1 {name=lred2b2b lab=ed2b2}
-C {sg13g2_pr/rppd.sym} 3980 560 0 0 {name=Red2b3
-w=5u
-l=0.5u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=38
-}
-C {lab_pin.sym} 3980 530 0 1 {name=lred2b3t lab=ed2b2}
-C {lab_pin.sym} 3980 590 0 1 {name=lred2b3b lab=ed2b3}
-C {sg13g2_pr/rppd.sym} 4070 560 0 0 {name=Red2b4
-w=5u
-l=0.5u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=38
-}
-C {lab_pin.sym} 4070 530 0 1 {name=lred2b4t lab=ed2b3}
-C {lab_pin.sym} 4070 590 0 1 {name=lred2b4b lab=ed2b4}
-C {sg13g2_pr/rppd.sym} 4160 560 0 0 {name=Red2b5
-w=5u
-l=0.5u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=38
-}
-C {lab_pin.sym} 4160 530 0 1 {name=lred2b5t lab=ed2b4}
+C {lab_pin.sym} 3800 390 0 1 {name=lred2a1b lab=vss}
 C {lab_pin.sym} 4160 590 0 1 {name=lred2b5b lab=vss}
-T {five Re units under each Qd2 device, the emitter
-ballast of an Nx=1 device, so Qd2 copies Q1's Ic Re} 3800 260 0 0 0.25 0.25 {}
+T {one 4u Re unit under Qd2, where its current
+would take two and a half 2.7u ones; Qd2 runs at twice
+Q1's density, so Vt ln 2 sets most of Q1's Ic Re and the
+idle current rises with temperature to hold the gain hot} 3800 260 0 0 0.25 0.25 {}
