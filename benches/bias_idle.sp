@@ -12,9 +12,8 @@ vcg cg 0 dc {0.76*vdd}       ; pa_gate's divider idles near 0.76 vdd
 xdut vdd 0 iref pd pdb cg vb q m pa_bias
 
 * STAND-INS FOR PA_RF
-iq2 q 0 dc 50u               ; Q2 at idle, 1/40 of Q1's 2 mA
-xqd2a m m 0 0 npn13G2 Nx=1   ; the two Qd2 replicas under the stack
-xqd2b m m 0 0 npn13G2 Nx=1
+iq2 q 0 dc 60u               ; Q2 at idle, 1/40 of Q1's 2.4 mA
+xqd2 m m 0 0 npn13G2 Nx=1    ; the Qd2 replica under the stack
 
 .save i(vbias)
 

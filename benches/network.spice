@@ -5,8 +5,7 @@
 .param qcap=50              ; capacitor Q at f0, loss as a series resistance
 .param rsource=50           ; RF source impedance
 .param rload=50
-.param linseries=14.2n      ; input L-match to about 60-j237 ohm at rfin, series arm
-.param cinshunt=0.025p     ; input L-match, shunt arm at rfin
+.param linseries=10n        ; series input match, resonates the drawn core's input at rfin near 45 ohm
 .param lchoke=3.54n         ; shunt arm of the output L-section, with the drain capacitance
 .param rchoke=0.2           ; DC resistance of the choke
 .param cblock=1.559p        ; series arm, so the drain sees about 85 ohm
@@ -30,8 +29,6 @@ rsource generator source {rsource}
 visrc source inseries dc 0
 linseries inseries rfin {linseries}
 rlinseries inseries rfin {qind*omega0*linseries}
-cinshunt rfin inshuntesr {cinshunt}
-rcinshunt inshuntesr 0 {1/(qcap*omega0*cinshunt)}
 
 * CHOKE AND OUTPUT MATCH
 rchoke board chokedc {rchoke}

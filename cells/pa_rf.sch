@@ -8,12 +8,12 @@ T {Q1 AND BALLAST} 100 -440 0 0 0.4 0.4 {}
 T {Q2 SENSE} 100 200 0 0 0.4 0.4 {}
 T {CASCODE} 100 860 0 0 0.4 0.4 {}
 T {STABILISER} 100 1300 0 0 0.4 0.4 {}
-T {WIRE LOADS} 1200 1300 0 0 0.4 0.4 {}
 T {Rb1 to Rb8 are 0.5u x 40u (about 20 kohm),
 large beside the base's RF impedance, with their
 shunt loss to the bypassed vb keeping K above 1} 100 -340 0 0 0.25 0.25 {}
-T {C1 to C8 are 25u x 25u (about 0.94 pF),
-ten times the base capacitance} 900 -340 0 0 0.25 0.25 {}
+T {C1 to C8 are 25u x 25u (about 0.94 pF), ten times the
+base capacitance, top plate on the base so that the
+bottom plate's substrate capacitance loads rfin instead} 900 -340 0 0 0.25 0.25 {}
 T {eight Nx=5 units, 40 emitters, 0.25 mA a unit
 at idle, one ballast and one coupling cap a unit} 1500 -340 0 0 0.25 0.25 {}
 T {five Rb units in series, the
@@ -23,8 +23,9 @@ T {11.2u x 11.2u, 1/5 of a unit's,
 so Q2 sees Q1's base drive} 440 500 0 0 0.25 0.25 {}
 T {Nx=1, 1/40 of Q1,
 collector on q} 700 680 0 0 0.25 0.25 {}
-T {ten 150u/0.45u ng=30 units, 1.5 mm in all, so Vgs
-rises under 0.3 V from idle to the P1dB peak} 280 940 0 0 0.25 0.25 {}
+T {ten 150u/0.45u units of five 30 um fingers, 1.5 mm in all,
+so Vgs rises about 0.4 V to the P1dB peak; few wide fingers
+keep the extracted core quick to simulate} 280 940 0 0 0.25 0.25 {}
 T {M1's gate is bypassed to vdd in pa_gate,
 because a bypass to vss returns through the
 ground inductance and makes the cascode unstable} 2700 920 0 0 0.25 0.25 {}
@@ -113,7 +114,7 @@ b=0
 m=1
 value=5.2k
 }
-C {sg13g2_pr/cap_cmim.sym} 240 -100 0 0 {name=C1
+C {sg13g2_pr/cap_cmim.sym} 240 -100 2 0 {name=C1
 model=cap_cmim
 w=25u
 l=25u
@@ -140,7 +141,7 @@ b=0
 m=1
 value=5.2k
 }
-C {sg13g2_pr/cap_cmim.sym} 540 -100 0 0 {name=C2
+C {sg13g2_pr/cap_cmim.sym} 540 -100 2 0 {name=C2
 model=cap_cmim
 w=25u
 l=25u
@@ -167,7 +168,7 @@ b=0
 m=1
 value=5.2k
 }
-C {sg13g2_pr/cap_cmim.sym} 840 -100 0 0 {name=C3
+C {sg13g2_pr/cap_cmim.sym} 840 -100 2 0 {name=C3
 model=cap_cmim
 w=25u
 l=25u
@@ -194,7 +195,7 @@ b=0
 m=1
 value=5.2k
 }
-C {sg13g2_pr/cap_cmim.sym} 1140 -100 0 0 {name=C4
+C {sg13g2_pr/cap_cmim.sym} 1140 -100 2 0 {name=C4
 model=cap_cmim
 w=25u
 l=25u
@@ -221,7 +222,7 @@ b=0
 m=1
 value=5.2k
 }
-C {sg13g2_pr/cap_cmim.sym} 1440 -100 0 0 {name=C5
+C {sg13g2_pr/cap_cmim.sym} 1440 -100 2 0 {name=C5
 model=cap_cmim
 w=25u
 l=25u
@@ -248,7 +249,7 @@ b=0
 m=1
 value=5.2k
 }
-C {sg13g2_pr/cap_cmim.sym} 1740 -100 0 0 {name=C6
+C {sg13g2_pr/cap_cmim.sym} 1740 -100 2 0 {name=C6
 model=cap_cmim
 w=25u
 l=25u
@@ -275,7 +276,7 @@ b=0
 m=1
 value=5.2k
 }
-C {sg13g2_pr/cap_cmim.sym} 2040 -100 0 0 {name=C7
+C {sg13g2_pr/cap_cmim.sym} 2040 -100 2 0 {name=C7
 model=cap_cmim
 w=25u
 l=25u
@@ -302,7 +303,7 @@ b=0
 m=1
 value=5.2k
 }
-C {sg13g2_pr/cap_cmim.sym} 2340 -100 0 0 {name=C8
+C {sg13g2_pr/cap_cmim.sym} 2340 -100 2 0 {name=C8
 model=cap_cmim
 w=25u
 l=25u
@@ -375,7 +376,7 @@ C {lab_pin.sym} 200 490 0 0 {name=l43 lab=s2}
 C {lab_pin.sym} 200 550 0 0 {name=l44 lab=s3}
 C {lab_pin.sym} 200 610 0 0 {name=l45 lab=s4}
 C {lab_pin.sym} 200 700 0 0 {name=l46 lab=bs}
-C {sg13g2_pr/cap_cmim.sym} 400 640 0 0 {name=Cs
+C {sg13g2_pr/cap_cmim.sym} 400 640 2 0 {name=Cs
 model=cap_cmim
 w=11.2u
 l=11.2u
@@ -394,9 +395,9 @@ C {lab_pin.sym} 620 730 0 1 {name=lq2sub lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1100 0 0 {name=M1a
 l=0.45u
 w=150u
-ng=30
+ng=5
 m=1
-as=30p ad=28.5p ps=172u pd=161.4u
+as=42p ad=42p ps=33u pd=33u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -408,9 +409,9 @@ C {lab_pin.sym} 410 1100 0 1 {name=l53 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 550 1100 0 0 {name=M1b
 l=0.45u
 w=150u
-ng=30
+ng=5
 m=1
-as=30p ad=28.5p ps=172u pd=161.4u
+as=42p ad=42p ps=33u pd=33u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -422,9 +423,9 @@ C {lab_pin.sym} 660 1100 0 1 {name=l57 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 1100 0 0 {name=M1c
 l=0.45u
 w=150u
-ng=30
+ng=5
 m=1
-as=30p ad=28.5p ps=172u pd=161.4u
+as=42p ad=42p ps=33u pd=33u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -436,9 +437,9 @@ C {lab_pin.sym} 910 1100 0 1 {name=l61 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1050 1100 0 0 {name=M1d
 l=0.45u
 w=150u
-ng=30
+ng=5
 m=1
-as=30p ad=28.5p ps=172u pd=161.4u
+as=42p ad=42p ps=33u pd=33u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -450,9 +451,9 @@ C {lab_pin.sym} 1160 1100 0 1 {name=l65 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1100 0 0 {name=M1e
 l=0.45u
 w=150u
-ng=30
+ng=5
 m=1
-as=30p ad=28.5p ps=172u pd=161.4u
+as=42p ad=42p ps=33u pd=33u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -464,9 +465,9 @@ C {lab_pin.sym} 1410 1100 0 1 {name=l69 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1550 1100 0 0 {name=M1f
 l=0.45u
 w=150u
-ng=30
+ng=5
 m=1
-as=30p ad=28.5p ps=172u pd=161.4u
+as=42p ad=42p ps=33u pd=33u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -478,9 +479,9 @@ C {lab_pin.sym} 1660 1100 0 1 {name=l73 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1100 0 0 {name=M1g
 l=0.45u
 w=150u
-ng=30
+ng=5
 m=1
-as=30p ad=28.5p ps=172u pd=161.4u
+as=42p ad=42p ps=33u pd=33u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -492,9 +493,9 @@ C {lab_pin.sym} 1910 1100 0 1 {name=l77 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2050 1100 0 0 {name=M1h
 l=0.45u
 w=150u
-ng=30
+ng=5
 m=1
-as=30p ad=28.5p ps=172u pd=161.4u
+as=42p ad=42p ps=33u pd=33u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -506,9 +507,9 @@ C {lab_pin.sym} 2160 1100 0 1 {name=l81 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1100 0 0 {name=M1i
 l=0.45u
 w=150u
-ng=30
+ng=5
 m=1
-as=30p ad=28.5p ps=172u pd=161.4u
+as=42p ad=42p ps=33u pd=33u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -520,9 +521,9 @@ C {lab_pin.sym} 2410 1100 0 1 {name=l85 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2550 1100 0 0 {name=M1j
 l=0.45u
 w=150u
-ng=30
+ng=5
 m=1
-as=30p ad=28.5p ps=172u pd=161.4u
+as=42p ad=42p ps=33u pd=33u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -551,34 +552,6 @@ spiceprefix=X
 C {lab_pin.sym} 300 1440 1 0 {name=l94 lab=rfout}
 C {lab_pin.sym} 300 1520 0 0 {name=l95 lab=st}
 C {lab_pin.sym} 300 1600 3 0 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 1470 0 0 {name=Cwx
-model=cparasitic
-C=60f
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 1450 1470 0 0 {name=Cwo
-model=cparasitic
-C=40f
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 1600 1470 0 0 {name=Cwi
-model=cparasitic
-C=30f
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 1750 1470 0 0 {name=Cwb
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 1300 1440 1 0 {name=l97 lab=x}
-C {lab_pin.sym} 1300 1500 3 0 {name=l98 lab=vss}
-C {lab_pin.sym} 1450 1440 1 0 {name=l99 lab=rfout}
-C {lab_pin.sym} 1450 1500 3 0 {name=l100 lab=vss}
-C {lab_pin.sym} 1600 1440 1 0 {name=l101 lab=rfin}
-C {lab_pin.sym} 1600 1500 3 0 {name=l102 lab=vss}
-C {lab_pin.sym} 1750 1440 1 0 {name=l103 lab=vb}
-C {lab_pin.sym} 1750 1500 3 0 {name=l104 lab=vss}
 C {sg13g2_pr/rppd.sym} 320 90 0 0 {name=Re1
 w=2.7u
 l=0.5u
@@ -760,11 +733,11 @@ model=npn13G2
 spiceprefix=X
 Nx=1
 }
-C {lab_pin.sym} 2670 270 1 0 {name=l101 lab=m}
-C {lab_pin.sym} 2630 300 0 0 {name=l102 lab=bd2a}
-C {lab_pin.sym} 2670 330 3 0 {name=l103 lab=ed2a}
-C {lab_pin.sym} 2760 300 0 1 {name=l104 lab=vss}
-C {lab_pin.sym} 2920 270 1 0 {name=l105 lab=m}
+C {lab_pin.sym} 2670 270 1 0 {name=lr101 lab=m}
+C {lab_pin.sym} 2630 300 0 0 {name=lr102 lab=bd2a}
+C {lab_pin.sym} 2670 330 3 0 {name=lr103 lab=ed2a}
+C {lab_pin.sym} 2760 300 0 1 {name=lr104 lab=vss}
+C {lab_pin.sym} 2920 270 1 0 {name=lr105 lab=m}
 C {sg13g2_pr/rppd.sym} 3150 300 0 0 {name=Rd2a1
 w=0.5u
 l=20u
@@ -815,27 +788,88 @@ b=0
 m=1
 value=10.5k
 }
-C {lab_pin.sym} 3150 270 1 0 {name=l109 lab=m}
-C {lab_pin.sym} 3150 330 0 0 {name=l110 lab=rd2a1}
-C {lab_pin.sym} 3150 390 0 0 {name=l111 lab=rd2a2}
-C {lab_pin.sym} 3150 450 0 0 {name=l112 lab=rd2a3}
-C {lab_pin.sym} 3150 510 0 0 {name=l113 lab=rd2a4}
-C {lab_pin.sym} 3150 570 3 0 {name=l114 lab=bd2a}
-C {lab_pin.sym} 3350 270 1 0 {name=l115 lab=m}
+C {lab_pin.sym} 3150 270 1 0 {name=lr109 lab=m}
+C {lab_pin.sym} 3150 330 0 0 {name=lr110 lab=rd2a1}
+C {lab_pin.sym} 3150 390 0 0 {name=lr111 lab=rd2a2}
+C {lab_pin.sym} 3150 450 0 0 {name=lr112 lab=rd2a3}
+C {lab_pin.sym} 3150 510 0 0 {name=lr113 lab=rd2a4}
+C {lab_pin.sym} 3150 570 3 0 {name=lr114 lab=bd2a}
+C {lab_pin.sym} 3350 270 1 0 {name=lr115 lab=m}
+C {lab_pin.sym} 4160 590 0 1 {name=lred2b5b lab=vss}
+T {two Re units in series, three side by side (47 ohm),
+where Qd2's current would take two and a half in series;
+Qd2 runs at twice Q1's density, so Vt ln 2 sets most of
+Q1's Ic Re and the idle current rises with temperature
+to hold the gain at the hot corners} 3800 260 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 3800 360 0 0 {name=Red2a1
-w=4u
+w=2.7u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=47
+value=70
 }
 C {lab_pin.sym} 3800 330 0 1 {name=lred2a1t lab=ed2a}
-C {lab_pin.sym} 3800 390 0 1 {name=lred2a1b lab=vss}
-C {lab_pin.sym} 4160 590 0 1 {name=lred2b5b lab=vss}
-T {one 4u Re unit under Qd2, where its current
-would take two and a half 2.7u ones; Qd2 runs at twice
-Q1's density, so Vt ln 2 sets most of Q1's Ic Re and the
-idle current rises with temperature to hold the gain hot} 3800 260 0 0 0.25 0.25 {}
+C {lab_pin.sym} 3800 390 0 1 {name=lred2a1b lab=ep}
+C {sg13g2_pr/rppd.sym} 3890 360 0 0 {name=Red2a2
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 3890 330 0 1 {name=lred2a2t lab=ed2a}
+C {lab_pin.sym} 3890 390 0 1 {name=lred2a2b lab=ep}
+C {sg13g2_pr/rppd.sym} 3980 360 0 0 {name=Red2a3
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 3980 330 0 1 {name=lred2a3t lab=ed2a}
+C {lab_pin.sym} 3980 390 0 1 {name=lred2a3b lab=ep}
+C {sg13g2_pr/rppd.sym} 3800 460 0 0 {name=Red2a4
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 3800 430 0 1 {name=lred2a4t lab=ep}
+C {lab_pin.sym} 3800 490 0 1 {name=lred2a4b lab=vss}
+C {sg13g2_pr/rppd.sym} 3890 460 0 0 {name=Red2a5
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 3890 430 0 1 {name=lred2a5t lab=ep}
+C {lab_pin.sym} 3890 490 0 1 {name=lred2a5b lab=vss}
+C {sg13g2_pr/rppd.sym} 3980 460 0 0 {name=Red2a6
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 3980 430 0 1 {name=lred2a6t lab=ep}
+C {lab_pin.sym} 3980 490 0 1 {name=lred2a6b lab=vss}

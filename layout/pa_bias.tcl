@@ -2,7 +2,7 @@ set build build/layout
 set python $env(PYTHON_EXE)
 
 # UNIT COUNTS
-array set count {Mr 2 Mt 2 Mb 4 Pd 2 Pz 6 Pa 10 Qd1 2 Q4 2 Q3d 5 Q3 1 R5 5 R4 1}
+array set count {Mr 2 Mt 2 Mb 2 Pd 2 Pz 4 Pa 6 Qd1 2 Q4 2 Q3d 5 Q3 1 R5 5 R4 1}
 
 # DRAWING
 proc um {value} { return [format %.3fum $value] }
