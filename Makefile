@@ -11,7 +11,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile cells/xschemrc \
 .PHONY: all clean
 .DELETE_ON_ERROR:
 
-all: $(NETLISTS)
+all: $(NETLISTS) layout
 
 # NETLISTS
 build/cells/%.spice: cells/%.sch cells/xschemrc
@@ -36,3 +36,39 @@ pytest: all
 
 signoff: all
 	signoff run signoff/pa.toml
+
+# SWEEPS OUTSIDE CI
+# Each target runs signoff sim on sweeps/pa_sweeps.toml and records its table in doc/sweeps.rst, failures too.
+SWEEP_JOBS ?= 3
+SAMPLES ?= 300
+SWEEP_OPTIONS ?=            # --schematic simulates the schematics where a layout exists
+SWEEP := python3 sweeps/sweep.py --jobs $(SWEEP_JOBS) $(SWEEP_OPTIONS)
+
+.PHONY: p1db-tt deepdrive updown mismatch crossings
+p1db-tt deepdrive updown crossings: all
+	$(SWEEP) $@
+
+mismatch: all
+	$(SWEEP) --samples $(SAMPLES) $@
+
+# LAYOUT
+# Magic reads the kit's devices read-only, and prints Tcl errors without failing, so its log is checked.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+
+.PHONY: layout png
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/devices.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	@echo "magic $< -> $@"
+	@$(MAGIC) $< </dev/null >$(@D)/$*.log 2>&1 || { tail $(@D)/$*.log >&2; exit 1; }
+	@! grep -q '^Error' $(@D)/$*.log || { grep '^Error' $(@D)/$*.log >&2; rm -f $@; exit 1; }
+	@test -s $@ || { echo "$@: no GDS" >&2; exit 1; }
+
+# The committed PNG of each layout is made from its GDS
+png: $(LAYOUTS:%=layout/%.png)
+
+layout/%.png: build/layout/%.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@

@@ -20,7 +20,6 @@ option numdgt=10
 * CORNER SUPPLY
 tran 1n 1.2u 0 1n
 let icc = i(vicc)
-let iref = i(viref)
 let vsup = v(supply)
 let iq1 = i(vchoke)
 let pd = v(pd)
@@ -28,7 +27,9 @@ let pd = v(pd)
 
 .include probes.spice
 
+* A vector named iref would hide the node that the probes read, so it is formed after them.
 .control
+let iref = i(viref)
 wrdata idle.dat icc iref vsup iq1 pd $probes
 
 * SUPPLY SWEEP

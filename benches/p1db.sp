@@ -1,39 +1,28 @@
 p1db bench of pa_driver
 .include ../spice/pa_driver.spice
 .include network.spice
+.include drive.spice
 
 .param vdd=2.5
-.param tfirst=100n          ; first drive step, after one no-RF step
-.param tstep=100n           ; five times the slowest bias time constant, the base ballast with its coupling cap
-* The last no-RF step runs 300 ns, because the bias takes longer to come back from deep compression.
+.option reltol=1e-3         ; overrides the header's 1e-4; P1dB moved 0.04 dB and the run took under half the time
+.csparam f0={f0}
+.csparam pstart={pstart}
+.csparam pcoarse={pcoarse}
+.csparam pdense={pdense}
+.csparam pfine={pfine}
+.csparam ptop={ptop}
+.csparam holdmax={holdmax}
+.csparam holdreturn={holdreturn}
+.csparam settletol={settletol}
+.csparam sweepdown={sweepdown}
 
 xdut rfin rfout vdd vss iref pd pa_driver
 
 * STIMULUS
 * The driver starts enabled at its operating point. The settle bench covers the enable itself, and sparam
-* checks the operating point against an enable transient.
+* checks the operating point against an enable transient. The control block steps venvelope.
 vpd pddrive 0 dc 0
-venvelope envelope 0 pwl(0 0 {tfirst} 0
-+ {tfirst+0*tstep+1n} {amplitude(-25)} {tfirst+1*tstep} {amplitude(-25)}
-+ {tfirst+1*tstep+1n} {amplitude(-20)} {tfirst+2*tstep} {amplitude(-20)}
-+ {tfirst+2*tstep+1n} {amplitude(-15)} {tfirst+3*tstep} {amplitude(-15)}
-+ {tfirst+3*tstep+1n} {amplitude(-10)} {tfirst+4*tstep} {amplitude(-10)}
-+ {tfirst+4*tstep+1n} {amplitude(-9)} {tfirst+5*tstep} {amplitude(-9)}
-+ {tfirst+5*tstep+1n} {amplitude(-8)} {tfirst+6*tstep} {amplitude(-8)}
-+ {tfirst+6*tstep+1n} {amplitude(-7)} {tfirst+7*tstep} {amplitude(-7)}
-+ {tfirst+7*tstep+1n} {amplitude(-6)} {tfirst+8*tstep} {amplitude(-6)}
-+ {tfirst+8*tstep+1n} {amplitude(-5)} {tfirst+9*tstep} {amplitude(-5)}
-+ {tfirst+9*tstep+1n} {amplitude(-4)} {tfirst+10*tstep} {amplitude(-4)}
-+ {tfirst+10*tstep+1n} {amplitude(-3)} {tfirst+11*tstep} {amplitude(-3)}
-+ {tfirst+11*tstep+1n} {amplitude(-2)} {tfirst+12*tstep} {amplitude(-2)}
-+ {tfirst+12*tstep+1n} {amplitude(-1)} {tfirst+13*tstep} {amplitude(-1)}
-+ {tfirst+13*tstep+1n} {amplitude(0)} {tfirst+14*tstep} {amplitude(0)}
-+ {tfirst+14*tstep+1n} {amplitude(1)} {tfirst+15*tstep} {amplitude(1)}
-+ {tfirst+15*tstep+1n} {amplitude(2)} {tfirst+16*tstep} {amplitude(2)}
-+ {tfirst+16*tstep+1n} {amplitude(3)} {tfirst+17*tstep} {amplitude(3)}
-+ {tfirst+17*tstep+1n} {amplitude(4)} {tfirst+18*tstep} {amplitude(4)}
-+ {tfirst+18*tstep+1n} {amplitude(5)} {tfirst+19*tstep} {amplitude(5)}
-+ {tfirst+19*tstep+1n} 0)
+venvelope envelope 0 dc 0
 brf generator 0 v = v(envelope)*sin(2*pi*f0*time)
 
 .save v(envelope) v(source) i(visrc) v(load) v(supply) i(vicc) i(viref)
@@ -42,20 +31,142 @@ brf generator 0 v = v(envelope)*sin(2*pi*f0*time)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 10p 2300n 0 10p
+
+* STEP PLAN
+let level = vector(200)
+let rf = 0*vector(200)
+let steps = 1
+let p = pstart
+while p < pdense - 1e-6
+  let level[steps] = p
+  let rf[steps] = 1
+  let steps = steps + 1
+  let p = p + pcoarse
+end
+let p = pdense
+while p < ptop + 1e-6
+  let level[steps] = p
+  let rf[steps] = 1
+  let steps = steps + 1
+  let p = p + pfine
+end
+if sweepdown eq 1
+  let back = steps - 2
+  while back >= 1
+    let level[steps] = level[back]
+    let rf[steps] = 1
+    let steps = steps + 1
+    let back = back - 1
+  end
+end
+let steps = steps + 1
+
+* ADAPTIVE HOLDS
+* The run pauses every quarter of the 48-cycle settling window and keeps running integrals of the supply current
+* and of the load voltage against the carrier. A step ends once its last two windows agree in both. It lasts at
+* least nine quarters, because the measurement finds it one time step shorter than it was held.
+let quarter = 12/f0
+let limit = floor(holdmax/quarter)
+let charge = vector(limit + 1)
+let inphase = vector(limit + 1)
+let quadrature = vector(limit + 1)
+let mark = vector(limit + 1)
+let tstop = steps*(limit + 1)*quarter
+let index = 0
+let check = 0
+let charge[0] = 0
+let inphase[0] = 0
+let quadrature[0] = 0
+let mark[0] = 0
+let last = 0
+let tnext = quarter
+stop when time > $&tnext
+tran 10p $&tstop 0 10p
+
+while 1
+  let first = last
+  let last = length(time) - 1
+  if last <= first
+    let tfail = 1e9*time[last]
+    echo p1db stopped: the transient made no progress after $&tfail ns
+    break
+  end
+  let span = last - first
+  let tseg = time[first,last]
+  let dt = tseg[1,span] - tseg[0,span-1]
+  let iseg = i(vicc)[first,last]
+  let cseg = v(load)[first,last]*cos(2*pi*f0*tseg)
+  let sseg = v(load)[first,last]*sin(2*pi*f0*tseg)
+  let check = check + 1
+  let charge[check] = charge[check-1] + mean(0.5*(iseg[1,span] + iseg[0,span-1])*dt)*span
+  let inphase[check] = inphase[check-1] + mean(0.5*(cseg[1,span] + cseg[0,span-1])*dt)*span
+  let quadrature[check] = quadrature[check-1] + mean(0.5*(sseg[1,span] + sseg[0,span-1])*dt)*span
+  let mark[check] = time[last]
+
+  let settled = 0
+  if check >= 9
+    let late = (charge[check] - charge[check-4])/(mark[check] - mark[check-4])
+    let early = (charge[check-4] - charge[check-8])/(mark[check-4] - mark[check-8])
+    let current_moved = abs(late - early)/abs(late)
+    let late = sqrt((inphase[check] - inphase[check-4])^2 + (quadrature[check] - quadrature[check-4])^2)
+    let early = sqrt((inphase[check-4] - inphase[check-8])^2 + (quadrature[check-4] - quadrature[check-8])^2)
+    let load_moved = abs(late - early)/(abs(late) + 1e-30)
+    if rf[index] eq 0
+      let load_moved = 0
+    end
+    if (current_moved < settletol) & (load_moved < settletol)
+      let settled = 1
+    end
+  end
+
+  * After deep drive the supply current can sit flat well below idle for tens of ns before the bias recovers,
+  * which two windows cannot tell from settled, so the final step is held at least holdreturn.
+  if (index eq steps - 1) & (mark[check] - mark[0] < holdreturn)
+    let settled = 0
+  end
+
+  if settled | (check >= limit)
+    let held = 1e9*(mark[check] - mark[0])
+    let drive = level[index]
+    if rf[index] eq 1
+      echo p1db step $&index at $&drive dBm held $&held ns
+    else
+      echo p1db step $&index with no RF held $&held ns
+    end
+    let index = index + 1
+    if index >= steps
+      break
+    end
+    if rf[index] eq 1
+      let drive = sqrt(0.4*10^(level[index]/10))   ; amplitude(), which the control language cannot call
+    else
+      let drive = 0
+    end
+    alter venvelope dc = $&drive
+    let check = 0
+    let mark[0] = time[last]
+  end
+
+  * The spent stop condition is deleted first, or it would halt the run again at once.
+  let tnext = mark[0] + (check + 1)*quarter
+  delete all
+  stop when time > $&tnext
+  resume
+end
 
 let env = v(envelope)
 let vsrc = v(source)
 let isrc = i(visrc)
 let vload = v(load)
 let icc = i(vicc)
-let iref = i(viref)
 let vsup = v(supply)
 .endc
 
 .include probes.spice
 
+* A vector named iref would hide the node that the probes read, so it is formed after them.
 .control
+let iref = i(viref)
 wrdata p1db.dat env vsrc isrc vload icc iref vsup $probes
 .endc
 .end

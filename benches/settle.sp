@@ -1,9 +1,10 @@
 settle bench of pa_driver
 .include ../spice/pa_driver.spice
 .include network.spice
+.include drive.spice
 
 .param vdd=2.5
-.param pburst=-5            ; burst power available from the source, dBm
+.param pburst={ptop}        ; the top drive step of p1db, dBm available
 
 xdut rfin rfout vdd vss iref pd pa_driver
 

@@ -55,5 +55,18 @@ let im_s12 = imag(s_1_2)
 let re_s22 = real(s_2_2)
 let im_s22 = imag(s_2_2)
 wrdata sparam_k.dat re_s11 im_s11 re_s21 im_s21 re_s12 im_s12 re_s22 im_s22
+
+* WIDE-BAND STABILITY
+* A decade sweep lands on its stop frequency only by chance, so it runs a little past 20 GHz.
+sp dec 250 50meg 20.2g
+let re_s11 = real(s_1_1)
+let im_s11 = imag(s_1_1)
+let re_s21 = real(s_2_1)
+let im_s21 = imag(s_2_1)
+let re_s12 = real(s_1_2)
+let im_s12 = imag(s_1_2)
+let re_s22 = real(s_2_2)
+let im_s22 = imag(s_2_2)
+wrdata sparam_wide.dat re_s11 im_s11 re_s21 im_s21 re_s12 im_s12 re_s22 im_s22
 .endc
 .end

@@ -6,6 +6,8 @@ tone bench of pa_driver
 .param pavailable=-20       ; tone power available from the source, dBm
 .param trf=100n
 .param ttone=100n
+.csparam tstop={trf+1n+ttone}
+.csparam ttone={ttone}
 
 xdut rfin rfout vdd vss iref pd pa_driver
 
@@ -22,7 +24,8 @@ brf generator 0 v = v(envelope)*sin(2*pi*f0*time)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 10p 201n 0 10p
+tran 10p $&tstop 0 10p
+echo ttone = $&ttone > tone_step.dat
 
 let env = v(envelope)
 let vload = v(load)

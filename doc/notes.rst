@@ -86,6 +86,131 @@ nodes of Qd2 and Q2. With pd high these nodes sit between junctions that carry n
 leakage is far below ngspice's gmin. A shunt of 1e12 ohm from every node (option rshunt) fixes it and loads no
 node measurably.
 
+Enable switch degenerated the reference mirror
+----------------------------------------------
+
+Mten sat in the source of the folded mirror Mt and dropped 19 to 33 mV, so every pmos-mirrored current ran 7 to
+14 % low and moved with corner and supply. Mten now sits in Mt's drain, where its drop leaves the ratio alone. The
+mirrored currents came up by about 8 %, and with them the quiescent power went from 6.38 to 7.45 mW at tt and the
+highest of the 8 mismatch samples to 8.25 mW (idle bench, tt, schematic). Q1's idle spread over supply fell from
+8.7 to 6.1 %. The bias trim below brings the power back.
+
+The fast corner compressed on the drain swing
+---------------------------------------------
+
+With the drain on a bare 50 ohm, ff_cold reached P1dB only after the gain had expanded by 2 to 3 dB, with Q1
+saturated (least Vce 0.17 to 0.19 V) and a drain peak of 4.57 V above Q1's emitter at 2.75 V. A higher load line
+alone made it worse: with a high-pass L-section presenting 75 and 100 ohm, S21 at ss_hot rose by 1.0 and 1.6 dB,
+but the ff_cold drain peak at P1dB went to 5.13 and 5.31 V, because the fast corner compresses on the drain swing
+and not on a current. These and the figures below come from our own stepped-drive runs (50 ns steps, reltol 1e-3,
+schematic), which read P1dB within 0.05 dB of the bench.
+
+The runs showed that the input-referred P1dB lies within about 1.5 dB at every corner (-5.7 to -4.0 dBm), so the
+output P1dB spreads exactly as the small-signal gain does, 4 to 5 dB between ss_hot and ff_cold. The fast corner's
+drain peak and the slow corner's P1dB can only both be met if that spread shrinks, or if compression comes from a
+bounded current. We tried three things:
+
+- More emitter ballast. Doubling Re to 76 ohm brought the ff_cold drain peak to 4.85 V at P1dB and left ss_hot at
+  8.1 dBm. Tripling it met the drain peak (4.41 V) but dropped ss_hot to 6.9 dBm and its S21 to 12.6 dB.
+- A partly PTAT idle current (below) and a divider referred to an nmos diode (below), to narrow the spread.
+- A current clamp: a second sense npn beside Q2 fed a pmos mirror whose excess over a reference, mirrored by an npn
+  pair, diverted current from z. It engaged only at 21.5 mA at ff_cold and not at all at tt, because under drive the
+  Nx=1 sense device carried 25 % less than Q1/40, and the loop hunted by 2 to 3 % from one 20 ns window to the next.
+  We dropped it.
+
+The design now presents about 85 ohm to the drain (choke 3.54 nH, series 1.56 pF), with 70 ohm of emitter
+ballast a unit. In the runs of the design before the layout it gave P1dB from 8.0 dBm (ss_hot) to 13.1 dBm
+(ff_cold), with the ff_cold drain peak at 4.51 V, Q1's peak Vce at 1.30 V and M1's peak Vds at 3.30 V. Q1's least
+Vce at P1dB drive stays at 0.13 to 0.17 V at every corner, so Q1 still reaches its knee before 1 dB of compression.
+These two aims (Q1 at least 0.3 V, 10 dBm at the slow corners) stay open.
+
+Divider referred to a Vbe fell at the hot corners
+-------------------------------------------------
+
+The lower leg of the cascode gate divider ended in a diode-connected npn13G2, so Q1's idle Vce fell with its Vbe by
+about 0.2 V from -20 to 85 C, and it was lowest exactly where Q1 runs into its knee (0.87 V at ss_hot against 1.1 V
+at ff_cold). The npn is now an 8u/1u hv nmos diode, whose Vgs hardly moves with temperature at 25 uA and follows the
+nmos corner. Q1's peak Vce at the P1dB step went from 1.04 to 1.10 V at ss_hot and from 1.46 to 1.38 V at ff_cold.
+
+Gain at the hot corners and the PTAT share of the idle current
+--------------------------------------------------------------
+
+With ratio-defined ballasts Q1's idle current was flat with temperature, so the gain at ss_hot lost about 1.5 dB to
+kT/q alone. The Qd2 replica is now a single Nx=1 device at twice Q1's current density with 47 ohm of emitter
+ballast, where a scaled ballast would be 175 ohm. Vt ln 2 then sets most of Q1's Ic Re, and the idle current rises
+with temperature (ss_cold 2.06, ss_hot 2.21 mA, where it was flat). The price is that Q1's idle current now follows
+the absolute value of Re, so the res corners move it as well.
+
+Gain budget at ss_hot
+---------------------
+
+S21 at ss_hot is 14.3 dB with the stated Q (sparam bench, schematic of this commit's pa_rf before the coupling caps
+were flipped, old input match). Each line below is the S21 gained when one cause is removed in a copy of that run,
+with the bias point unchanged:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause
+     - S21 gained
+     - How it was removed
+   * - Base ballast shunting the input
+     - 1.35 dB
+     - 10 uH in series with every Rb
+   * - Input inductor at Q 15
+     - 1.08 dB
+     - its loss resistor opened
+   * - Emitter ballast at RF
+     - 0.97 dB
+     - 1 nF across every Re
+   * - Output choke at Q 15 and block cap at Q 50
+     - 0.79 dB
+     - their loss resistors opened or shorted
+   * - Stabiliser Rst and Cst
+     - 0.55 dB
+     - Rst opened (K then falls to 0.84 at ss_hot, so it stays)
+   * - M1's capacitance at x
+     - 0.3 dB
+     - eight M1 units instead of ten (estimate; an ideal cascode did not keep the bias point)
+   * - Temperature
+     - 2.4 dB
+     - ss_cold against ss_hot, with 7 % less idle current at ss_cold
+
+The maximum available gain with these losses is 16.3 dB, so the load line and the input match leave 2.0 dB. The
+aim of 15 dB on the schematic at ss_hot is not reached (14.3 to 14.5 dB in the variants that met the power limit),
+and stays open. The quiescent power bounds what the idle current can buy: every 0.1 mA of Q1 costs 0.25 mW, and the
+8-sample mismatch row leaves about 0.7 mW above the nominal figure.
+
+Quiescent power after the mirror fix
+------------------------------------
+
+With the PTAT replica and the mirror fix the quiescent power reached 8.17 mW at tt (idle bench, schematic). We cut
+the bias currents instead of Q1's: Ia from 250 to 150 uA (Pa six units), the stack feed from 150 to 100 uA (Pz four
+units), the bleed under Q4 from 100 to 50 uA (Mb two units) and the divider from 50 to 25 uA (Rtop and Rbot doubled,
+Mrep 15u in three fingers, 1/100 of M1). The idle loop gain stayed at 0.17. The idle bench then gave 6.99 mW at tt,
+7.70 mW for the highest of 8 mismatch samples and 3.8 % of supply spread. The bias now draws 0.36 mA at idle
+against the architecture's first budget of 0.55 mA.
+
+The extracted core is less stable than the schematic
+----------------------------------------------------
+
+With pa_rf and pa_bias extracted (capacitance only) and the input match retuned to 10 nH for the drawn core's base
+wiring, the gain held (S21 16.4 dB at tt and 14.3 dB at ss_hot), but K with lossless networks fell to -0.44 near
+6 GHz at tt, -0.35 at ss_hot and -0.46 at ff_cold, where the schematic gives 1.5 to 1.9. With resistance extracted
+as well, K was 0.48 near 3 GHz. We removed groups of extracted capacitors in copies of the run:
+
+- no single group restores K above 0; the base-to-vss capacitance (126 fF, the coupling caps' bottom plates on the
+  bases) and the rfout-to-x coupling (112 fF across M1) are the largest;
+- both removed, with M1 written as the schematic's ten devices, gave K 1.17; with the extracted finger-by-finger M1
+  (50 fingers, whose junction perimeters follow the kit's convention) K stayed below 1 near 10 GHz even with no wiring
+  capacitance at all;
+- damping in the circuit costs gain: a 200 ohm, 0.5 pF stabiliser with 3 ohm in M1's gate gave K 1.08 and cost
+  1.45 dB at tt, a 2 to 16 ohm cascode gate bypass resistor or Ccg returned to vss or split did not help.
+
+The coupling caps now have their top plate on the base, so the bottom plate's substrate capacitance loads rfin, and
+the layout is being reworked to keep M1's drain and source metal apart. The stability rows stay on the pending list
+until the extracted core holds K and mu above 1.
+
 Time step too small at the hot corners under deep drive (open)
 --------------------------------------------------------------
 

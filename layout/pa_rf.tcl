@@ -127,6 +127,15 @@ set yband1 [expr {$ytop - 0.56 - $long + 1.0}]
 set yvb [expr {$ytop - 0.56 - $long - 1.3}]
 set ym [expr {$yvb - 1.6}]
 
+# The Q1 units are interchangeable, so LVS cannot name their emitters; labels keep the schematic's names for
+# the device probes.
+proc emitter {name} {
+    if {[string match Q1? $name]} { return e[expr {[scan [string index $name 2] %c] - 96}] }
+    if {[string match Qd2? $name]} { return ed2[string index $name 3] }
+    return es
+}
+set nets {}
+
 set x 0.0
 set left 0.0
 foreach column $columns {
@@ -199,6 +208,7 @@ foreach column $columns {
     # The emitter's Metal2 comes down over the base bar onto the first row of units. The dummies' lower ends
     # sit on the vss plate; the last row's ties to vss are drawn with the band.
     rect m2 [expr {$e0 - 0.925}] -2.6 $er -0.785
+    lappend nets [list [emitter $name] m2 [expr {$e0 - 0.925}] -2.6 $er -0.785]
     rect m2 [expr {$e0 - 0.3}] [expr {$ytop - 0.15}] [expr {max($er, $xe + $width)}] -2.6
     set xs [expr {$xe + $width + 0.3}]
     for {set j 0} {$j <= $ren} {incr j} {
@@ -399,7 +409,12 @@ foreach item $cuts {
     rect $layer $x1 $y1 $x2 $y2
 }
 
-# PORTS
+# NET LABELS AND PORTS
+foreach item $nets {
+    lassign $item name layer x1 y1 x2 y2
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+}
 foreach item $ports {
     lassign $item name layer x1 y1 x2 y2
     box [um $x1] [um $y1] [um $x2] [um $y2]

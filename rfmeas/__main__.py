@@ -7,22 +7,28 @@ from pathlib import Path
 import numpy as np
 
 from .compression import added_efficiency, compression_point, dbm, delivered_power, load_power
-from .stability import gain_at, stability_minima
-from .waveform import (F0, check_settled, crossings, cycle_mean, extreme_over, find_steps, fundamental, mean_over,
-                       peak_column, settle_time, settled_window)
+from .stability import K_CEILING, gain_at, stability_minima
+from .waveform import (F0, check_settled, check_tone_settled, crossings, cycle_mean, extreme_over, find_steps,
+                       fundamental, mean_over, peak_column, settle_time, settled_window)
 from .wrdata import MeasureError, read_figures, read_wrdata
 
 # Files read from $SIGNOFF_DIR, each a wrdata file (wr_singlescale, wr_vecnames) unless noted
-#   tone.dat, idle.dat, settle.dat, p1db.dat   time first
-#   sparam_gain.dat, sparam_k.dat              frequency first, then re_s11 im_s11 re_s21 im_s21 re_s12 im_s12 re_s22 im_s22
-#   sparam_op.dat                              text lines iq1_op = ... and iq1_tran = ...
-#   idle_supply.dat                            optional text lines iq1_2p25, iq1_2p5, iq1_2p75 = ...
+#   tone.dat, idle.dat, settle.dat, p1db.dat             time first
+#   sparam_gain.dat, sparam_k.dat, sparam_wide.dat       frequency first, then re_s11 im_s11 re_s21 ... im_s22
+#   sparam_op.dat                                        text lines iq1_op = ... and iq1_tran = ...
+#   idle_supply.dat                                      text lines iq1_2p25, iq1_2p5, iq1_2p75 = ...
+#   tone_step.dat                                        text line ttone = ..., the tone's length in the deck
 S_COLUMNS = ["re_s11", "im_s11", "re_s21", "im_s21", "re_s12", "im_s12", "re_s22", "im_s22"]
 IDLE_WINDOW = 100e-9
 SETTLE_WINDOW = 50e-9
 PD_WINDOW = 50e-9
 PD_EDGE_GUARD = 2e-9
 MATCH_TOLERANCE = 0.02
+IREF = 50e-6                # the bench's reference current
+IREF_TOLERANCE = 0.1
+STEP_TOLERANCE = 0.5e-9
+BAND = (0.5e9, 10e9)
+WIDE_BAND = (0.05e9, 20e9)
 
 
 @contextmanager
@@ -35,10 +41,10 @@ def about(path):
         raise MeasureError(f"{path}: {error}") from None
 
 
-def figure(name, value):
+def figure(name, value, digits=6):
     if not math.isfinite(value):
         raise MeasureError(f"{name} comes out as {value}")
-    return f"{name} = {value:.6g}"
+    return f"{name} = {value:.{digits}g}"
 
 
 def differ(first, second):
@@ -53,17 +59,44 @@ def device_columns(table, prefix):
     return {name.split("_", 1)[1]: table[name] for name in table.matching(prefix)}
 
 
+def check_reference(t, iref, start, end):
+    current = mean_over(t, iref, start, end)
+    if not abs(current - IREF) <= IREF_TOLERANCE * IREF:
+        raise MeasureError(f"iref averages {1e6 * current:.4g} uA, not the bench's {1e6 * IREF:g} uA within "
+                           f"{100 * IREF_TOLERANCE:g} %; check the sign of iref")
+
+
+def stability_lines(path, suffix, band):
+    table = read_wrdata(path, S_COLUMNS)
+    with about(path):
+        k_min, k_frequency, mu_min, mu_frequency = stability_minima(table.scale, *s_parameters(table), *band)
+    # mu tends to 1 where a lossless network reflects nearly all, so it keeps enough digits to show its margin
+    lines = [figure(f"k_min{suffix}", k_min, 9), figure(f"mu_min{suffix}", mu_min, 9),
+             figure(f"k_min{suffix}_ghz", k_frequency / 1e9), figure(f"mu_min{suffix}_ghz", mu_frequency / 1e9)]
+    if k_min >= K_CEILING:
+        lines.append(f"k_min{suffix} note: S12 S21 is zero at every point, so K is unbounded and printed as {K_CEILING:g}")
+    return lines
+
+
 # BENCHES
 def tone(folder):
     path = folder / "tone.dat"
-    table = read_wrdata(path, ["env", "vload"])
+    table = read_wrdata(path, ["env", "vload", "icc"])
+    plan_path = folder / "tone_step.dat"
+    length = read_figures(plan_path, ["ttone"])["ttone"]
     t = table.scale
     with about(path):
         drive = [step for step in find_steps(t, table["env"]) if step.rf]
         if len(drive) != 1:
             raise MeasureError(f"expected one RF tone, found {len(drive)} RF steps in env")
         step = drive[0]
-        vload = fundamental(t, table["vload"], *settled_window(step))
+        if abs(step.end - step.start - length) > STEP_TOLERANCE:
+            raise MeasureError(f"{step.describe()} lasts {1e9 * (step.end - step.start):.3f} ns where {plan_path.name} "
+                               f"gives {1e9 * length:.3f} ns; the run is cut short or the deck changed")
+        current = check_settled(t, table["icc"], step)
+        if not current > 0:
+            raise MeasureError(f"supply current under the tone is {current:.4g} A; check the sign of icc")
+        vload = check_tone_settled(t, table["vload"], step)
     return [figure("gain_db", dbm(load_power(vload)) - step.available_dbm)]
 
 
@@ -84,12 +117,8 @@ def sparam(folder):
     with about(gain_path):
         gain = gain_at(table.scale, s_parameters(table)[1], F0)
 
-    table = read_wrdata(k_path, S_COLUMNS)
-    with about(k_path):
-        k_min, k_frequency, mu_min, mu_frequency = stability_minima(table.scale, *s_parameters(table))
-
-    return [figure("gain_db", gain), figure("k_min", k_min), figure("mu_min", mu_min),
-            figure("k_min_ghz", k_frequency / 1e9), figure("mu_min_ghz", mu_frequency / 1e9)]
+    return ([figure("gain_db", gain)] + stability_lines(k_path, "", BAND)
+            + stability_lines(folder / "sparam_wide.dat", "_wide", WIDE_BAND))
 
 
 def idle(folder):
@@ -99,6 +128,7 @@ def idle(folder):
     lines = []
     with about(path):
         start, end = t[-1] - IDLE_WINDOW, t[-1]
+        check_reference(t, table["iref"], start, end)
         power = mean_over(t, table["vsup"] * (table["icc"] + table["iref"]), start, end)
         iq1 = mean_over(t, table["iq1"], start, end)
         if not (power > 0 and iq1 > 0):
@@ -112,13 +142,13 @@ def idle(folder):
             lines += [figure("vce_max_idle_v", vce), f"vce_max_idle_device: {device}"]
 
     supply_path = folder / "idle_supply.dat"
-    if supply_path.exists():
-        supply = read_figures(supply_path, ["iq1_2p25", "iq1_2p5", "iq1_2p75"])
-        values = [supply["iq1_2p25"], supply["iq1_2p5"], supply["iq1_2p75"]]
-        with about(supply_path):
-            if not supply["iq1_2p5"] > 0:
-                raise MeasureError(f"iq1_2p5 is {supply['iq1_2p5']:.4g} A; the bias did not start")
-        lines.append(figure("iq1_spread_pct", 100 * (max(values) - min(values)) / supply["iq1_2p5"]))
+    supply = read_figures(supply_path, ["iq1_2p25", "iq1_2p5", "iq1_2p75"])
+    values = [supply["iq1_2p25"], supply["iq1_2p5"], supply["iq1_2p75"]]
+    with about(supply_path):
+        if not min(values) > 0:
+            raise MeasureError(f"Q1 idle currents {', '.join(f'{value:.4g}' for value in values)} A must all be "
+                               f"positive; the bias did not start or iq1 has the wrong sign")
+    lines.append(figure("iq1_spread_pct", 100 * (max(values) - min(values)) / supply["iq1_2p5"]))
     return lines
 
 
@@ -149,6 +179,10 @@ def settle(folder):
             time, current = settle_time(t, table["iq1"], fall, stop, SETTLE_WINDOW)
             times.append(time)
             currents.append(current)
+            supply = mean_over(t, table["icc"], stop - SETTLE_WINDOW, stop)
+            if not supply > 0:
+                raise MeasureError(f"supply current after the enable at {fall * 1e9:.3f} ns is {supply:.4g} A; "
+                                   f"check the sign of icc")
 
             # pd edge excluded from the power-down window
             earlier = rises[rises < fall]
@@ -156,6 +190,9 @@ def settle(folder):
             if fall - PD_EDGE_GUARD - PD_WINDOW < begin:
                 raise MeasureError(f"pd is high for less than {PD_WINDOW * 1e9:g} ns before its fall at {fall * 1e9:.3f} ns")
             standby.append(mean_over(t, table["icc"], fall - PD_EDGE_GUARD - PD_WINDOW, fall - PD_EDGE_GUARD))
+            if not standby[-1] >= 0:
+                raise MeasureError(f"supply current with pd high before {fall * 1e9:.3f} ns is {standby[-1]:.4g} A; "
+                                   f"check the sign of icc")
 
         if differ(currents[0], currents[-1]) > MATCH_TOLERANCE:
             raise MeasureError(f"settled Q1 current after the last enable ({currents[-1]:.4g} A) differs from the first "
@@ -165,7 +202,7 @@ def settle(folder):
 
 def p1db(folder):
     path = folder / "p1db.dat"
-    table = read_wrdata(path, ["env", "vsrc", "isrc", "vload", "icc", "iref", "vsup", "vgs_m1"])
+    table = read_wrdata(path, ["env", "vsrc", "isrc", "vload", "icc", "iref", "vsup", "vgs_m1", "vds_m1"])
     t = table.scale
     with about(path):
         steps = find_steps(t, table["env"])
@@ -174,6 +211,11 @@ def p1db(folder):
                                f"{', '.join(step.describe() for step in steps) or 'no step'}")
         settled = [check_settled(t, table["icc"], step) for step in steps]
         drive = [(step, current) for step, current in zip(steps, settled) if step.rf]
+
+        for step in steps:
+            if step.rf:
+                check_tone_settled(t, table["vload"], step)
+        check_reference(t, table["iref"], steps[0].start, steps[-1].end)
 
         first, last = settled[0], settled[-1]
         if not first > 0:
@@ -215,15 +257,54 @@ def p1db(folder):
         vgs_idle = cycle_mean(t, table["vgs_m1"], *settled_window(steps[0]))
         vgs_swing = extreme_over(t, table["vgs_m1"], step.start, step.end) - vgs_idle
 
+        # M1's drain above each Q1 unit's emitter, which both peak rows share
+        drain = {unit: table["vds_m1"] + vce for unit, vce in q1.items()}
+        _, drain_peak = peak_column(t, drain, step.start, step.end)
+
     return [figure("op1db_dbm", point.output_dbm), figure("ip1db_dbm", point.input_dbm),
             figure("pae_pct", 100 * point.interpolate(efficiency)),
             figure("icc_ratio", point.interpolate(current) / first),
             figure("vce_peak_v", vce_peak), f"vce_peak_device: {vce_device}",
             figure("vds_peak_v", vds_peak), f"vds_peak_device: {vds_device}",
-            figure("q1_vce_min_v", q1_least), figure("m1_vgs_swing_v", vgs_swing)]
+            figure("q1_vce_min_v", q1_least), figure("m1_vgs_swing_v", vgs_swing),
+            figure("drain_peak_v", drain_peak)]
 
 
-BENCHES = {"tone": tone, "sparam": sparam, "idle": idle, "settle": settle, "p1db": p1db}
+def updown(folder):
+    path = folder / "p1db.dat"
+    table = read_wrdata(path, ["env", "icc"])
+    t = table.scale
+    with about(path):
+        steps = find_steps(t, table["env"])
+        if len(steps) < 4 or steps[0].rf or steps[-1].rf:
+            raise MeasureError(f"expected a no-RF step first and last around the drive steps, found "
+                               f"{', '.join(step.describe() for step in steps) or 'no step'}")
+        settled = [check_settled(t, table["icc"], step) for step in steps]
+        if not settled[0] > 0:
+            raise MeasureError(f"supply current of the first no-RF step is {settled[0]:.4g} A; icc must be positive")
+
+        drive = [step.available_dbm for step in steps]
+        top = int(np.argmax(drive))
+        rising, falling = drive[:top + 1], drive[top:]
+        if np.any(np.diff(rising) <= 0) or np.any(np.diff(falling) >= 0) or len(falling) < 3:
+            raise MeasureError("the drive must rise step by step to one top step and fall back the same way "
+                               "through at least one RF step")
+        upward = {round(level, 2): current for level, current in zip(rising, settled)}
+        lines, worst = [], 0.0
+        for level, current in zip(falling[1:], settled[top + 1:]):
+            key = round(level, 2)
+            if key not in upward:
+                raise MeasureError(f"{'no RF' if level == -math.inf else f'{level:.2f} dBm'} on the way down "
+                                   f"has no step on the way up")
+            moved = 100 * differ(upward[key], current)
+            worst = max(worst, moved)
+            name = "no RF" if level == -math.inf else f"{level:.2f} dBm"
+            lines.append(f"updown_step: {name}, up {1e3 * upward[key]:.4f} mA, down {1e3 * current:.4f} mA, "
+                         f"{moved:.3f} %")
+    return lines + [figure("updown_max_pct", worst)]
+
+
+BENCHES = {"tone": tone, "sparam": sparam, "idle": idle, "settle": settle, "p1db": p1db, "updown": updown}
 
 
 def main(arguments):

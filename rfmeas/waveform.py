@@ -123,6 +123,18 @@ def check_settled(t, current, step, window=20e-9, tolerance=0.01, f0=F0):
     return last
 
 
+def check_tone_settled(t, v, step, window=20e-9, tolerance=0.01, f0=F0):
+    start, end = settled_window(step, window, f0)
+    span = end - start
+    last = abs(fundamental(t, v, start, end, f0))
+    before = abs(fundamental(t, v, start - span, start, f0))
+    change = abs(last - before) / max(last, 1e-15)
+    if not change < tolerance:
+        raise MeasureError(f"{step.describe()} has not settled: the load fundamental moved {100 * change:.2f} % "
+                           f"between its last two {_ns(span)} windows (limit {100 * tolerance:g} %)")
+    return last
+
+
 # EDGES AND SETTLING
 def crossings(t, v, level, rising):
     above = v >= level

@@ -77,6 +77,8 @@ def test_p1db(tmp_path, reverse):
     assert figures["vds_peak_v"] == pytest.approx(2.16, abs=0.01)
     assert figures["q1_vce_min_v"] == pytest.approx(0.67, abs=0.005)
     assert figures["m1_vgs_swing_v"] == pytest.approx(0.231, abs=0.005)
+    # vds_m1 plus q1b's Vce, in phase: 2.5 V + 3 x 0.33 V
+    assert figures["drain_peak_v"] == pytest.approx(3.49, abs=0.01)
     assert "vce_peak_device: q1b" in result.stdout.splitlines()
     assert "vds_peak_device: m1" in result.stdout.splitlines()
 
@@ -85,6 +87,26 @@ def test_p1db_unsettled_step(tmp_path):
     write_wrdata(tmp_path / "p1db.dat", p1db_columns(slow=4))
     result, _ = run_cli("p1db", tmp_path)
     assert_failed(result, "p1db.dat", "-7.00 dBm available", "has not settled")
+
+
+def test_p1db_unsettled_load(tmp_path):
+    # the -6 dBm step's load tone grows 3 % over its last 20 ns while the supply current stands still
+    columns = p1db_columns()
+    t = columns["time"]
+    late = (t > 6 * STEP - 20e-9) & (t < 6 * STEP)
+    columns["vload"] = np.where(late, 1.03, 1.0) * columns["vload"]
+    write_wrdata(tmp_path / "p1db.dat", columns)
+    result, _ = run_cli("p1db", tmp_path)
+    assert_failed(result, "-6.00 dBm available", "load fundamental moved")
+
+
+@pytest.mark.parametrize("scale", [-1, 2])
+def test_p1db_reference_current(tmp_path, scale):
+    columns = p1db_columns()
+    columns["iref"] = scale * columns["iref"]
+    write_wrdata(tmp_path / "p1db.dat", columns)
+    result, _ = run_cli("p1db", tmp_path)
+    assert_failed(result, "p1db.dat", "check the sign of iref")
 
 
 def test_p1db_return_step(tmp_path):
@@ -127,11 +149,28 @@ def test_p1db_missing_column(tmp_path):
 
 
 # TONE
+# 100 ns of no RF, a 1 ns ramp, then a 100 ns tone whose supply current settles with a 5 ns time constant
+TONE_START = 101e-9
+TONE_LENGTH = 100e-9
+
+
+def tone_columns(stop=TONE_START + TONE_LENGTH, current_tau=5e-9, load_tau=None):
+    t = np.union1d(time_grid(stop, 10e-12), [100e-9, TONE_START])   # the ramp's corners, as ngspice's breakpoints
+    env = env_for_dbm(-20) * np.clip((t - 100e-9) / 1e-9, 0, 1)
+    later = np.clip(t - TONE_START, 0, None)
+    growth = 1.0 if load_tau is None else 1 - 0.5 * np.exp(-later / load_tau)
+    vload = growth * env * 10 ** (18.5 / 20) / 2 * np.cos(W0 * t + 2.0)   # 18.5 dB transducer gain into 50 ohms
+    icc = 2.6e-3 + np.where(t >= TONE_START, 1e-3 * (1 - np.exp(-later / current_tau)), 0) + 1e-3 * (env > 0) * np.cos(2 * W0 * t)
+    return {"time": t, "env": env, "vload": vload, "icc": icc}
+
+
+def write_tone(folder, length=TONE_LENGTH, **shape):
+    write_wrdata(folder / "tone.dat", tone_columns(**shape))
+    write_figures(folder / "tone_step.dat", {"ttone": length})
+
+
 def test_tone(tmp_path):
-    t = time_grid(300e-9, 10e-12)
-    env = np.where(t >= 200e-9, env_for_dbm(-20), 0.0)
-    vload = env * 10 ** (18.5 / 20) / 2 * np.cos(W0 * t + 2.0)   # 18.5 dB transducer gain into 50 ohms
-    write_wrdata(tmp_path / "tone.dat", {"time": t, "env": env, "vload": vload})
+    write_tone(tmp_path)
     result, figures = run_cli("tone", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures == {"gain_db": pytest.approx(18.5, abs=0.01)}
@@ -139,9 +178,50 @@ def test_tone(tmp_path):
 
 def test_tone_without_rf(tmp_path):
     t = time_grid(300e-9, 10e-12)
-    write_wrdata(tmp_path / "tone.dat", {"time": t, "env": 0 * t, "vload": 0 * t})
+    write_wrdata(tmp_path / "tone.dat", {"time": t, "env": 0 * t, "vload": 0 * t, "icc": 0 * t + 2.6e-3})
+    write_figures(tmp_path / "tone_step.dat", {"ttone": TONE_LENGTH})
     result, _ = run_cli("tone", tmp_path)
     assert_failed(result, "found 0 RF steps")
+
+
+def test_tone_cut_short(tmp_path):
+    write_tone(tmp_path, stop=140e-9)
+    result, _ = run_cli("tone", tmp_path)
+    assert_failed(result, "tone.dat", "lasts 39.000 ns", "gives 100.000 ns", "cut short")
+
+
+def test_tone_longer_than_deck(tmp_path):
+    write_tone(tmp_path, length=50e-9)
+    result, _ = run_cli("tone", tmp_path)
+    assert_failed(result, "lasts 100.000 ns", "gives 50.000 ns")
+
+
+def test_tone_unsettled_current(tmp_path):
+    # a 40 ns time constant still moves the current by about 3 % between the last two windows
+    write_tone(tmp_path, current_tau=40e-9)
+    result, _ = run_cli("tone", tmp_path)
+    assert_failed(result, "has not settled: the supply current moved")
+
+
+def test_tone_unsettled_load(tmp_path):
+    write_tone(tmp_path, load_tau=40e-9)
+    result, _ = run_cli("tone", tmp_path)
+    assert_failed(result, "has not settled: the load fundamental moved")
+
+
+def test_tone_reversed_current(tmp_path):
+    write_tone(tmp_path)
+    columns = tone_columns()
+    columns["icc"] = -columns["icc"]
+    write_wrdata(tmp_path / "tone.dat", columns)
+    result, _ = run_cli("tone", tmp_path)
+    assert_failed(result, "check the sign of icc")
+
+
+def test_tone_missing_step_file(tmp_path):
+    write_wrdata(tmp_path / "tone.dat", tone_columns())
+    result, _ = run_cli("tone", tmp_path)
+    assert_failed(result, "tone_step.dat: file not found")
 
 
 # SPARAM
@@ -152,6 +232,18 @@ def s_columns(frequency, s11, s21, s12, s22):
         columns["re_" + name] = value.real
         columns["im_" + name] = value.imag
     return columns
+
+
+def wide_columns(stop=20e9):
+    # lossless sweep from 50 MHz: K 0.653125 and mu 0.75 / 0.975 at 0.1 GHz, below the 0.5 to 10 GHz band
+    frequency = np.concatenate((np.arange(1, 10) * 5e7, np.arange(5, 201) * 1e8))
+    frequency = frequency[frequency <= stop]
+    worst = frequency == 1e8
+    s11 = np.where(worst, 0.5, 0)
+    s22 = np.where(worst, 0.5, 0)
+    s21 = np.where(worst, 2, 0.5)
+    s12 = np.where(worst, 0.2, 0.5)
+    return s_columns(frequency, s11, s21, s12, s22)
 
 
 def write_sparam(folder, iq1_op=2.01e-3):
@@ -165,6 +257,7 @@ def write_sparam(folder, iq1_op=2.01e-3):
     s21 = np.where((frequency == 3e9) | (frequency == 11e9), 2, 0.5)
     s12 = np.where((frequency == 3e9) | (frequency == 11e9), 0.2, 0.5)
     write_wrdata(folder / "sparam_k.dat", s_columns(frequency, s11, s21, s12, s22))
+    write_wrdata(folder / "sparam_wide.dat", wide_columns())
     write_figures(folder / "sparam_op.dat", {"iq1_op": iq1_op, "iq1_tran": 2.0e-3})
 
 
@@ -177,6 +270,35 @@ def test_sparam(tmp_path):
     assert figures["mu_min"] == pytest.approx(0.909091, rel=1e-5)
     assert figures["k_min_ghz"] == pytest.approx(3.0)
     assert figures["mu_min_ghz"] == pytest.approx(3.0)
+    assert figures["k_min_wide"] == pytest.approx(0.653125, rel=1e-5)
+    assert figures["mu_min_wide"] == pytest.approx(0.75 / 0.975, rel=1e-5)
+    assert figures["k_min_wide_ghz"] == pytest.approx(0.1)
+    assert figures["mu_min_wide_ghz"] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("name, stop, band", [("sparam_k.dat", 6e9, "0.5 to 10 GHz"),
+                                             ("sparam_wide.dat", 6e9, "0.05 to 20 GHz")])
+def test_sparam_cut_sweep(tmp_path, name, stop, band):
+    write_sparam(tmp_path)
+    path = tmp_path / name
+    lines = path.read_text().splitlines()
+    kept = [line for line in lines[1:] if float(line.split()[0]) <= stop]
+    path.write_text("\n".join(lines[:1] + kept) + "\n")
+    result, _ = run_cli("sparam", tmp_path)
+    assert_failed(result, name, "to 6 GHz", f"does not cover {band}")
+
+
+def test_sparam_unilateral(tmp_path):
+    # S12 = 0 everywhere with |S11| 0.3 and |S22| 0.8: stable, K unbounded, mu = 1 / |S22|
+    write_sparam(tmp_path)
+    for name in ("sparam_k.dat", "sparam_wide.dat"):
+        frequency = np.loadtxt(tmp_path / name, skiprows=1, ndmin=2)[:, 0]
+        write_wrdata(tmp_path / name, s_columns(frequency, 0.3, 4, 0, 0.8j))
+    result, figures = run_cli("sparam", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["k_min"] == 1e6 and figures["k_min_wide"] == 1e6
+    assert figures["mu_min"] == pytest.approx(1.25) and figures["mu_min_wide"] == pytest.approx(1.25)
+    assert "k_min note: S12 S21 is zero at every point" in result.stdout
 
 
 def test_sparam_operating_point(tmp_path):
@@ -211,6 +333,33 @@ def test_idle(tmp_path, reverse):
     assert figures["iq1_spread_pct"] == pytest.approx(6.5)
     assert figures["vce_max_idle_v"] == pytest.approx(1.3, abs=0.01)
     assert "vce_max_idle_device: q4" in result.stdout.splitlines()
+
+
+def idle_columns(iref=IREF):
+    t = time_grid(300e-9, 20e-12)
+    ones = np.ones_like(t)
+    return {"time": t, "icc": 2e-3 * ones, "iref": iref * ones, "vsup": VSUP * ones, "iq1": 2e-3 * ones}
+
+
+def test_idle_missing_supply(tmp_path):
+    write_wrdata(tmp_path / "idle.dat", idle_columns())
+    result, _ = run_cli("idle", tmp_path)
+    assert_failed(result, "idle_supply.dat: file not found")
+
+
+@pytest.mark.parametrize("iref", [-IREF, 0.5 * IREF])
+def test_idle_reference_current(tmp_path, iref):
+    write_wrdata(tmp_path / "idle.dat", idle_columns(iref))
+    write_figures(tmp_path / "idle_supply.dat", {"iq1_2p25": 1.95e-3, "iq1_2p5": 2.0e-3, "iq1_2p75": 2.08e-3})
+    result, _ = run_cli("idle", tmp_path)
+    assert_failed(result, "idle.dat", "check the sign of iref")
+
+
+def test_idle_reversed_supply_sweep(tmp_path):
+    write_wrdata(tmp_path / "idle.dat", idle_columns())
+    write_figures(tmp_path / "idle_supply.dat", {"iq1_2p25": -1.95e-3, "iq1_2p5": -2.0e-3, "iq1_2p75": -2.08e-3})
+    result, _ = run_cli("idle", tmp_path)
+    assert_failed(result, "idle_supply.dat", "must all be positive")
 
 
 def test_idle_garbled_supply(tmp_path):
@@ -261,6 +410,20 @@ def test_settle_currents_differ(tmp_path):
     assert_failed(result, "settle.dat", "differs from the first")
 
 
+def test_settle_reversed_supply_current(tmp_path):
+    columns = settle_columns(50e-9, 80e-9, 5e-6, 8e-6)
+    columns["icc"] = -columns["icc"]
+    write_wrdata(tmp_path / "settle.dat", columns)
+    result, _ = run_cli("settle", tmp_path)
+    assert_failed(result, "settle.dat", "check the sign of icc")
+
+
+def test_settle_negative_standby(tmp_path):
+    write_wrdata(tmp_path / "settle.dat", settle_columns(50e-9, 80e-9, 5e-6, -8e-6))
+    result, _ = run_cli("settle", tmp_path)
+    assert_failed(result, "with pd high", "check the sign of icc")
+
+
 def test_settle_single_enable(tmp_path):
     columns = settle_columns(50e-9, 50e-9, 5e-6, 5e-6)
     columns["pd"] = np.where(columns["time"] < 100e-9, VSUP, 0.0)
@@ -296,9 +459,42 @@ def test_p1db_reversed_supply_current(tmp_path):
 
 
 def test_idle_reversed_current(tmp_path):
-    t = time_grid(300e-9, 20e-12)
-    ones = np.ones_like(t)
-    write_wrdata(tmp_path / "idle.dat", {"time": t, "icc": -2e-3 * ones, "iref": -IREF * ones, "vsup": VSUP * ones,
-                                         "iq1": 2e-3 * ones})
+    columns = idle_columns()
+    columns["icc"] = -columns["icc"]
+    write_wrdata(tmp_path / "idle.dat", columns)
     result, _ = run_cli("idle", tmp_path)
     assert_failed(result, "check the sign of icc")
+
+
+# UP AND DOWN
+UPDOWN_LEVELS = [-25, -20, -15, -10, -5, 0]
+
+
+def updown_columns(offsets, levels=UPDOWN_LEVELS, down=True):
+    # settled supply current per step, with the down step at each level moved by offsets[level] (a fraction)
+    plan = [None] + levels + (levels[-2::-1] if down else []) + [None]
+    current = [2.6e-3 if level is None else 2.6e-3 + 1e-4 * (level + 30) ** 1.5 for level in plan]
+    top = len(levels)
+    for index in range(top + 1, len(plan) - 1):
+        current[index] *= 1 + offsets.get(plan[index], 0.0)
+    t = time_grid(len(plan) * STEP, 10e-12)
+    index = np.minimum((t / STEP).astype(int), len(plan) - 1)
+    env = np.array([0.0 if level is None else env_for_dbm(level) for level in plan])[index]
+    icc = np.array(current)[index] * (1 + 0.3 * np.cos(2 * W0 * t))
+    return {"time": t, "env": env, "icc": icc}
+
+
+@pytest.mark.parametrize("offsets, worst", [({-10: 0.015, -20: 0.005}, 1.5), ({-10: 0.005, -20: -0.015}, 1.5)])
+def test_updown(tmp_path, offsets, worst):
+    write_wrdata(tmp_path / "p1db.dat", updown_columns(offsets))
+    result, figures = run_cli("updown", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["updown_max_pct"] == pytest.approx(worst, rel=1e-3)
+    lines = [line for line in result.stdout.splitlines() if line.startswith("updown_step:")]
+    assert len(lines) == 6 and lines[-1].startswith("updown_step: no RF")
+
+
+def test_updown_without_down_sweep(tmp_path):
+    write_wrdata(tmp_path / "p1db.dat", updown_columns({}, down=False))
+    result, _ = run_cli("updown", tmp_path)
+    assert_failed(result, "fall back the same way")

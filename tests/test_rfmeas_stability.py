@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rfmeas import MeasureError, gain_at, mu_factor, rollett_k, stability_minima
+from rfmeas import K_CEILING, MeasureError, bounded_k, gain_at, mu_factor, rollett_k, stability_minima
 
 # Worked by hand:
 #   matched 6 dB attenuator    S11 = S22 = 0, S21 = S12 = 0.5     K = 2.125, mu = 4
@@ -29,6 +29,29 @@ def test_unilateral():
     assert mu_factor(*arrays)[0] == pytest.approx(1 / 0.8)
 
 
+@pytest.mark.parametrize("s11, s22, k", [(0.3, 0.8, K_CEILING), (1.3, 0.8, -K_CEILING), (0.3, 0.8j, K_CEILING)])
+def test_unilateral_k_bounded(s11, s22, k):
+    # K tends to the sign of (1 - |S11|^2)(1 - |S22|^2) times infinity as S12 goes to zero
+    arrays = [np.array([value], dtype=complex) for value in (s11, 4, 0, s22)]
+    assert bounded_k(np.array([1e9]), *arrays)[0] == k
+
+
+def test_unilateral_band():
+    frequency = np.arange(1, 121) * 1e8
+    s = [np.full(frequency.shape, value, dtype=complex) for value in (0.3, 4, 0, 0.8)]
+    k, _, mu, _ = stability_minima(frequency, *s)
+    assert k == K_CEILING and mu == pytest.approx(1.25)
+    s[2][30] = 0.01   # one point with some feedback: delta 0.2, K = (1 - 0.09 - 0.64 + 0.04) / 0.08 there
+    k, k_frequency, _, _ = stability_minima(frequency, *s)
+    assert k == pytest.approx(3.875) and k_frequency == pytest.approx(3.1e9)
+
+
+def test_undefined_k():
+    arrays = [np.array([value], dtype=complex) for value in (1.0, 4, 0, 0.8)]
+    with pytest.raises(MeasureError, match="K is undefined at 1 GHz"):
+        bounded_k(np.array([1e9]), *arrays)
+
+
 def sweep(points):
     frequency = np.arange(1, 121) * 1e8
     s = np.tile(np.array(ATTENUATOR, dtype=complex), (len(frequency), 1))
@@ -54,8 +77,25 @@ def test_band_edges_included():
 
 
 def test_no_band():
-    with pytest.raises(MeasureError, match="no frequency point"):
+    with pytest.raises(MeasureError, match="from 11 to 12 GHz and does not cover 0.5 to 10 GHz"):
         stability_minima(np.array([11e9, 12e9]), *[np.zeros(2)] * 4)
+
+
+@pytest.mark.parametrize("first, last", [(0.5e9, 6e9), (0.6e9, 10e9)])
+def test_band_not_covered(first, last):
+    frequency = np.linspace(first, last, 50)
+    with pytest.raises(MeasureError, match="does not cover 0.5 to 10 GHz"):
+        stability_minima(frequency, *[np.full(50, value, dtype=complex) for value in ATTENUATOR])
+
+
+def test_wide_band():
+    frequency = np.geomspace(0.05e9, 20e9, 200)
+    s = [np.full(200, value, dtype=complex) for value in ATTENUATOR]
+    s[0][5], s[1][5], s[2][5], s[3][5] = UNSTABLE
+    k, k_frequency, _, _ = stability_minima(frequency, *s, 0.05e9, 20e9)
+    assert k == pytest.approx(0.653125) and k_frequency == pytest.approx(frequency[5])
+    with pytest.raises(MeasureError, match="does not cover 0.05 to 20 GHz"):
+        stability_minima(frequency[:150], *[part[:150] for part in s], 0.05e9, 20e9)
 
 
 def test_gain_at():

@@ -1,0 +1,322 @@
+import argparse
+import datetime
+import json
+import math
+import re
+import statistics
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "sweeps/pa_sweeps.toml"
+DOC = ROOT / "doc" / "sweeps.rst"
+CORNERS = "tt,ss_cold,ss_hot,ff_cold,ff_hot"
+CROSSINGS = "ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,ss_bcs_passives,ff_wcs_passives"
+PQ_LIMIT = 8.0
+P1DB_FIGURES = ["op1db_dbm", "ip1db_dbm", "pae_pct", "icc_ratio", "vce_peak_v", "vds_peak_v", "drain_peak_v",
+                "q1_vce_min_v", "m1_vgs_swing_v"]
+CROSSING_FIGURES = {
+    "tone": ["gain_db"],
+    "sparam": ["gain_db", "k_min", "mu_min", "k_min_wide", "mu_min_wide"],
+    "idle": ["pq_mw", "iq1_ma", "vce_max_idle_v", "iq1_spread_pct"],
+    "loopgain": ["loopgain_peak"],
+    "settle": ["settle_ns", "ipd_ua"],
+}
+
+TARGETS = {
+    "p1db-tt": {
+        "title": "P1dB bench at the typical corner",
+        "about": "The CI plan of the p1db bench at tt alone, for its figures and its run time.",
+        "benches": ["p1db"], "corners": "tt", "extra": [],
+    },
+    "deepdrive": {
+        "title": "Deep drive to +5 dBm",
+        "about": "The p1db bench with its top step raised to +5 dBm available, at every corner.",
+        "benches": ["p1db"], "corners": CORNERS, "extra": ["--at", "ptop=5"],
+    },
+    "updown": {
+        "title": "Drive up and down",
+        "about": "The p1db bench driven up to its top step and back down, each step held until it settles. The "
+                 "settled supply current of each step on the way down must lie within 2 % of the way up.",
+        "benches": ["updown"], "corners": "tt,ss_cold,ff_hot", "extra": ["--at", "sweepdown=1"],
+    },
+    "mismatch": {
+        "title": "Quiescent power over mismatch",
+        "about": "The idle bench at tt over fixed-seed mismatch samples.",
+        "benches": ["idle"], "corners": "tt", "extra": [],
+    },
+    "crossings": {
+        "title": "Crossings of the ranges",
+        "about": "Each block's shortest benches, once at each crossing of the specification's ranges: ss at 2.75 V "
+                 "and ff at 2.25 V, each at -20 and 85 C (ss_high_cold, ss_high_hot, ff_low_cold, ff_low_hot), ss "
+                 "transistors with bcs passives at 2.25 V and 85 C (ss_bcs_passives), and ff transistors with wcs "
+                 "passives at 2.75 V and -20 C (ff_wcs_passives). The RF "
+                 "path (pa_rf) runs sparam, its shortest bench, and tone, the driver's main function. The bias "
+                 "(pa_bias) runs idle, which starts it from power-down and sweeps the supply, and loopgain. The "
+                 "cascode gate and the enable (pa_gate) run settle, which enables the driver twice around a burst "
+                 "at the top drive step.",
+        "benches": ["sparam", "tone", "idle", "loopgain", "settle"], "corners": CROSSINGS, "extra": ["--samples", "0"],
+    },
+}
+
+INTRO = """Sweeps outside CI
+=================
+
+These runs are too long for CI and are started by hand with ``make TARGET``. Each section below is written by
+sweeps/sweep.py from the run it names, failures included, and is replaced when the target runs again. Every figure
+comes from ngspice, and each section names the netlists that its runs simulated: a schematic is an xschem cell with
+estimated wire loads, an extraction is the cell's layout extracted by Magic with capacitance only. A run time is the
+wall time of one ngspice run and its measurement, from the files of its run folder, with up to the target's number
+of runs in parallel.
+"""
+
+
+# RUN FOLDERS
+def read_run(folder):
+    figures, notes, error = {}, {}, None
+    post = folder / "post.log"
+    if post.is_file():
+        for line in post.read_text(errors="replace").splitlines():
+            match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
+            if match:
+                try:
+                    figures[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    error = error or f"unparsed figure line: {line.strip()}"
+            elif line.startswith("rfmeas "):
+                error = line.split(": ", 1)[-1]
+            elif ": " in line:
+                name, text = line.split(": ", 1)
+                notes[name.strip()] = text.strip()
+    log = folder / "run.log"
+    if log.is_file():
+        text = log.read_text(errors="replace")
+        if not post.is_file() or not figures:
+            for line in text.splitlines():
+                match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
+                if match and _number(match.group(2)):
+                    figures.setdefault(match.group(1), float(match.group(2)))
+        # singular-matrix warnings that the run recovers from are left out
+        trouble = [line.strip() for line in text.splitlines()
+                   if re.search(r"timestep too small|^\s*error\b|simulation aborted|stopped:", line, re.I)]
+        if trouble and not error:
+            error = "; ".join(dict.fromkeys(trouble[:3]))
+            steps = [line.strip() for line in text.splitlines() if line.startswith("p1db step ")]
+            if steps:
+                error += f" (last step completed: {steps[-1][5:]})"
+    elif not error:
+        error = "no run.log"
+    if not figures and not error:
+        error = "no figure printed"
+    start = folder / "run.log.cmd"
+    ends = [path.stat().st_mtime for path in (log, post) if path.is_file()]
+    minutes = (max(ends) - start.stat().st_mtime) / 60 if start.is_file() and ends else math.nan
+    if error:
+        error = error.replace(f"{ROOT}/", "")
+    return {"figures": figures, "notes": notes, "error": error, "minutes": minutes}
+
+
+def _number(text):
+    try:
+        return math.isfinite(float(text))
+    except ValueError:
+        return False
+
+
+def netlists(out):
+    """The netlist of each cell, as the first run folder's cells.spice names it."""
+    for path in sorted((out / "spec").glob("*/*/cells.spice")):
+        cells = re.findall(r"^\* (pa_\w+)(, extracted by Magic)?$", path.read_text(), re.M)
+        if cells:
+            return ", ".join(f"{cell} {'extracted' if extracted else 'schematic'}" for cell, extracted in cells)
+    return "netlists not found"
+
+
+def runs(out, bench):
+    folder = out / "spec" / bench
+    return {path.name: read_run(path) for path in sorted(folder.iterdir()) if path.is_dir()} if folder.is_dir() else {}
+
+
+# TABLES
+def value(run, name, digits=4):
+    figure = run["figures"].get(name)
+    return "" if figure is None else f"{figure:.{digits}g}"
+
+
+def list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines.extend(f"     - {cell}" for cell in row[1:])
+    return lines + [""]
+
+
+def result(run):
+    return "failed (below)" if run["error"] else "ran"
+
+
+def failures(results):
+    lines = [f"- {name}: {run['error']}" for name, run in results.items() if run["error"]]
+    return (["Failures:", ""] + lines + [""]) if lines else []
+
+
+def p1db_table(results):
+    header = ["Corner", "Minutes"] + P1DB_FIGURES + ["Result"]
+    rows = []
+    for name, run in results.items():
+        cells = [value(run, figure) for figure in P1DB_FIGURES]
+        for figure, note in (("vce_peak_v", "vce_peak_device"), ("vds_peak_v", "vds_peak_device")):
+            if note in run["notes"]:
+                cells[P1DB_FIGURES.index(figure)] += f" ({run['notes'][note]})"
+        rows.append([name, f"{run['minutes']:.1f}"] + cells + [result(run)])
+    return list_table(header, rows)
+
+
+def updown_tables(out, results):
+    lines = list_table(["Corner", "Minutes", "updown_max_pct", "Result"],
+                       [[name, f"{run['minutes']:.1f}", value(run, "updown_max_pct"), result(run)]
+                        for name, run in results.items()])
+    for name in results:
+        post = out / "spec" / "updown" / name / "post.log"
+        steps = [line.split(": ", 1)[1].split(", ") for line in post.read_text().splitlines()
+                 if line.startswith("updown_step:")] if post.is_file() else []
+        steps = [[drive, up.removeprefix("up "), down.removeprefix("down "), moved] for drive, up, down, moved in steps]
+        if steps:
+            lines += [f"Steps at {name}:", ""]
+            lines += list_table(["Drive", "Up", "Down", "Moved"], steps)
+    return lines
+
+
+def mismatch_table(results):
+    samples = {name: run for name, run in results.items() if "_sample_" in name}
+    power = {name: run["figures"]["pq_mw"] for name, run in samples.items() if "pq_mw" in run["figures"]}
+    lines = []
+    if power:
+        highest = max(power, key=power.get)
+        current = [run["figures"]["iq1_ma"] for run in samples.values() if "iq1_ma" in run["figures"]]
+        rows = [["Quiescent power pq_mw", f"{statistics.mean(power.values()):.4g} mW",
+                 f"{statistics.stdev(power.values()) if len(power) > 1 else math.nan:.4g} mW",
+                 f"{power[highest]:.4g} mW ({highest})",
+                 f"{sum(value > PQ_LIMIT for value in power.values())} over {PQ_LIMIT:g} mW"]]
+        if current:
+            rows.append(["Q1 idle current iq1_ma", f"{statistics.mean(current):.4g} mA",
+                         f"{statistics.stdev(current) if len(current) > 1 else math.nan:.4g} mA",
+                         f"{max(current):.4g} mA", ""])
+        lines += list_table(["Figure", "Mean", "Sigma", "Highest", "Tail"], rows)
+    nominal = results.get("tt")
+    minutes = [run["minutes"] for run in samples.values() if math.isfinite(run["minutes"])]
+    lines += [f"{len(power)} of {len(samples)} samples gave a figure. The nominal tt run gave "
+              f"{value(nominal, 'pq_mw') if nominal else 'no run'} mW. One sample took "
+              f"{statistics.mean(minutes) if minutes else math.nan:.2f} minutes on average.", ""]
+    return lines
+
+
+def crossing_tables(out):
+    lines = []
+    for bench, names in CROSSING_FIGURES.items():
+        results = runs(out, bench)
+        if not results:
+            lines += [f"Bench {bench} left no run folder.", ""]
+            continue
+        lines += [f"Bench {bench}:", ""]
+        lines += list_table(["Corner"] + names + ["Result"],
+                            [[name] + [value(run, figure) for figure in names] + [result(run)]
+                             for name, run in results.items()])
+        lines += failures({f"{bench} at {name}": run for name, run in results.items()})
+    return lines
+
+
+# DOCUMENT
+def write_section(target, lines):
+    # sections keep the order of TARGETS, whichever ran last
+    text = DOC.read_text() if DOC.is_file() else INTRO
+    titles = [entry["title"] for entry in TARGETS.values()]
+    starts = sorted((match.start(), match.group(1)) for match in
+                    re.finditer(r"^(.+)\n-+\n", text, re.M) if match.group(1) in titles)
+    intro = text[:starts[0][0]] if starts else text
+    sections = {}
+    for (start, title), (end, _) in zip(starts, starts[1:] + [(len(text), None)]):
+        sections[title] = text[start:end].rstrip() + "\n"
+    title = TARGETS[target]["title"]
+    sections[title] = "\n".join([title, "-" * len(title), ""] + lines).rstrip() + "\n"
+    body = "\n".join(sections[name] for name in titles if name in sections)
+    DOC.write_text(intro.rstrip() + "\n\n" + body)
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True)
+    if head.returncode:
+        return "no git commit"
+    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="sweeps/sweep.py")
+    parser.add_argument("target", choices=TARGETS)
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--samples", type=int, default=300)
+    parser.add_argument("--record-only", action="store_true", help="record the last run again without running")
+    parser.add_argument("--schematic", action="store_true", help="simulate the schematics where a layout exists")
+    options = parser.parse_args(arguments)
+    target = TARGETS[options.target]
+    out = ROOT / "build" / "sweeps" / options.target
+    facts = out / "sweep.json"
+
+    # RUN
+    if options.record_only:
+        run = json.loads(facts.read_text())
+    else:
+        command = ["signoff", "sim", CONFIG, *target["benches"], "--corner", target["corners"], *target["extra"],
+                   "-j", str(options.jobs), "--out", str(out.relative_to(ROOT))]
+        if options.target == "mismatch":
+            command += ["--samples", str(options.samples)]
+        if options.schematic:
+            command.append("--schematic")
+        started = datetime.datetime.now(datetime.timezone.utc)
+        source = commit()
+        clock = time.monotonic()
+        print(" ".join(command), flush=True)
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        print(done.stdout + done.stderr, end="", flush=True)
+        out.mkdir(parents=True, exist_ok=True)
+        (out / "signoff.log").write_text(done.stdout + done.stderr)
+        run = {"command": " ".join(command), "commit": source, "started": f"{started:%Y-%m-%d %H:%M}",
+               "minutes": (time.monotonic() - clock) / 60, "status": done.returncode, "stdout": done.stdout}
+        facts.write_text(json.dumps(run, indent=1))
+
+    # RECORD
+    lines = [target["about"], "",
+             f"``make {options.target}`` ran ``{run['command']}`` on commit {run['commit']}, starting "
+             f"{run['started']} UTC, with {netlists(out)}. It took {run['minutes']:.1f} minutes and signoff "
+             f"exited with {run['status']}.", ""]
+    results = {}
+    if options.target in ("p1db-tt", "deepdrive"):
+        results = runs(out, "p1db")
+        lines += p1db_table(results) + failures(results)
+    elif options.target == "updown":
+        results = runs(out, "updown")
+        lines += updown_tables(out, results) + failures(results)
+    elif options.target == "mismatch":
+        results = runs(out, "idle")
+        lines += mismatch_table(results) + failures(results)
+    else:
+        lines += crossing_tables(out)
+        results = {f"{bench} {name}": run for bench in CROSSING_FIGURES for name, run in runs(out, bench).items()}
+    judged = [line for line in run["stdout"].splitlines() if line.startswith("row ")]
+    if judged:
+        lines += ["Rows as signoff judged them:", ""] + [f"- {line[4:]}".replace(f"{ROOT}/", "") for line in judged] + [""]
+    if not results:
+        lines += ["The run left no run folder.", ""]
+    write_section(options.target, lines)
+    print(f"recorded in {DOC.relative_to(ROOT)}")
+
+    failed = not results or any(run["error"] for run in results.values())
+    return 1 if failed or run["status"] else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
