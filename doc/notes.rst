@@ -63,20 +63,21 @@ fix relies on vdd being an RF ground, and it held with 0.15 nH in series with vd
 Transient run time
 ------------------
 
-A 2.7 us stepped-drive run with every node saved took 19 minutes and 2.2 GB. Saving only the nodes that the
-measurement reads cut the memory. The step size under drive is set by ngspice's error control at reltol 1e-4
-(4 to 9 ps), not by the maximum step. A p1db run with 200 ns steps and an 800 ns enable ran past 20 minutes at tt.
-We now start p1db enabled at its operating point (settle covers the enable, and sparam checks the operating point
-against an enable transient) and hold each step 100 ns, five times the slowest bias time constant (the base
-ballast with its coupling cap, about 20 ns). Device probes are formed after the run from saved nodes instead of
-B-sources, and KLU is used. A p1db run still takes about 20 CPU minutes, which sets the length of CI.
+A 2.7 us stepped-drive run with every node saved took 19 minutes and 2.2 GB, and the first p1db bench with 100 ns
+steps still took 13 to 14 minutes a run. p1db now starts enabled at its operating point (settle covers the enable),
+saves only the nodes that its measurement reads, forms the device probes after the run, runs at reltol 1e-3 and
+holds each drive step only until its own settling check passes, with ngspice's stop and resume. Against reltol
+1e-4 on the same netlist at tt, P1dB moved by 0.04 dB, every step's gain by at most 0.04 dB and the peak voltages
+by 8 mV, and the run took 3.1 instead of 6.9 minutes. A maximum time step of 20 ps instead of 10 ps read the
+small-signal gain 0.7 dB low, so it stays at 10 ps.
 
 Recovery from deep compression
 ------------------------------
 
-After the +5 dBm step the supply current of the last no-RF step was still moving by 16 to 38 % between its last two
-20 ns windows at 100 ns, and p1db failed its own settling check. The last no-RF step now runs 300 ns, which was
-enough at every corner whose run finished in the signoff run of commit 6438fdc.
+After deep drive the supply current of the final no-RF step can sit flat at a fraction of its idle value for
+about 50 ns before it climbs back over 200 to 500 ns (ss_hot after +5 dBm: 0.48 mA against 2.56 mA). A check of
+the last two windows alone took that flat stretch as settled. The final no-RF step is therefore held at least
+300 ns before its own check starts, and p1db fails if it then differs from the first no-RF step by more than 2 %.
 
 Operating point at ff_cold in power-down
 ----------------------------------------
@@ -144,8 +145,8 @@ the absolute value of Re, so the res corners move it as well.
 Gain budget at ss_hot
 ---------------------
 
-S21 at ss_hot is 14.3 dB with the stated Q (sparam bench, schematic of this commit's pa_rf before the coupling caps
-were flipped, old input match). Each line below is the S21 gained when one cause is removed in a copy of that run,
+S21 at ss_hot is 14.3 dB with the stated Q (sparam bench on the schematic of commit 4b917a1, before the coupling
+caps were flipped, with the 14.2 nH input match of that commit). Each line below is the S21 gained when one cause is removed in a copy of that run,
 with the bias point unchanged:
 
 .. list-table::
@@ -191,32 +192,47 @@ Mrep 15u in three fingers, 1/100 of M1). The idle loop gain stayed at 0.17. The 
 7.70 mW for the highest of 8 mismatch samples and 3.8 % of supply spread. The bias now draws 0.36 mA at idle
 against the architecture's first budget of 0.55 mA.
 
-The extracted core is less stable than the schematic
-----------------------------------------------------
+The extracted core is less stable than the schematic (open)
+-----------------------------------------------------------
 
-With pa_rf and pa_bias extracted (capacitance only) and the input match retuned to 10 nH for the drawn core's base
-wiring, the gain held (S21 16.4 dB at tt and 14.3 dB at ss_hot), but K with lossless networks fell to -0.44 near
-6 GHz at tt, -0.35 at ss_hot and -0.46 at ff_cold, where the schematic gives 1.5 to 1.9. With resistance extracted
-as well, K was 0.48 near 3 GHz. We removed groups of extracted capacitors in copies of the run:
+With pa_rf and pa_bias extracted (capacitance only) and the input match retuned to 10 nH for the drawn core, the
+gain held (S21 16.4 dB at tt and 14.3 dB at ss_hot), but K with lossless networks fell to -0.44 near 6 GHz at tt,
+-0.35 at ss_hot and -0.46 at ff_cold, where the schematic gives 1.5 to 1.9. With wire resistance extracted as well,
+K was 0.48 near 3 GHz at tt. These figures come from the sparam bench on the first drawn pa_rf, and from copies of
+those runs in which we edited the extracted netlist:
 
-- no single group restores K above 0; the base-to-vss capacitance (126 fF, the coupling caps' bottom plates on the
-  bases) and the rfout-to-x coupling (112 fF across M1) are the largest;
-- both removed, with M1 written as the schematic's ten devices, gave K 1.17; with the extracted finger-by-finger M1
-  (50 fingers, whose junction perimeters follow the kit's convention) K stayed below 1 near 10 GHz even with no wiring
-  capacitance at all;
-- damping in the circuit costs gain: a 200 ohm, 0.5 pF stabiliser with 3 ohm in M1's gate gave K 1.08 and cost
-  1.45 dB at tt, a 2 to 16 ohm cascode gate bypass resistor or Ccg returned to vss or split did not help.
+- No single group of extracted capacitors restores K above 0. The largest were the Q1 bases to vss (126 fF, the
+  coupling caps' bottom plates on the bases) and rfout to x (112 fF across M1).
+- Both of those removed, with M1 written as the schematic's ten ng=5 devices, gave K 1.17. The extracted M1 fingers
+  carry pre_layout=0, which in the kit's model drops each finger's built-in gate overlap and fringe capacitance
+  (Cgd 11.3 to 6.5 fF and Cgs 12.3 to 7.3 fF for a 30 um finger at its operating point), about 490 fF over 50
+  fingers, of which the capacitance extraction adds back 76 fF. Fifty fingers with no wiring capacitance gave K 1.68
+  with pre_layout=1 and 0.45 with pre_layout=0. The drawn core with pre_layout=1 gave K 0.82.
+- The ground bond wire takes part: with it at 1 pH instead of 0.15 nH, K rose to 0.58.
+- Damping in the circuit costs gain that ss_hot does not have: a 200 ohm, 0.5 pF stabiliser with 3 ohm in M1's gate
+  gave K 1.08 and cost 1.45 dB at tt; 5 ohm in M1's gate with half of Rst gave K 0.68 for 0.5 dB; a 2 to 30 ohm gate
+  resistance or Ccg damping resistor, or Ccg returned to vss or split, opened a new dip at 1.2 to 3.6 GHz.
+- The layout was reworked: the coupling caps now have their top plate on the base, M1 is five ng=10 units whose
+  drain strips are each shared by two fingers, and the rfout bus is 3 um high instead of 8. Base-to-vss capacitance
+  fell to 34 fF, rfout-to-x only to 106 fF (about 90 fF of it is M1's own contact strips side by side), and K rose
+  to -0.34 at tt, -0.25 at ss_hot and -0.36 at ff_cold.
 
-The coupling caps now have their top plate on the base, so the bottom plate's substrate capacitance loads rfin, and
-the layout is being reworked to keep M1's drain and source metal apart. The stability rows stay on the pending list
-until the extracted core holds K and mu above 1.
+The stability rows stay on the pending list. The next step is a circuit change that adds loss near 3 to 8 GHz at
+the drain or at M1's gate without costing the 0.3 dB of gain that ss_hot has left.
 
-Time step too small at the hot corners under deep drive (open)
---------------------------------------------------------------
+Time step too small under deep drive at the hot corners
+-------------------------------------------------------
 
-At ss_hot and ff_hot the p1db transient stops at the +4 dBm step with 'timestep too small' in Q1's VBIC model.
-The kit's decoupling resistors report a voltage above their vmax at the same time, so vss bounces hard on the
-ground return there. A looser reltol, trapezoidal integration and a larger gmin all stopped at the same point.
-P1dB lies below 0 dBm of drive at every corner that finished, so the cause is past the range that the rows need,
-but the run gives no figure, and the p1db rows stay pending.
+On the design of commit ad90f15 the p1db transient stopped with 'timestep too small' at +4 dBm at ss_hot, +5 dBm
+at tt and +3 dBm at ff_hot, naming Q1a, Qd, Q4a or Qd2a from one run to the next. We ran the failing case again
+with self-heating off in every npn13G2, with either or both bond wires at 1 fH, with itl4 at 100 and with the sparse
+solver instead of KLU, and it stopped at the same point each time. The time step held at 9 to 10 ps until the last
+few points, vss bounced by a steady 0.18 V and the waveform had no content at other frequencies, so this is neither
+an oscillation nor ground bounce. The stop always comes on Q1's turn-on edge after its base has swung 1.9 to 2.5 V
+below its emitter, which the input match's voltage gain produces at these drive levels. The model card has no
+base-emitter breakdown terms for that region, and Newton fails there.
 
+On the present design every corner reaches +5 dBm in p1db (``make deepdrive``, schematic). The settle bench, whose
+burst is the top drive step of p1db, still failed in the same way at ss_hot and ff_hot with a +3 dBm burst, so the
+top step is now 0 dBm, which is 3.5 dB or more above compression at every corner. Drive beyond that is recorded
+by ``make deepdrive`` only.
