@@ -7,8 +7,9 @@ idle bench of pa_driver
 xdut rfin rfout vdd vss iref pd pa_driver
 
 * STIMULUS
-* Every run powers up from zero (uic), because the operating points failed to converge at ss_hot, enabled or not.
-* The corner's own run powers up in power-down and enables at 10 ns; the supply sweep powers up enabled.
+* Every run powers the board supply up from zero, because the operating points failed to converge at ss_hot,
+* enabled or not. The corner's own run powers up in power-down and enables at 10 ns; the supply sweep powers up
+* enabled.
 .param pdstart=1
 vpd pddrive 0 pwl(0 {pdstart*vdd} 10n {pdstart*vdd} 11n 0)
 vgenerator generator 0 dc 0
@@ -21,7 +22,9 @@ set wr_vecnames
 option numdgt=10
 
 * CORNER SUPPLY
-tran 1n 1.2u 0 1n uic
+alterparam supplystart=0
+reset
+tran 1n 1.2u 0 1n
 let icc = i(vicc)
 let vsup = v(supply)
 let iq1 = i(vchoke)
@@ -39,19 +42,19 @@ wrdata idle.dat icc iref vsup iq1 pd $probes
 alterparam pdstart=0
 alterparam vdd=2.25
 reset
-tran 1n 1.2u 0 1n uic
+tran 1n 1.2u 0 1n
 meas tran iq1_2p25 avg i(vchoke) from=1.1u to=1.2u
 echo iq1_2p25 = $&iq1_2p25 > idle_supply.dat
 
 alterparam vdd=2.5
 reset
-tran 1n 1.2u 0 1n uic
+tran 1n 1.2u 0 1n
 meas tran iq1_2p5 avg i(vchoke) from=1.1u to=1.2u
 echo iq1_2p5 = $&iq1_2p5 >> idle_supply.dat
 
 alterparam vdd=2.75
 reset
-tran 1n 1.2u 0 1n uic
+tran 1n 1.2u 0 1n
 meas tran iq1_2p75 avg i(vchoke) from=1.1u to=1.2u
 echo iq1_2p75 = $&iq1_2p75 >> idle_supply.dat
 .endc

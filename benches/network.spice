@@ -12,12 +12,13 @@
 .param lground=0.15n        ; ground return of the vss pin
 .param lsupply=0.15n        ; bond wire of the vdd pin
 .param irefdc=50u
+.param supplystart=1        ; share of vdd at time zero; 0 powers the board supply up over 20 ns
 .func amplitude(dbm) {sqrt(0.4*pwr(10, dbm/10))}   ; open-circuit peak volts for dBm available from 50 ohm
 
 * SUPPLY AND REFERENCE
 * The board supply feeds the vdd pin through its bond wire and the choke directly, so M1's gate bypass to vdd
 * sees the same package as the ground return.
-vsupply supply 0 dc {vdd}
+vsupply supply 0 pwl(0 {supplystart*vdd} 20n {vdd})
 vicc supply board dc 0
 lsupply board vdd {lsupply}
 viref supply irefsupply dc 0
