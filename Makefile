@@ -34,8 +34,10 @@ test: pytest signoff
 pytest: all
 	python3 -m pytest -q tests
 
+# Every configuration in signoff/ runs whole, and the target fails if any of them fails.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
-	signoff run signoff/pa.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # SWEEPS OUTSIDE CI
 # Each target runs signoff sim on sweeps/pa_sweeps.toml and records its table in doc/sweeps.rst, failures too.

@@ -20,6 +20,9 @@ brf generator 0 v = v(envelope)*sin(2*pi*f0*time)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+* The board supply ramps up from zero, because the operating point with pd high fails to converge at some corners.
+alterparam supplystart=0
+reset
 tran 100p 2.75u 0 100p
 
 let env = v(envelope)

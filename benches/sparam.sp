@@ -18,13 +18,18 @@ set wr_vecnames
 option numdgt=10
 
 * ENABLE TRANSIENT
+* The board supply ramps up from zero, because the operating point with pd high fails to converge at some corners.
 save i(vchoke)
+alterparam supplystart=0
+reset
 tran 1n 1.2u 0 1n
 meas tran iq1_tran avg i(vchoke) from=1.1u to=1.2u
 echo iq1_tran = $&iq1_tran > sparam_op.dat
 
 * OPERATING POINT
 delete all
+alterparam supplystart=1
+reset
 op
 let iq1_op = i(vchoke)
 echo iq1_op = $&iq1_op >> sparam_op.dat

@@ -4,7 +4,10 @@ Design review
 The plan of the driver was reviewed before any circuit existed, by reviewers who saw only the specification and
 the plan and worked concrete cases through it by hand. The table keeps each finding with the fix that the
 architecture took and the test or run that now covers it. A second review of the plan added the cases listed
-under R4. "Not run yet" means exactly that: the run is planned and its result is not in the project.
+under R4, and a review of the first landing added DR8 to DR18. "Not run yet" means exactly that: the run is planned
+and its result is not in the project. Figures marked "extracted" come from the whole signoff run of commit e5ff5e7
+with pa_rf and pa_bias extracted (capacitance only) and pa_gate as schematic; the sweeps name their own runs in
+doc/sweeps.rst.
 
 .. list-table::
    :header-rows: 1
@@ -39,8 +42,11 @@ under R4. "Not run yet" means exactly that: the run is planned and its result is
      - major
      - Ratioed devices are repeated instances (Q1 as eight Nx=5, the stack, Q4, Q3d and Q3, the mirrors), and
        the idle loop gain is about 0.16.
-     - The sign-off row pq_mismatch runs 8 fixed-seed samples. The 300-sample idle run is not run yet and stays
-       on the pending list.
+     - The sign-off row pq_mismatch runs 8 fixed-seed samples (highest 7.78 mW, extracted). ``make mismatch``
+       runs 300 samples and records mean, sigma and the highest value in doc/sweeps.rst. The sigma is above the
+       0.35 mW that the plan budgets, so the tail crosses 8 mW. Commit e5ff5e7, extracted: mean 6.97 mW, sigma
+       0.45 mW, highest 8.15 mW, 5 of 300 samples above 8 mW. The limit holds at the typical corner without
+       mismatch (6.98 mW).
    * - DR4
      - The loop gain peaked above 1 between idle and P1dB drive, so the bias snapped with hysteresis and could
        latch with Q3 off.
@@ -48,7 +54,8 @@ under R4. "Not run yet" means exactly that: the run is planned and its result is
      - The diversion ratio R4/R5 is 1/5, which holds the loop gain near 0.16 at idle. p1db ends with a no-RF step that
        must return within 2 %, and sparam compares its .op with an enable transient.
      - The loopgain bench (loop broken at q, Q2's current swept from zero past Ia) runs in CI at every corner
-       under the own row loop_gain (at most 0.8). The up and down drive sweep is not run yet.
+       under the own row loop_gain (at most 0.8; 0.20 worst, extracted). ``make updown`` sweeps the drive up and
+       down at tt, ss_cold and ff_hot and records each step's current both ways in doc/sweeps.rst.
    * - DR5
      - Power-down drove the loop into its upper state, and the settle bench measured the time to the wrong
        final value.
@@ -62,8 +69,8 @@ under R4. "Not run yet" means exactly that: the run is planned and its result is
      - M1 is 1.5 mm wide. The divider's lower leg is a replica of M1 on Rbot and a diode-connected npn13G2, so
        Q1's idle Vce is one Vbe plus the drop on Rbot.
      - p1db prints Q1's least Vce (q1_vce_min_v) and M1's Vgs excursion (m1_vgs_swing_v) at every corner,
-       the ss corners included. In the signoff run of commit 6438fdc Q1's least Vce at P1dB drive was 0.18 V at ss_cold
-       against the 0.45 V aim, so Q1 saturates on its current peaks. This stays open with the p1db rows.
+       the ss corners included. Q1's least Vce at P1dB drive is 0.12 to 0.15 V at every corner (extracted), so Q1
+       still reaches its knee on its current peaks; see DR10.
    * - DR7
      - Inductor loss as a parallel resistance holds Q 15 only at 2.44 GHz, so K above 4 GHz leaned on loss, and
        Ccg with the 0.15 nH ground return is series-resonant at 4 to 6 GHz.
@@ -78,7 +85,8 @@ under R4. "Not run yet" means exactly that: the run is planned and its result is
      - major
      - An analog configuration that runs sparam and p1db with extracted pa_rf and pa_bias at every corner, held
        to the same limits, comes with the layout.
-     - Not built yet. The layout and that configuration are on the pending list.
+     - Built. signoff/pa.toml simulates pa_rf and pa_bias from their extraction (capacitance only), so every locked
+       row runs on the drawn core; signoff/pa_rf.toml and signoff/pa_bias.toml hold DRC, LVS and one row each.
    * - R4.2
      - With Q3 off at P1dB, nothing loads the source of Q3's cascode, so Q3's collector creeps above 1.5 V
        over a few hundred ns and a 200 ns step can miss it.
@@ -86,3 +94,85 @@ under R4. "Not run yet" means exactly that: the run is planned and its result is
      - A permanent bleed of a few microamps from Q3's collector to vss, mirrored from iref, keeps the cascode
        on. It is part of the stack budget.
      - p1db prints Q3's Vce among every npn13G2 at 2.75 V at every corner.
+   * - DR8
+     - S21 missed 14 dB at ss_hot (11.9 dB) and no corner had room for extraction; the drain saw a bare 50 ohm
+       and S22 was -2.2 dB.
+     - blocker
+     - An 85 ohm load line (choke 3.54 nH, 1.56 pF series), a partly PTAT idle current from a Qd2 replica at twice
+       Q1's density, DR11's fix, and the input match retuned for the drawn core (9.2 nH). The gain budget at ss_hot
+       is in the design notes.
+     - sparam and tone at every corner: S21 14.38 dB and tone 14.03 dB at ss_hot, 17.60 dB at ff_cold (extracted).
+       The aim of 15 dB on the schematic at every corner was not reached and is open in the design notes.
+   * - DR9
+     - Vce(Q1) and Vds(M1) share one budget of 4.8 V above Q1's emitter, and ff_cold at 2.75 V used 4.82 V.
+     - blocker
+     - 70 ohm of emitter ballast a unit and the 85 ohm load line make ff_cold compress at 13.1 dBm, and the divider
+       is referred to an nmos diode so Q1's Vce no longer rises in the cold. A current clamp was tried and dropped
+       (design notes).
+     - p1db prints drain_peak_v. Extracted: peak Vce 1.25 V and peak Vds 3.25 V at ff_cold, 1.22 V and 3.02 V at tt
+       with 2.75 V, so both rows keep 50 mV.
+   * - DR10
+     - Q1 saturated well below P1dB (least Vce 0.16 to 0.18 V) as M1's Vgs rose on the current peaks.
+     - major
+     - The load line, the nmos-referred divider and the emitter ballast reduced the peaks, but Q1 still reaches its
+       knee before 1 dB of compression.
+     - p1db prints q1_vce_min_v: 0.12 to 0.15 V at every corner (extracted), against the aim of 0.3 V. Open, with the
+       three attempts in the design notes.
+   * - DR11
+     - The enable switch Mten in the source of Mt degenerated the reference mirror by 7 to 14 %.
+     - major
+     - Mten now sits in Mt's drain.
+     - idle bench: Q1's idle spread over supply 3.5 to 4.2 % at every corner (idle_supply, extracted).
+   * - DR12
+     - A p1db run took 13 to 14 minutes and ten of them filled CI.
+     - major
+     - The locked rows run the fast corners once, p1db runs at reltol 1e-3 (0.04 dB from 1e-4), holds each step
+       only until its own settling check passes, and takes 1 dB steps only from -10 to 0 dBm.
+     - The whole signoff run of commit e5ff5e7 took 9.3 minutes on 8 cores; the README records the CI time.
+   * - DR13
+     - p1db stopped at +4 dBm at ss_hot and ff_hot with 'timestep too small' in Q1.
+     - major
+     - Diagnosed as a Newton failure on Q1's turn-on edge after its base swings 1.9 to 2.5 V below its emitter, not
+       ground bounce or an oscillation (design notes). The load line and ballast change of commit 4b917a1 let p1db
+       reach +5 dBm at every corner on the schematic; settle's burst failed the same way at +3 dBm, so the top step
+       is 0 dBm. On the extracted core the deep drive stops again after 0 dBm at tt, +1 dBm at ff_hot and +3 to +4 dBm at
+       ss_hot, so it is open beyond the top step.
+     - p1db at every corner in CI reaches its 0 dBm top step. ``make deepdrive`` drives to +5 dBm at every corner
+       and records the result in doc/sweeps.rst (commit e5ff5e7, extracted: ss_cold and ff_cold reach +5 dBm,
+       the other three stop in Q1).
+   * - DR14
+     - rfmeas printed figures from a cut S-parameter sweep, a cut tone, a flipped iref, a negated icc and a missing
+       supply file, and refused a unilateral two-port.
+     - major
+     - Each case now fails with a message naming the file and the check, and S12 = 0 gives K as 1e6 with a note.
+     - A pytest case for each in tests/test_rfmeas_cli.py and tests/test_rfmeas_stability.py.
+   * - DR15
+     - The probe list was kept by hand, so a device could escape the peak-voltage rows.
+     - major
+     - One probe for each pair of nets, named after every device on it; Q1's emitters are labelled in the layout
+       so that the extracted netlist keeps their names.
+     - tests/test_probes.py compares the probes with every npn13G2 and sg13_hv instance of the built and extracted
+       netlists, and fails when a netlist is missing.
+   * - DR16
+     - Stability was not known below 0.5 GHz.
+     - minor
+     - sparam also sweeps 50 MHz to 20 GHz with lossless networks.
+     - Own rows k_min_wide and mu_min_wide at every corner. With the extracted core they fail with the locked K and
+       mu rows (pending); at 50 MHz mu is 1.000005 because the output port reflects almost fully there.
+   * - DR17
+     - M1's gate bypass returned to an ideal vdd.
+     - major
+     - Every bench feeds the vdd pin through 0.15 nH from the board supply, and the choke from the board side.
+     - Every bench. With it the schematic keeps K 1.46 or more; the extracted core does not (next row).
+   * - DR18
+     - settle's second enable followed a burst below P1dB drive.
+     - minor
+     - The burst is the top drive step of p1db (0 dBm, 3.5 dB or more above compression at every corner).
+     - settle at every corner: 256 ns worst (ss_cold, extracted).
+   * - R5.1
+     - The extracted core is potentially unstable: K -0.36 and mu 0.88 at ff_cold near 7 GHz, where the schematic
+       gives 1.46 or more. Found when the layout keys were added.
+     - blocker
+     - Not fixed. The layout rework (caps flipped, M1 regrouped, narrow rfout bus) moved K from -0.44 to -0.34 at tt;
+       damping that reaches K above 1 costs 1.45 dB. Causes and attempts are in the design notes.
+     - sparam at every corner on the extracted core; the four stability rows are on the pending list.

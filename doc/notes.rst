@@ -232,7 +232,9 @@ an oscillation nor ground bounce. The stop always comes on Q1's turn-on edge aft
 below its emitter, which the input match's voltage gain produces at these drive levels. The model card has no
 base-emitter breakdown terms for that region, and Newton fails there.
 
-On the present design every corner reaches +5 dBm in p1db (``make deepdrive``, schematic). The settle bench, whose
+On the schematic of commit 4b917a1 every corner reached +5 dBm in p1db (``make deepdrive``). The settle bench, whose
 burst is the top drive step of p1db, still failed in the same way at ss_hot and ff_hot with a +3 dBm burst, so the
 top step is now 0 dBm, which is 3.5 dB or more above compression at every corner. Drive beyond that is recorded
-by ``make deepdrive`` only.
+by ``make deepdrive`` only. On the extracted core (commit e5ff5e7) the stop came back in Q1 after 0 dBm at tt,
++1 dBm at ff_hot and +3 to +4 dBm at ss_hot, while ss_cold and ff_cold reached +5 dBm. Every locked p1db run reaches its
+0 dBm top step, so the stop beyond it is open and recorded in the deep-drive table.

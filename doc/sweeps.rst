@@ -3,9 +3,10 @@ Sweeps outside CI
 
 These runs are too long for CI and are started by hand with ``make TARGET``. Each section below is written by
 sweeps/sweep.py from the run it names, failures included, and is replaced when the target runs again. Every figure
-comes from the schematic netlists (the xschem cells with estimated wire loads) in ngspice. A run time is the wall
-time of one ngspice run and its measurement, from the files of its run folder, with up to the target's number of
-runs in parallel.
+comes from ngspice, and each section names the netlists that its runs simulated: a schematic is an xschem cell (pa_gate's
+with estimated wire loads), an extraction is the cell's layout extracted by Magic with capacitance only. A run time is the
+wall time of one ngspice run and its measurement, from the files of its run folder, with up to the target's number
+of runs in parallel.
 
 P1dB bench at the typical corner
 --------------------------------
@@ -69,7 +70,7 @@ Deep drive to +5 dBm
 
 The p1db bench with its top step raised to +5 dBm available, at every corner.
 
-``make deepdrive`` ran ``signoff sim sweeps/pa_sweeps.toml p1db --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at ptop=5 -j 2 --out build/sweeps/deepdrive --schematic`` on commit 4b917a1 with uncommitted changes, starting 2026-12-22 06:03 UTC, with pa_rf schematic, pa_bias schematic, pa_gate schematic. It took 14.7 minutes and signoff exited with 1.
+``make deepdrive`` ran ``signoff sim sweeps/pa_sweeps.toml p1db --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at ptop=5 -j 4 --out build/sweeps/deepdrive`` on commit e5ff5e7, starting 2026-12-22 07:28 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 10.7 minutes and signoff exited with 1.
 
 .. list-table::
    :header-rows: 1
@@ -87,142 +88,151 @@ The p1db bench with its top step raised to +5 dBm available, at every corner.
      - m1_vgs_swing_v
      - Result
    * - ff_cold_ptop_5.0
-     - 3.3
-     - 12.63
-     - -2.011
-     - 31.92
-     - 7.334
-     - 1.232 (q1a)
-     - 3.23 (m1)
-     - 4.417
-     - 0.1371
-     - 0.353
+     - 5.0
+     - 13.08
+     - -3.268
+     - 37.47
+     - 6.887
+     - 1.252 (q1d)
+     - 3.249 (m1)
+     - 4.499
+     - 0.1228
+     - 0.34
      - ran
    * - ff_cold_ptop_5.0_vdd_2.75
-     - 3.0
-     - 12.63
-     - -2.011
-     - 31.92
-     - 7.334
-     - 1.232 (q1a)
-     - 3.23 (m1)
-     - 4.417
-     - 0.1371
-     - 0.353
+     - 4.8
+     - 13.08
+     - -3.268
+     - 37.47
+     - 6.887
+     - 1.252 (q1d)
+     - 3.249 (m1)
+     - 4.499
+     - 0.1228
+     - 0.34
      - ran
    * - ff_hot_ptop_5.0
-     - 2.6
-     - 11.35
-     - -2.409
-     - 28.15
-     - 5.469
-     - 1.223 (q4)
-     - 3.028 (m1)
-     - 4.208
-     - 0.1365
-     - 0.3751
-     - ran
+     - 3.2
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - failed (below)
    * - ff_hot_ptop_5.0_vdd_2.75
-     - 2.6
-     - 11.35
-     - -2.409
-     - 28.15
-     - 5.469
-     - 1.223 (q4)
-     - 3.028 (m1)
-     - 4.208
-     - 0.1365
-     - 0.3751
-     - ran
+     - 2.8
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - failed (below)
    * - ss_cold_ptop_5.0
-     - 3.1
-     - 9.165
-     - -4.321
-     - 27.59
-     - 5.389
-     - 1.041 (q1a)
-     - 2.37 (mninv)
-     - 3.356
-     - 0.1399
-     - 0.3137
+     - 5.7
+     - 9.822
+     - -4.842
+     - 32.81
+     - 5.216
+     - 1.055 (q1d)
+     - 2.392 (m1)
+     - 3.446
+     - 0.1275
+     - 0.3098
      - ran
    * - ss_cold_ptop_5.0_vdd_2.75
-     - 3.3
-     - 10.68
-     - -3.103
-     - 27.71
-     - 5.972
-     - 1.193 (q1a)
-     - 2.89 (m1)
-     - 4.051
-     - 0.1646
-     - 0.3502
+     - 5.0
+     - 11.41
+     - -3.548
+     - 33.07
+     - 5.859
+     - 1.217 (q1d)
+     - 2.967 (m1)
+     - 4.182
+     - 0.1479
+     - 0.3451
      - ran
    * - ss_hot_ptop_5.0
-     - 2.8
-     - 7.528
-     - -4.476
-     - 22.2
-     - 4.262
-     - 1.028 (q1a)
-     - 2.345 (mninv)
-     - 3.168
-     - 0.1448
-     - 0.3302
-     - ran
+     - 3.8
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - failed (below)
    * - ss_hot_ptop_5.0_vdd_2.75
-     - 2.7
-     - 9.149
-     - -3.153
-     - 22.71
-     - 4.786
-     - 1.189 (q1a)
-     - 2.863 (mninv)
-     - 3.838
-     - 0.1752
-     - 0.3718
-     - ran
+     - 3.4
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - failed (below)
    * - tt_ptop_5.0
-     - 2.6
-     - 10.3
-     - -3.391
-     - 28.09
-     - 5.446
-     - 1.129 (q1a)
-     - 2.682 (m1)
-     - 3.775
-     - 0.1407
-     - 0.3418
-     - ran
+     - 2.7
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - failed (below)
    * - tt_ptop_5.0_vdd_2.75
-     - 2.8
-     - 11.05
-     - -2.773
-     - 28.2
-     - 5.752
-     - 1.209 (q1a)
-     - 3.005 (m1)
-     - 4.174
-     - 0.1478
-     - 0.363
-     - ran
+     - 2.9
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - failed (below)
+
+Failures:
+
+- ff_hot_ptop_5.0: doAnalyses: TRAN:  Timestep too small; time = 8.06673e-07, timestep = 1.25e-23: trouble with xdut.xrf.x130:npn13g2_nx_vbic-instance q.xdut.xrf.x130.qnpn13g2; simulation aborted; p1db stopped: the transient made no progress after 806.673 ns (last step completed: step 15 at 1 dBm held 49.181 ns)
+- ff_hot_ptop_5.0_vdd_2.75: doAnalyses: TRAN:  Timestep too small; time = 8.06673e-07, timestep = 1.25e-23: trouble with xdut.xrf.x130:npn13g2_nx_vbic-instance q.xdut.xrf.x130.qnpn13g2; simulation aborted; p1db stopped: the transient made no progress after 806.673 ns (last step completed: step 15 at 1 dBm held 49.181 ns)
+- ss_hot_ptop_5.0: doAnalyses: TRAN:  Timestep too small; time = 1.04398e-06, timestep = 1.25e-23: trouble with xdut.xrf.x130:npn13g2_nx_vbic-instance q.xdut.xrf.x130.qnpn13g2; simulation aborted; p1db stopped: the transient made no progress after 1043.98 ns (last step completed: step 18 at 4 dBm held 54.104 ns)
+- ss_hot_ptop_5.0_vdd_2.75: doAnalyses: TRAN:  Timestep too small; time = 9.99312e-07, timestep = 1.25e-23: trouble with xdut.xrf.x130:npn13g2_nx_vbic-instance q.xdut.xrf.x130.qnpn13g2; simulation aborted; p1db stopped: the transient made no progress after 999.312 ns (last step completed: step 17 at 3 dBm held 54.0991 ns)
+- tt_ptop_5.0: doAnalyses: TRAN:  Timestep too small; time = 7.485e-07, timestep = 1.25e-23: trouble with xdut.xrf.x130:npn13g2_nx_vbic-instance q.xdut.xrf.x130.qnpn13g2; simulation aborted; p1db stopped: the transient made no progress after 748.5 ns (last step completed: step 14 at 0 dBm held 54.099 ns)
+- tt_ptop_5.0_vdd_2.75: doAnalyses: TRAN:  Timestep too small; time = 7.51778e-07, timestep = 1.25e-23: trouble with xdut.xrf.x130:npn13g2_nx_vbic-instance q.xdut.xrf.x130.qnpn13g2; simulation aborted; p1db stopped: the transient made no progress after 751.778 ns (last step completed: step 14 at 0 dBm held 54.099 ns)
 
 Rows as signoff judged them:
 
-- op1db, missed on the schematic: 7.52822 dBm (at least 8) at ss_hot ptop=5.0; 5 values from 7.5282 to 12.627, 1 outside
-- pae, met on the schematic: 22.2018 % (at least 15) at ss_hot ptop=5.0; 5 values from 22.202 to 31.922
-- icc_ratio, met on the schematic: 4.2616 (at least 3) at ss_hot ptop=5.0; 5 values from 4.2616 to 7.334
-- vce_peak, met on the schematic: 1.23235 V (at most 1.5) at ff_cold ptop=5.0 vdd=2.75; 5 values from 1.1889 to 1.2324
-- vce_peak_fast, met on the schematic: 1.23235 V (at most 1.5) at ff_cold ptop=5.0; 5 values from 1.0276 to 1.2324
-- vds_peak, met on the schematic: 3.22984 V (at most 3.3) at ff_cold ptop=5.0 vdd=2.75; 5 values from 2.8633 to 3.2298
-- vds_peak_fast, met on the schematic: 3.22984 V (at most 3.3) at ff_cold ptop=5.0; 5 values from 2.3453 to 3.2298
+- op1db, not measured: 3 of 5 runs gave no value: at tt ptop=5.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.485e-07, timestep = 1.25e-23: trouble with xdut.xrf.x130:npn13g2_nx_vbic-instance q.xdut.xrf.x130.qnpn13g2; see build/sweeps/deepdrive/spec/p1db/tt_ptop_5.0/run.log
+- pae, not measured: 3 of 5 runs gave no value: at tt ptop=5.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.485e-07, timestep = 1.25e-23: trouble with xdut.xrf.x130:npn13g2_nx_vbic-instance q.xdut.xrf.x130.qnpn13g2; see build/sweeps/deepdrive/spec/p1db/tt_ptop_5.0/run.log
+- icc_ratio, not measured: 3 of 5 runs gave no value: at tt ptop=5.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.485e-07, timestep = 1.25e-23: trouble with xdut.xrf.x130:npn13g2_nx_vbic-instance q.xdut.xrf.x130.qnpn13g2; see build/sweeps/deepdrive/spec/p1db/tt_ptop_5.0/run.log
+- vce_peak, not measured: 3 of 5 runs gave no value: at tt ptop=5.0 vdd=2.75, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.51778e-07, timestep = 1.25e-23: trouble with xdut.xrf.x130:npn13g2_nx_vbic-instance q.xdut.xrf.x130.qnpn13g2; see build/sweeps/deepdrive/spec/p1db/tt_ptop_5.0_vdd_2.75/run.log
+- vce_peak_fast, not measured: 3 of 5 runs gave no value: at tt ptop=5.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.485e-07, timestep = 1.25e-23: trouble with xdut.xrf.x130:npn13g2_nx_vbic-instance q.xdut.xrf.x130.qnpn13g2; see build/sweeps/deepdrive/spec/p1db/tt_ptop_5.0/run.log
+- vds_peak, not measured: 3 of 5 runs gave no value: at tt ptop=5.0 vdd=2.75, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.51778e-07, timestep = 1.25e-23: trouble with xdut.xrf.x130:npn13g2_nx_vbic-instance q.xdut.xrf.x130.qnpn13g2; see build/sweeps/deepdrive/spec/p1db/tt_ptop_5.0_vdd_2.75/run.log
+- vds_peak_fast, not measured: 3 of 5 runs gave no value: at tt ptop=5.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.485e-07, timestep = 1.25e-23: trouble with xdut.xrf.x130:npn13g2_nx_vbic-instance q.xdut.xrf.x130.qnpn13g2; see build/sweeps/deepdrive/spec/p1db/tt_ptop_5.0/run.log
 
 Drive up and down
 -----------------
 
 The p1db bench driven up to its top step and back down, each step held until it settles. The settled supply current of each step on the way down must lie within 2 % of the way up.
 
-``make updown`` ran ``signoff sim sweeps/pa_sweeps.toml updown --corner tt,ss_cold,ff_hot --at sweepdown=1 -j 1 --out build/sweeps/updown --schematic`` on commit 4b917a1 with uncommitted changes, starting 2026-12-22 06:03 UTC, with pa_rf schematic, pa_bias schematic, pa_gate schematic. It took 13.6 minutes and signoff exited with 1.
+``make updown`` ran ``signoff sim sweeps/pa_sweeps.toml updown --corner tt,ss_cold,ff_hot --at sweepdown=1 -j 4 --out build/sweeps/updown`` on commit e5ff5e7 with uncommitted changes, starting 2026-12-22 07:38 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 6.6 minutes and signoff exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -232,16 +242,16 @@ The p1db bench driven up to its top step and back down, each step held until it 
      - updown_max_pct
      - Result
    * - ff_hot_sweepdown_1.0
-     - 4.2
-     - 2.322
+     - 5.6
+     - 1.23
      - ran
    * - ss_cold_sweepdown_1.0
-     - 9.4
-     - 1.178
+     - 6.6
+     - 1.205
      - ran
    * - tt_sweepdown_1.0
-     - 9.4
-     - 2.027
+     - 5.9
+     - 0.9268
      - ran
 
 Steps at ff_hot_sweepdown_1.0:
@@ -253,78 +263,58 @@ Steps at ff_hot_sweepdown_1.0:
      - Up
      - Down
      - Moved
-   * - 2.00 dBm
-     - 20.6065 mA
-     - 20.6060 mA
-     - 0.002 %
-   * - 1.00 dBm
-     - 20.0141 mA
-     - 20.0149 mA
-     - 0.004 %
-   * - 0.00 dBm
-     - 19.3553 mA
-     - 19.3483 mA
-     - 0.036 %
    * - -1.00 dBm
-     - 18.5880 mA
-     - 18.5756 mA
-     - 0.067 %
+     - 17.3657 mA
+     - 17.3414 mA
+     - 0.140 %
    * - -2.00 dBm
-     - 17.6997 mA
-     - 17.6777 mA
-     - 0.124 %
+     - 17.0261 mA
+     - 17.0027 mA
+     - 0.138 %
    * - -3.00 dBm
-     - 16.6859 mA
-     - 16.6508 mA
-     - 0.210 %
+     - 16.6240 mA
+     - 16.5947 mA
+     - 0.176 %
    * - -4.00 dBm
-     - 15.5327 mA
-     - 15.4751 mA
-     - 0.371 %
+     - 16.1237 mA
+     - 16.0832 mA
+     - 0.251 %
    * - -5.00 dBm
-     - 14.2347 mA
-     - 14.1614 mA
-     - 0.515 %
+     - 15.4777 mA
+     - 15.4378 mA
+     - 0.258 %
    * - -6.00 dBm
-     - 12.8709 mA
-     - 12.7964 mA
-     - 0.579 %
+     - 14.6405 mA
+     - 14.5814 mA
+     - 0.404 %
    * - -7.00 dBm
-     - 11.6083 mA
-     - 11.5494 mA
-     - 0.508 %
+     - 13.5480 mA
+     - 13.4736 mA
+     - 0.549 %
    * - -8.00 dBm
-     - 10.4888 mA
-     - 10.4391 mA
-     - 0.474 %
+     - 12.2715 mA
+     - 12.1976 mA
+     - 0.603 %
    * - -9.00 dBm
-     - 9.5071 mA
-     - 9.4642 mA
-     - 0.451 %
+     - 11.0479 mA
+     - 10.9898 mA
+     - 0.525 %
    * - -10.00 dBm
-     - 8.6487 mA
-     - 8.6113 mA
-     - 0.432 %
-   * - -11.00 dBm
-     - 7.8982 mA
-     - 7.8664 mA
-     - 0.403 %
-   * - -12.00 dBm
-     - 7.2118 mA
-     - 7.2160 mA
-     - 0.058 %
+     - 9.9771 mA
+     - 9.9101 mA
+     - 0.672 %
    * - -15.00 dBm
-     - 5.5367 mA
-     - 5.6652 mA
-     - 2.322 %
+     - 6.1404 mA
+     - 6.1069 mA
+     - 0.545 %
    * - -20.00 dBm
-     - 4.0071 mA
-     - 4.0549 mA
-     - 1.193 %
+     - 4.2196 mA
+     - 4.2716 mA
+     - 1.230 %
    * - -25.00 dBm
-     - 3.4354 mA
-     - 3.4677 mA
-     - 0.941 %
+     - 3.5019 mA
+     - 3.5404 mA
+     - 1.099 %
    * - no RF
      - 3.1605 mA
      - 3.1605 mA
@@ -339,78 +329,58 @@ Steps at ss_cold_sweepdown_1.0:
      - Up
      - Down
      - Moved
-   * - 2.00 dBm
-     - 15.9505 mA
-     - 15.9451 mA
-     - 0.034 %
-   * - 1.00 dBm
-     - 15.5950 mA
-     - 15.5868 mA
-     - 0.053 %
-   * - 0.00 dBm
-     - 15.2102 mA
-     - 15.1946 mA
-     - 0.103 %
    * - -1.00 dBm
-     - 14.7815 mA
-     - 14.7706 mA
-     - 0.073 %
+     - 13.5711 mA
+     - 13.5337 mA
+     - 0.276 %
    * - -2.00 dBm
-     - 14.3387 mA
-     - 14.3074 mA
-     - 0.218 %
+     - 13.3451 mA
+     - 13.3078 mA
+     - 0.280 %
    * - -3.00 dBm
-     - 13.7933 mA
-     - 13.7646 mA
-     - 0.208 %
+     - 13.1031 mA
+     - 13.0607 mA
+     - 0.323 %
    * - -4.00 dBm
-     - 13.1830 mA
-     - 13.1364 mA
-     - 0.354 %
+     - 12.8196 mA
+     - 12.7660 mA
+     - 0.418 %
    * - -5.00 dBm
-     - 12.4618 mA
-     - 12.3980 mA
-     - 0.512 %
+     - 12.4817 mA
+     - 12.4277 mA
+     - 0.433 %
    * - -6.00 dBm
-     - 11.6301 mA
-     - 11.5470 mA
-     - 0.715 %
+     - 12.0456 mA
+     - 11.9803 mA
+     - 0.542 %
    * - -7.00 dBm
-     - 10.6704 mA
-     - 10.5677 mA
-     - 0.962 %
+     - 11.4641 mA
+     - 11.3801 mA
+     - 0.732 %
    * - -8.00 dBm
-     - 9.6550 mA
-     - 9.5625 mA
-     - 0.958 %
+     - 10.6629 mA
+     - 10.5552 mA
+     - 1.011 %
    * - -9.00 dBm
-     - 8.7378 mA
-     - 8.6499 mA
-     - 1.006 %
+     - 9.6627 mA
+     - 9.5612 mA
+     - 1.050 %
    * - -10.00 dBm
-     - 7.9250 mA
-     - 7.8462 mA
-     - 0.995 %
-   * - -11.00 dBm
-     - 7.2001 mA
-     - 7.1372 mA
-     - 0.874 %
-   * - -12.00 dBm
-     - 6.5419 mA
-     - 6.5130 mA
-     - 0.442 %
+     - 8.7246 mA
+     - 8.6195 mA
+     - 1.205 %
    * - -15.00 dBm
-     - 4.9175 mA
-     - 4.9755 mA
-     - 1.178 %
+     - 5.2538 mA
+     - 5.1947 mA
+     - 1.125 %
    * - -20.00 dBm
-     - 3.3570 mA
-     - 3.3795 mA
-     - 0.669 %
+     - 3.4556 mA
+     - 3.4395 mA
+     - 0.467 %
    * - -25.00 dBm
-     - 2.7166 mA
-     - 2.7280 mA
-     - 0.421 %
+     - 2.7418 mA
+     - 2.7428 mA
+     - 0.038 %
    * - no RF
      - 2.4032 mA
      - 2.4032 mA
@@ -425,78 +395,58 @@ Steps at tt_sweepdown_1.0:
      - Up
      - Down
      - Moved
-   * - 2.00 dBm
-     - 18.2207 mA
-     - 18.2185 mA
-     - 0.012 %
-   * - 1.00 dBm
-     - 17.7882 mA
-     - 17.7844 mA
-     - 0.021 %
-   * - 0.00 dBm
-     - 17.2655 mA
-     - 17.2581 mA
-     - 0.043 %
    * - -1.00 dBm
-     - 16.7008 mA
-     - 16.6871 mA
-     - 0.082 %
+     - 15.4546 mA
+     - 15.4229 mA
+     - 0.205 %
    * - -2.00 dBm
-     - 16.0265 mA
-     - 16.0015 mA
-     - 0.156 %
+     - 15.1745 mA
+     - 15.1344 mA
+     - 0.264 %
    * - -3.00 dBm
-     - 15.2715 mA
-     - 15.2274 mA
-     - 0.289 %
+     - 14.8560 mA
+     - 14.8168 mA
+     - 0.264 %
    * - -4.00 dBm
-     - 14.3929 mA
-     - 14.3414 mA
-     - 0.358 %
+     - 14.4715 mA
+     - 14.4237 mA
+     - 0.331 %
    * - -5.00 dBm
-     - 13.3954 mA
-     - 13.3121 mA
-     - 0.622 %
+     - 13.9889 mA
+     - 13.9305 mA
+     - 0.417 %
    * - -6.00 dBm
-     - 12.2608 mA
-     - 12.1689 mA
-     - 0.749 %
+     - 13.3587 mA
+     - 13.2891 mA
+     - 0.521 %
    * - -7.00 dBm
-     - 11.0887 mA
-     - 10.9982 mA
-     - 0.816 %
+     - 12.5249 mA
+     - 12.4434 mA
+     - 0.650 %
    * - -8.00 dBm
-     - 10.0215 mA
-     - 9.9460 mA
-     - 0.753 %
+     - 11.4546 mA
+     - 11.3703 mA
+     - 0.736 %
    * - -9.00 dBm
-     - 9.0766 mA
-     - 9.0112 mA
-     - 0.721 %
+     - 10.3281 mA
+     - 10.2461 mA
+     - 0.794 %
    * - -10.00 dBm
-     - 8.2447 mA
-     - 8.1873 mA
-     - 0.696 %
-   * - -11.00 dBm
-     - 7.5124 mA
-     - 7.4633 mA
-     - 0.653 %
-   * - -12.00 dBm
-     - 6.8360 mA
-     - 6.8269 mA
-     - 0.133 %
+     - 9.3262 mA
+     - 9.2398 mA
+     - 0.927 %
    * - -15.00 dBm
-     - 5.1789 mA
-     - 5.2839 mA
-     - 2.027 %
+     - 5.6624 mA
+     - 5.6205 mA
+     - 0.740 %
    * - -20.00 dBm
-     - 3.6403 mA
-     - 3.6784 mA
-     - 1.048 %
+     - 3.8003 mA
+     - 3.8173 mA
+     - 0.447 %
    * - -25.00 dBm
-     - 3.0351 mA
-     - 3.0594 mA
-     - 0.800 %
+     - 3.0825 mA
+     - 3.1041 mA
+     - 0.699 %
    * - no RF
      - 2.7410 mA
      - 2.7410 mA
@@ -504,14 +454,14 @@ Steps at tt_sweepdown_1.0:
 
 Rows as signoff judged them:
 
-- updown, missed on the schematic: 2.32214 % (at most 2) at ff_hot sweepdown=1.0; 3 values from 1.1777 to 2.3221, 2 outside
+- updown, met on the schematic: 1.23019 % (at most 2) at ff_hot sweepdown=1.0; 3 values from 0.92683 to 1.2302
 
 Quiescent power over mismatch
 -----------------------------
 
 The idle bench at tt over fixed-seed mismatch samples.
 
-``make mismatch`` ran ``signoff sim sweeps/pa_sweeps.toml idle --corner tt -j 3 --out build/sweeps/mismatch --samples 300`` on commit c1a1357 with uncommitted changes, starting 2026-12-22 04:44 UTC, with pa_rf schematic, pa_bias schematic, pa_gate schematic. It took 13.1 minutes and signoff exited with 1.
+``make mismatch`` ran ``signoff sim sweeps/pa_sweeps.toml idle --corner tt -j 6 --out build/sweeps/mismatch --samples 300`` on commit e5ff5e7 with uncommitted changes, starting 2026-12-22 07:52 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 9.5 minutes and signoff exited with 1.
 
 .. list-table::
    :header-rows: 1
@@ -522,30 +472,30 @@ The idle bench at tt over fixed-seed mismatch samples.
      - Highest
      - Tail
    * - Quiescent power pq_mw
-     - 7.069 mW
-     - 0.6013 mW
-     - 9.116 mW (tt_sample_161)
-     - 21 over 8 mW
+     - 6.965 mW
+     - 0.4542 mW
+     - 8.155 mW (tt_sample_299)
+     - 5 over 8 mW
    * - Q1 idle current iq1_ma
-     - 2.383 mA
-     - 0.2396 mA
-     - 3.196 mA
+     - 2.342 mA
+     - 0.1812 mA
+     - 2.814 mA
      - 
 
-300 of 300 samples gave a figure. The nominal tt run gave 7.094 mW. One sample took 0.13 minutes on average.
+300 of 300 samples gave a figure. The nominal tt run gave 6.981 mW. One sample took 0.19 minutes on average.
 
 Rows as signoff judged them:
 
-- pq, met on the schematic: 7.09392 mW (at most 8) at tt
-- pq_mismatch, missed on the schematic: 9.1164 mW (at most 8) at tt sample 161; 300 values from 5.4477 to 9.1164, 21 outside
-- idle_supply, met on the schematic: 3.87729 % (at most 10) at tt
+- pq, met on the schematic: 6.98096 mW (at most 8) at tt
+- pq_mismatch, missed on the schematic: 8.15475 mW (at most 8) at tt sample 299; 300 values from 5.7659 to 8.1547, 5 outside
+- idle_supply, met on the schematic: 3.82106 % (at most 10) at tt
 
 Crossings of the ranges
 -----------------------
 
 Each block's shortest benches, once at each crossing of the specification's ranges: ss at 2.75 V and ff at 2.25 V, each at -20 and 85 C (ss_high_cold, ss_high_hot, ff_low_cold, ff_low_hot), ss transistors with bcs passives at 2.25 V and 85 C (ss_bcs_passives), and ff transistors with wcs passives at 2.75 V and -20 C (ff_wcs_passives). The RF path (pa_rf) runs sparam, its shortest bench, and tone, the driver's main function. The bias (pa_bias) runs idle, which starts it from power-down and sweeps the supply, and loopgain. The cascode gate and the enable (pa_gate) run settle, which enables the driver twice around a burst at the top drive step.
 
-``make crossings`` ran ``signoff sim sweeps/pa_sweeps.toml sparam tone idle loopgain settle --corner ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,ss_bcs_passives,ff_wcs_passives --samples 0 -j 2 --out build/sweeps/crossings`` on commit 4b917a1 with uncommitted changes, starting 2026-12-22 05:07 UTC, with pa_rf schematic, pa_bias schematic, pa_gate schematic. It took 5.5 minutes and signoff exited with 1.
+``make crossings`` ran ``signoff sim sweeps/pa_sweeps.toml sparam tone idle loopgain settle --corner ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,ss_bcs_passives,ff_wcs_passives --samples 0 -j 4 --out build/sweeps/crossings`` on commit e5ff5e7 with uncommitted changes, starting 2026-12-22 07:45 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 6.7 minutes and signoff exited with 1.
 
 Bench tone:
 
@@ -556,22 +506,22 @@ Bench tone:
      - gain_db
      - Result
    * - ff_low_cold
-     - 18.1
+     - 17.24
      - ran
    * - ff_low_hot
-     - 16.83
+     - 16.33
      - ran
    * - ff_wcs_passives
-     - 18.03
+     - 17.07
      - ran
    * - ss_bcs_passives
-     - 14.24
+     - 14.31
      - ran
    * - ss_high_cold
-     - 16.52
+     - 15.9
      - ran
    * - ss_high_hot
-     - 14.35
+     - 14.3
      - ran
 
 Bench sparam:
@@ -587,47 +537,51 @@ Bench sparam:
      - mu_min_wide
      - Result
    * - ff_low_cold
-     - 18.1
-     - 1.346
-     - 1.001
-     - 1.346
-     - 1
+     - 17.32
+     - -0.3051
+     - 0.8881
+     - -0.3051
+     - 0.8881
      - ran
    * - ff_low_hot
-     - 16.75
-     - 1.626
-     - 1.001
-     - 1.52
-     - 1
+     - 16.35
+     - -0.2966
+     - 0.8966
+     - -0.2966
+     - 0.8966
      - ran
    * - ff_wcs_passives
-     - 18.24
-     - 1.231
-     - 1.001
-     - 1.231
-     - 1
+     - 17.33
+     - -0.3955
+     - 0.8885
+     - -0.3955
+     - 0.8885
      - ran
    * - ss_bcs_passives
-     - 14.41
-     - 2.002
-     - 1.001
-     - 1.561
-     - 1
+     - 14.57
+     - -0.1894
+     - 0.9185
+     - -0.1894
+     - 0.9185
      - ran
    * - ss_high_cold
-     - 16.83
-     - 1.357
-     - 1.001
-     - 1.357
-     - 1
+     - 16.32
+     - -0.3732
+     - 0.8948
+     - -0.3732
+     - 0.8948
      - ran
    * - ss_high_hot
-     - 14.68
-     - 1.874
-     - 1.001
-     - 1.531
-     - 1
-     - ran
+     - 
+     - 
+     - 
+     - 
+     - 
+     - failed (below)
+
+Failures:
+
+- sparam at ss_high_hot: Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully.; doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xdut.xrf.x130:npn13g2_nx_vbic-instance q.xdut.xrf.x130.qnpn13g2
 
 Bench idle:
 
@@ -641,40 +595,40 @@ Bench idle:
      - iq1_spread_pct
      - Result
    * - ff_low_cold
-     - 6.138
-     - 2.291
-     - 0.9606
-     - 4.126
+     - 6.129
+     - 2.287
+     - 0.9608
+     - 4.113
      - ran
    * - ff_low_hot
-     - 6.961
-     - 2.654
-     - 0.8604
-     - 3.593
+     - 6.954
+     - 2.65
+     - 0.8453
+     - 3.577
      - ran
    * - ff_wcs_passives
-     - 7.443
-     - 2.25
+     - 7.432
+     - 2.246
      - 1.081
-     - 3.981
+     - 3.971
      - ran
    * - ss_bcs_passives
-     - 6.143
-     - 2.297
-     - 0.8879
-     - 3.686
+     - 6.138
+     - 2.295
+     - 0.8731
+     - 3.67
      - ran
    * - ss_high_cold
-     - 7.063
-     - 2.121
-     - 1.034
-     - 4.205
+     - 7.054
+     - 2.118
+     - 1.028
+     - 4.194
      - ran
    * - ss_high_hot
-     - 7.463
-     - 2.262
+     - 7.457
+     - 2.259
      - 1.075
-     - 3.561
+     - 3.549
      - ran
 
 Bench loopgain:
@@ -714,24 +668,24 @@ Bench settle:
      - ipd_ua
      - Result
    * - ff_low_cold
-     - 87.76
-     - 0.002231
+     - 91.92
+     - 0.003813
      - ran
    * - ff_low_hot
-     - 
-     - 
-     - failed (below)
+     - 90.98
+     - 0.007239
+     - ran
    * - ff_wcs_passives
-     - 152.7
-     - 0.002171
+     - 158.3
+     - 0.003915
      - ran
    * - ss_bcs_passives
-     - 
-     - 
-     - failed (below)
+     - 172.2
+     - 0.005873
+     - ran
    * - ss_high_cold
-     - 222.2
-     - 0.002318
+     - 218
+     - 0.004155
      - ran
    * - ss_high_hot
      - 
@@ -740,20 +694,18 @@ Bench settle:
 
 Failures:
 
-- settle at ff_low_hot: doAnalyses: TRAN:  Timestep too small; time = 1.24599e-06, timestep = 1.25e-22: trouble with xdut.xrf.xq1a:npn13g2_nx_vbic-instance q.xdut.xrf.xq1a.qnpn13g2; Error: incomplete or empty netlist
-- settle at ss_bcs_passives: doAnalyses: TRAN:  Timestep too small; time = 1.24765e-06, timestep = 1.25e-22: trouble with xdut.xbias.xq3:npn13g2_nx_vbic-instance q.xdut.xbias.xq3.qnpn13g2; Error: incomplete or empty netlist
-- settle at ss_high_hot: doAnalyses: TRAN:  Timestep too small; time = 1.21896e-06, timestep = 1.25e-22: trouble with xdut.xrf.xq1a:npn13g2_nx_vbic-instance q.xdut.xrf.xq1a.qnpn13g2; Error: incomplete or empty netlist
+- settle at ss_high_hot: Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully.; doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xdut.xrf.x130:npn13g2_nx_vbic-instance q.xdut.xrf.x130.qnpn13g2
 
 Rows as signoff judged them:
 
-- function_tt, met on the schematic: 14.2364 dB (at least 14) at ss_bcs_passives; 6 values from 14.236 to 18.101
-- function, met on the schematic: 14.2364 dB (at least 14) at ss_bcs_passives; 6 values from 14.236 to 18.101
-- gain, met on the schematic: 14.4148 dB (at least 14) at ss_bcs_passives; 6 values from 14.415 to 18.24
-- k_min, met on the schematic: 1.23079 (at least 1) at ff_wcs_passives; 6 values from 1.2308 to 2.0021
-- mu_min, met on the schematic: 1.00065 (at least 1) at ff_wcs_passives; 6 values from 1.0007 to 1.0008
-- pq, met on the schematic: 7.46346 mW (at most 8) at ss_high_hot; 6 values from 6.1376 to 7.4635
-- settle, not measured: 3 of 6 runs gave no value: at ss_high_hot, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.21896e-06, timestep = 1.25e-22: trouble with xdut.xrf.xq1a:npn13g2_nx_vbic-instance q.xdut.xrf.xq1a.qnpn13g2, tran simulation(s) aborted and 1 more; see build/sweeps/crossings/spec/settle/ss_high_hot/run.log
-- loop_gain, met on the schematic: 0.1970871 (at most 0.8) at ff_low_hot; 6 values from 0.1494 to 0.19709
-- idle_supply, met on the schematic: 4.2055 % (at most 10) at ss_high_cold; 6 values from 3.5605 to 4.2055
-- k_min_wide, met on the schematic: 1.23077 (at least 1) at ff_wcs_passives; 6 values from 1.2308 to 1.5614
-- mu_min_wide, met on the schematic: 1 (at least 1) at ss_high_cold; 6 values from 1 to 1
+- function_tt, met on the schematic: 14.3019 dB (at least 14) at ss_high_hot; 6 values from 14.302 to 17.243
+- function, met on the schematic: 14.3019 dB (at least 14) at ss_high_hot; 6 values from 14.302 to 17.243
+- gain, not measured: 1 of 6 runs gave no value: at ss_high_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/sweeps/crossings/spec/sparam/ss_high_hot/run.log
+- k_min, not measured: 1 of 6 runs gave no value: at ss_high_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/sweeps/crossings/spec/sparam/ss_high_hot/run.log
+- mu_min, not measured: 1 of 6 runs gave no value: at ss_high_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/sweeps/crossings/spec/sparam/ss_high_hot/run.log
+- pq, met on the schematic: 7.45656 mW (at most 8) at ss_high_hot; 6 values from 6.1291 to 7.4566
+- settle, not measured: 1 of 6 runs gave no value: at ss_high_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 4 more; see build/sweeps/crossings/spec/settle/ss_high_hot/run.log
+- loop_gain, met on the schematic: 0.1968982 (at most 0.8) at ff_low_hot; 6 values from 0.14921 to 0.1969
+- idle_supply, met on the schematic: 4.19356 % (at most 10) at ss_high_cold; 6 values from 3.5489 to 4.1936
+- k_min_wide, not measured: 1 of 6 runs gave no value: at ss_high_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/sweeps/crossings/spec/sparam/ss_high_hot/run.log
+- mu_min_wide, not measured: 1 of 6 runs gave no value: at ss_high_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/sweeps/crossings/spec/sparam/ss_high_hot/run.log

@@ -1,5 +1,8 @@
 set build build/layout
 set python $env(PYTHON_EXE)
+# The kit's PCell library writes scratch modules into TMPDIR; each cell has its own, so that both can be drawn at once.
+set tmp $build/pa_bias.tmp
+file mkdir $tmp
 
 # UNIT COUNTS
 array set count {Mr 2 Mt 2 Mb 2 Pd 2 Pz 4 Pa 6 Qd1 2 Q4 2 Q3d 5 Q3 1 R5 5 R4 1}
@@ -135,7 +138,7 @@ proc gate {x l y side} {
 }
 
 # KIT DEVICES
-exec env TMPDIR=$build PYTHONDONTWRITEBYTECODE=1 $python layout/devices.py $build/pa_bias_devices.gds \
+exec env TMPDIR=$tmp PYTHONDONTWRITEBYTECODE=1 $python layout/devices.py $build/pa_bias_devices.gds \
     pa_bias_nmirror:nmosHV:w=4u:l=2u:ng=1 pa_bias_n4:nmosHV:w=4u:l=0.45u:ng=1 \
     pa_bias_n2:nmosHV:w=2u:l=0.45u:ng=1 pa_bias_nbleed:nmosHV:w=0.4u:l=2u:ng=1 \
     pa_bias_pmirror:pmosHV:w=6u:l=1u:ng=1 pa_bias_p2:pmosHV:w=2u:l=0.45u:ng=1 \
@@ -297,7 +300,7 @@ set right [expr {max($right, $x)}]
 rect nwell $left [expr {$yp - 0.62}] $x [expr {$yvdd + 2.0}]
 
 # RAILS AND TAPS
-exec env TMPDIR=$build PYTHONDONTWRITEBYTECODE=1 $python layout/devices.py $build/pa_bias_taps.gds \
+exec env TMPDIR=$tmp PYTHONDONTWRITEBYTECODE=1 $python layout/devices.py $build/pa_bias_taps.gds \
     pa_bias_ptap:ptap1:w=[format %.2f [expr {$right - $left}]]u:l=0.78u \
     pa_bias_ntap:ntap1:w=[format %.2f [expr {$x - $left - 0.8}]]u:l=1u
 gds read $build/pa_bias_taps.gds

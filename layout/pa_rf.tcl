@@ -1,5 +1,8 @@
 set build build/layout
 set python $env(PYTHON_EXE)
+# The kit's PCell library writes scratch modules into TMPDIR; each cell has its own, so that both can be drawn at once.
+set tmp $build/pa_rf.tmp
+file mkdir $tmp
 
 # UNITS AND SIZES
 # Each kind of column: npn13G2 Nx, Rb units in series and their length, Re units in series, side by side and
@@ -80,7 +83,7 @@ proc place {name x y} {
 }
 
 # KIT DEVICES
-exec env TMPDIR=$build PYTHONDONTWRITEBYTECODE=1 $python layout/devices.py $build/pa_rf_devices.gds \
+exec env TMPDIR=$tmp PYTHONDONTWRITEBYTECODE=1 $python layout/devices.py $build/pa_rf_devices.gds \
     pa_rf_q1:npn13G2:Nx=[lindex [dict get $kinds q1] 0] pa_rf_q2:npn13G2:Nx=1 \
     pa_rf_m1:nmosHV:w=${m1width}u:l=0.45u:ng=$ng \
     {*}[lmap l $lengths {string cat pa_rf_rb[tag $l]:rppd:w=${rbw}u:l=${l}u:b=0}] \
@@ -397,7 +400,7 @@ foreach tie $ptaps {
     lappend placed [list $tiecell($size) $x1 $y1]
 }
 lappend specs pa_rf_tierow:ptap1:w=[format %.2f [expr {$xv1 - $xv0}]]u:l=0.78u
-exec env TMPDIR=$build PYTHONDONTWRITEBYTECODE=1 $python layout/devices.py $build/pa_rf_ties.gds {*}$specs
+exec env TMPDIR=$tmp PYTHONDONTWRITEBYTECODE=1 $python layout/devices.py $build/pa_rf_ties.gds {*}$specs
 gds read $build/pa_rf_ties.gds
 load pa_rf -silent
 foreach item $placed { place {*}$item }

@@ -200,16 +200,20 @@ def settle(folder):
     return [figure("settle_ns", 1e9 * max(times)), figure("ipd_ua", 1e6 * max(standby))]
 
 
+def drive_steps(t, env, icc):
+    steps = find_steps(t, env)
+    if len(steps) < 4 or steps[0].rf or steps[-1].rf:
+        raise MeasureError(f"expected a no-RF step first and last around the drive steps, found "
+                           f"{', '.join(step.describe() for step in steps) or 'no step'}")
+    return steps, [check_settled(t, icc, step) for step in steps]
+
+
 def p1db(folder):
     path = folder / "p1db.dat"
     table = read_wrdata(path, ["env", "vsrc", "isrc", "vload", "icc", "iref", "vsup", "vgs_m1", "vds_m1"])
     t = table.scale
     with about(path):
-        steps = find_steps(t, table["env"])
-        if len(steps) < 4 or steps[0].rf or steps[-1].rf:
-            raise MeasureError(f"expected a no-RF step first and last around the drive steps, found "
-                               f"{', '.join(step.describe() for step in steps) or 'no step'}")
-        settled = [check_settled(t, table["icc"], step) for step in steps]
+        steps, settled = drive_steps(t, table["env"], table["icc"])
         drive = [(step, current) for step, current in zip(steps, settled) if step.rf]
 
         for step in steps:
@@ -275,11 +279,7 @@ def updown(folder):
     table = read_wrdata(path, ["env", "icc"])
     t = table.scale
     with about(path):
-        steps = find_steps(t, table["env"])
-        if len(steps) < 4 or steps[0].rf or steps[-1].rf:
-            raise MeasureError(f"expected a no-RF step first and last around the drive steps, found "
-                               f"{', '.join(step.describe() for step in steps) or 'no step'}")
-        settled = [check_settled(t, table["icc"], step) for step in steps]
+        steps, settled = drive_steps(t, table["env"], table["icc"])
         if not settled[0] > 0:
             raise MeasureError(f"supply current of the first no-RF step is {settled[0]:.4g} A; icc must be positive")
 

@@ -66,8 +66,8 @@ INTRO = """Sweeps outside CI
 
 These runs are too long for CI and are started by hand with ``make TARGET``. Each section below is written by
 sweeps/sweep.py from the run it names, failures included, and is replaced when the target runs again. Every figure
-comes from ngspice, and each section names the netlists that its runs simulated: a schematic is an xschem cell with
-estimated wire loads, an extraction is the cell's layout extracted by Magic with capacitance only. A run time is the
+comes from ngspice, and each section names the netlists that its runs simulated: a schematic is an xschem cell (pa_gate's
+with estimated wire loads), an extraction is the cell's layout extracted by Magic with capacitance only. A run time is the
 wall time of one ngspice run and its measurement, from the files of its run folder, with up to the target's number
 of runs in parallel.
 """

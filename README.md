@@ -2,20 +2,23 @@
 
 pa_driver is the transmit driver of a wearable radio chip. It takes a 2.44 GHz signal from a 50 ohm source and drives a
 50 ohm load, from a 2.25 to 2.75 V supply over -20 to 85 C. The signal path is one common-emitter npn13G2 stage (Q1,
-eight Nx=5 units) under a common-gate sg13_hv_nmos cascode (M1, 1.5 mm). An adaptive current-mirror bias senses Q1's
-collector current through a 1/40 replica (Q2) and raises Q1's base drive as the RF drive grows, so the driver idles at
-about 2 mA in Q1 and draws more only when it delivers power. The matching networks, the output choke and the package
-ground are lumped elements of the testbench, each with a stated Q.
+eight Nx=5 units, each with 70 ohm of emitter ballast) under a common-gate sg13_hv_nmos cascode (M1, 1.5 mm). An
+adaptive current-mirror bias senses Q1's collector current through a 1/40 replica (Q2) and raises Q1's base drive as
+the RF drive grows, so the driver idles at about 2.3 mA in Q1 and draws more only when it delivers power. The stack
+replica Qd2 runs at twice Q1's current density, so part of Q1's idle current is proportional to absolute temperature
+and holds the gain at the hot corners. The cascode gate divider is referred to an hv nmos diode. The matching
+networks, the output choke and the package are lumped elements of the testbench, each with a stated Q: the drain
+sees about 85 ohm through a high-pass L-section, and both the vdd and the vss pin have a 0.15 nH bond wire.
 
 ```
               vdd                                        vdd
                |                                          |
         +------+------+       +-------------+        choke (bench)
  iref ->|   pa_bias   |  vb   |    pa_rf    |  rfout      |
-        | Qd stack    |------>| Q1 8 x Nx=5 |-------------+--> output network --> 50 ohm
- pd --+ | Q3 inverter |   q   | Q2 Nx=1     |
+        | Qd1 stack   |------>| Q1 8 x Nx=5 |-------------+--> output network --> 50 ohm
+ pd --+ | Q3 inverter |   q   | Q2, Qd2     |
       | | Q4 follower |<------| ballast     |<-- rfin <-- input network <-- 50 ohm source
-      | +------+------+       | M1 cascode  |
+      | +------+------+   m   | M1 cascode  |
       |        ^ pdb, cg      +------+------+
       |  +-----+-------+             ^ cg
       +->|   pa_gate   |-------------+
@@ -24,48 +27,65 @@ ground are lumped elements of the testbench, each with a stated Q.
          +-------------+
 ```
 
+pa_rf and pa_bias are drawn (layout/, Magic Tcl scripts over the kit's device cells); pa_gate stays a schematic.
+
+| pa_rf | pa_bias |
+|---|---|
+| ![pa_rf layout](layout/pa_rf.png) | ![pa_bias layout](layout/pa_bias.png) |
+
 ## Results
 
-All figures below come from the schematic (the xschem cells with estimated wire loads) in ngspice, from the
-whole `signoff run` of commit 6438fdc in a clean clone, and from no extracted layout or model. The limits are the
-specification's. Rows not met are on signoff/pending with their reasons.
+The extracted figures come from the whole `signoff run signoff/pa.toml` of commit e5ff5e7, with pa_rf and pa_bias
+extracted (capacitance only) and pa_gate as schematic. The schematic figures come from `signoff sim signoff/pa.toml
+BENCH --schematic` for each bench on commit fe26def (idle on e58784b), with the same bench networks. The input match
+(9.2 nH) is tuned for the drawn core's input, so the schematic, which lacks the base wiring, sits off it and shows
+less gain. No figure comes from a model. The limits are the specification's. Rows not met are on signoff/pending.
 
-| Row | Limit | tt | Worst corner | Status |
-|---|---|---|---|---|
-| Gain of a -20 dBm tone (tone) | at least 14 dB | 16.29 dB | 12.61 dB at ss_hot | met at tt only |
-| Small-signal gain S21 (sparam) | at least 14 dB | 14.99 dB | 11.92 dB at ss_hot | missed at ss_hot |
-| Rollett K, 0.5 to 10 GHz, lossless networks | above 1 | 1.41 | 1.20 at ss_cold | met |
-| mu, 0.5 to 10 GHz, lossless networks | above 1 | 1.014 | 1.011 at ss_cold | met |
-| Output P1dB (p1db) | at least 8 dBm | 13.2 dBm | 11.7 dBm at ss_cold, none at the hot corners (1) | open |
-| PAE at P1dB | at least 15 % | 33.6 % | 32.0 % at ss_cold (1) | open |
-| Supply current at P1dB over idle | at least 3 | 9.5 | 8.4 at ss_cold (1) | open |
-| Peak npn13G2 Vce at 2.75 V | at most 1.5 V | 1.40 V | 1.53 V at ff_cold (1) | open |
-| Peak sg13_hv Vds at 2.75 V | at most 3.3 V | 2.91 V | 3.29 V at ff_cold (1) | open |
-| Quiescent power (idle) | at most 8 mW | 6.38 mW | | met |
-| Quiescent power, 8 mismatch samples | at most 8 mW | 7.18 mW highest | | met |
-| Bias settled after pd falls (settle) | at most 1000 ns | 129 ns | 197 ns at ss_cold | met |
-| Bias loop gain, broken at q (loopgain) | at most 0.8 | 0.16 | 0.18 at ff_hot | met |
-| Q1 idle current over 2.25 to 2.75 V (idle) | at most 10 % | 8.7 % | 9.1 % at ff_cold | met |
-| Model against transistors | at most 0.5 dB | | | not built yet |
+| Row | Limit | Schematic, worst corner | Extracted, tt | Extracted, worst corner | Status (extracted) |
+|---|---|---|---|---|---|
+| Gain of a -20 dBm tone (function, function_tt) | at least 14 dB | 12.47 dB ss_hot | 16.16 dB | 14.03 dB ss_hot | met |
+| Small-signal gain S21 (gain) | at least 14 dB | 12.96 dB ss_hot | 16.39 dB | 14.38 dB ss_hot | met |
+| Rollett K, 0.5 to 10 GHz, lossless networks | above 1 | 1.46 ff_cold | -0.34 | -0.36 ff_cold | missed, pending |
+| mu, 0.5 to 10 GHz, lossless networks | above 1 | 1.0007 ss_cold | 0.896 | 0.877 ff_cold | missed, pending |
+| K and mu, 50 MHz to 20 GHz (own rows) | above 1 | 1.46 and 1.000005 | -0.34 and 0.896 | -0.36 and 0.877 ff_cold | missed, pending |
+| Output P1dB (op1db) | at least 8 dBm | 7.43 dBm ss_hot | 10.94 dBm | 8.34 dBm ss_hot | met |
+| PAE at P1dB | at least 15 % | 21.9 % ss_hot | 33.4 % | 27.1 % ss_hot | met |
+| Supply current at P1dB over idle | at least 3 | 4.22 ss_hot | 5.24 | 4.15 ss_hot | met |
+| Peak npn13G2 Vce at 2.75 V (vce_peak, vce_peak_fast) | at most 1.5 V | 1.25 V ff_cold | 1.22 V | 1.25 V ff_cold | met |
+| Peak sg13_hv Vds at 2.75 V (vds_peak, vds_peak_fast) | at most 3.3 V | 3.30 V ff_cold | 3.02 V | 3.25 V ff_cold | met |
+| Quiescent power (pq) | at most 8 mW | 6.98 mW | 6.98 mW | | met |
+| Quiescent power, 8 mismatch samples | at most 8 mW | 7.64 mW highest | | 7.78 mW highest | met |
+| Bias settled after pd falls (settle) | at most 1000 ns | 258 ns ss_cold | 164 ns | 256 ns ss_cold | met |
+| Bias loop gain, broken at q (loop_gain, own row) | at most 0.8 | 0.20 ff_hot | 0.17 | 0.20 ff_hot | met |
+| Q1 idle current over 2.25 to 2.75 V (idle_supply, own row) | at most 10 % | 4.2 % ss_cold | 3.8 % | 4.2 % ss_cold | met |
+| Model against transistors | at most 0.5 dB | | | | not built yet |
 
-(1) At ss_hot and ff_hot the p1db transient stops with 'timestep too small' in Q1 at the +4 dBm step, so the
-worst corner is taken over tt, ss_cold and ff_cold only, and the row stays open.
+The drawn core's own configurations, signoff/pa_rf.toml and signoff/pa_bias.toml, end in SIGNOFF PASS: zero DRC
+errors, an LVS match, Q1's idle current over Q2's within 36 to 44 and pa_bias's idle current within 10 % of its
+design value at every corner, and the layout fault (one Q1 unit's emitter left off vss) caught by LVS.
+
+The extracted core is potentially unstable near 5 to 7 GHz, where the schematic is not; the design notes give the
+causes found so far and the attempts. Q1's least Vce at P1dB drive is 0.12 to 0.15 V, below the 0.3 V aimed at,
+and the slow corners reach 8.3 to 9.8 dBm, below the 10 dBm aimed at. The sweeps outside CI (deep drive, up and
+down drive, mismatch over 300 samples, the crossings of the ranges) are recorded in doc/sweeps.rst.
 
 ## Build and test
 
 ```
-make          # netlists the xschem cells into build/cells
-make test     # pytest, then the whole sign-off: signoff run signoff/pa.toml
+make          # netlists the xschem cells into build/cells and draws pa_rf and pa_bias into build/layout
+make test     # pytest, then signoff run on every configuration in signoff/
+make png      # the layout pictures committed in layout/
+make deepdrive updown mismatch crossings   # sweeps outside CI, recorded in doc/sweeps.rst
 ```
 
-`.ci/run` installs the Python packages, runs `make` and `make test`, and prints signoff/pending.
+`.ci/run` installs the Python packages, runs `make` and `make test`, and prints signoff/pending. CI_TIME_LINE
 
 ## Ports
 
 | Pin | Direction | Use |
 |---|---|---|
 | rfin | input | RF input, DC-blocked inside; the bench's input network matches it to 50 ohm |
-| rfout | output | M1's drain, fed from vdd through the bench's choke |
+| rfout | output | M1's drain, fed from the board supply through the bench's choke |
 | vdd | supply | 2.25 to 2.75 V |
 | vss | ground | returns to the board through 0.15 nH in every bench |
 | iref | input | 50 uA reference current, sunk into the pin from a source on vdd |
@@ -79,9 +99,11 @@ make test     # pytest, then the whole sign-off: signoff run signoff/pa.toml
 | spice | pa_driver.spice, the wiring above the cells |
 | benches | ngspice testbenches and the bench network |
 | rfmeas | the Python measurement code that the benches' post scripts call |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| tests | pytest tests of the measurement code and the bench network |
-| doc | the design review table and the design notes |
+| layout | the Magic Tcl scripts of pa_rf and pa_bias, the device script they call, and their PNG pictures |
+| signoff | the sign-off configurations, the locked limits and the pending list |
+| sweeps | the configuration and script of the sweeps outside CI |
+| tests | pytest tests of the measurement code, the probes and the bench network, cases, and the layout fault patch |
+| doc | the design review table, the design notes and the sweep records |
 
 ## Tools
 
@@ -92,4 +114,6 @@ The project needs these tools on the machine:
   failed is on signoff/pending.
 - ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT` (the OSDI models of the PDK included).
 - xschem 3.4 with the PDK's xschem set-up.
+- Magic 8.3, Netgen 1.5 and KLayout 0.30 with the PDK's set-ups, and a Python with the klayout module in
+  `$PYTHON_EXE` for the kit's PCells.
 - Python 3 with numpy and pytest.
