@@ -31,7 +31,9 @@ clean:
 .PHONY: test pytest signoff
 test: pytest signoff
 
+# The probe test reads the extracted netlists of the drawn cells.
 pytest: all
+	signoff extract signoff/pa.toml
 	python3 -m pytest -q tests
 
 # Every configuration in signoff/ runs whole, and the target fails if any of them fails.

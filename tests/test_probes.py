@@ -10,7 +10,8 @@ DRIVER = ROOT / "spice" / "pa_driver.spice"
 BENCH = ROOT / "benches" / "p1db.sp"
 CELLS = sorted(path.stem for path in (ROOT / "cells").glob("*.sch"))
 SCHEMATICS = [ROOT / "build" / "cells" / f"{cell}.spice" for cell in CELLS]
-EXTRACTED = sorted((ROOT / "build" / "extracted").glob("*.spice"))
+# Every drawn cell must have its extraction, written by make pytest through signoff extract.
+EXTRACTED = [ROOT / "build" / "extracted" / f"{path.stem}.spice" for path in sorted((ROOT / "layout").glob("*.tcl"))]
 
 # model: probe prefix, and the positions of the positive and negative nets among the instance's nets
 DEVICES = {"npn13g2": ("vce", 0, 2), "sg13_hv_nmos": ("vds", 0, 2), "sg13_hv_pmos": ("vds", 2, 0)}
