@@ -87,6 +87,12 @@ nodes of Qd2 and Q2. With pd high these nodes sit between junctions that carry n
 leakage is far below ngspice's gmin. A shunt of 1e12 ohm from every node (option rshunt) fixes it and loads no
 node measurably.
 
+On the extracted core the same operating point failed again, in the idle bench at ss_hot and, in ``make crossings``
+(commit e5ff5e7), in sparam and settle at ss_high_hot. The board supply in these benches now ramps up from zero
+over 20 ns, so the transient starts from the all-zero solution and no operating point with pd high is solved.
+sparam takes its small-signal operating point with the driver enabled, after the ramp is set back to a step. The
+crossings run of commit 7ac8e89 gave figures for every bench at every crossing.
+
 Enable switch degenerated the reference mirror
 ----------------------------------------------
 

@@ -13,7 +13,7 @@ P1dB bench at the typical corner
 
 The CI plan of the p1db bench at tt alone, for its figures and its run time.
 
-``make p1db-tt`` ran ``signoff sim sweeps/pa_sweeps.toml p1db --corner tt -j 2 --out build/sweeps/p1db-tt --schematic`` on commit 4b917a1 with uncommitted changes, starting 2026-12-22 05:56 UTC, with pa_rf schematic, pa_bias schematic, pa_gate schematic. It took 2.5 minutes and signoff exited with 0.
+``make p1db-tt`` ran ``signoff sim sweeps/pa_sweeps.toml p1db --corner tt -j 2 --out build/sweeps/p1db-tt`` on commit 7ac8e89 with uncommitted changes, starting 2026-12-22 17:14 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 4.5 minutes and signoff exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -31,39 +31,39 @@ The CI plan of the p1db bench at tt alone, for its figures and its run time.
      - m1_vgs_swing_v
      - Result
    * - tt
-     - 2.4
-     - 10.3
-     - -3.391
-     - 28.09
-     - 5.446
-     - 1.129 (q1a)
-     - 2.682 (m1)
-     - 3.775
-     - 0.1407
-     - 0.3418
+     - 4.3
+     - 10.94
+     - -4.198
+     - 33.42
+     - 5.245
+     - 1.143 (q1d)
+     - 2.703 (m1)
+     - 3.842
+     - 0.1293
+     - 0.3364
      - ran
    * - tt_vdd_2.75
-     - 2.3
-     - 11.05
-     - -2.773
-     - 28.2
-     - 5.752
-     - 1.209 (q1a)
-     - 3.005 (m1)
-     - 4.174
-     - 0.1478
-     - 0.363
+     - 4.5
+     - 11.7
+     - -3.556
+     - 33.56
+     - 5.565
+     - 1.223 (q1d)
+     - 3.017 (m1)
+     - 4.238
+     - 0.1352
+     - 0.3556
      - ran
 
 Rows as signoff judged them:
 
-- op1db, met on the schematic: 10.3029 dBm (at least 8) at tt
-- pae, met on the schematic: 28.0937 % (at least 15) at tt
-- icc_ratio, met on the schematic: 5.44617 (at least 3) at tt
-- vce_peak, met on the schematic: 1.20889 V (at most 1.5) at tt vdd=2.75
-- vce_peak_fast, met on the schematic: 1.1295 V (at most 1.5) at tt
-- vds_peak, met on the schematic: 3.00524 V (at most 3.3) at tt vdd=2.75
-- vds_peak_fast, met on the schematic: 2.68222 V (at most 3.3) at tt
+- op1db, met on the schematic: 10.9358 dBm (at least 8) at tt
+- pae, met on the schematic: 33.419 % (at least 15) at tt
+- icc_ratio, met on the schematic: 5.2448 (at least 3) at tt
+- vce_peak, met on the schematic: 1.22348 V (at most 1.5) at tt vdd=2.75
+- vce_peak_fast, met on the schematic: 1.14288 V (at most 1.5) at tt
+- vds_peak, met on the schematic: 3.01682 V (at most 3.3) at tt vdd=2.75
+- vds_peak_fast, met on the schematic: 2.70325 V (at most 3.3) at tt
 
 Deep drive to +5 dBm
 --------------------
@@ -495,7 +495,7 @@ Crossings of the ranges
 
 Each block's shortest benches, once at each crossing of the specification's ranges: ss at 2.75 V and ff at 2.25 V, each at -20 and 85 C (ss_high_cold, ss_high_hot, ff_low_cold, ff_low_hot), ss transistors with bcs passives at 2.25 V and 85 C (ss_bcs_passives), and ff transistors with wcs passives at 2.75 V and -20 C (ff_wcs_passives). The RF path (pa_rf) runs sparam, its shortest bench, and tone, the driver's main function. The bias (pa_bias) runs idle, which starts it from power-down and sweeps the supply, and loopgain. The cascode gate and the enable (pa_gate) run settle, which enables the driver twice around a burst at the top drive step.
 
-``make crossings`` ran ``signoff sim sweeps/pa_sweeps.toml sparam tone idle loopgain settle --corner ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,ss_bcs_passives,ff_wcs_passives --samples 0 -j 4 --out build/sweeps/crossings`` on commit e5ff5e7 with uncommitted changes, starting 2026-12-22 07:45 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 6.7 minutes and signoff exited with 1.
+``make crossings`` ran ``signoff sim sweeps/pa_sweeps.toml sparam tone idle loopgain settle --corner ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,ss_bcs_passives,ff_wcs_passives --samples 0 -j 4 --out build/sweeps/crossings`` on commit 7ac8e89, starting 2026-12-22 17:06 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 8.0 minutes and signoff exited with 1.
 
 Bench tone:
 
@@ -572,16 +572,12 @@ Bench sparam:
      - 0.8948
      - ran
    * - ss_high_hot
-     - 
-     - 
-     - 
-     - 
-     - 
-     - failed (below)
-
-Failures:
-
-- sparam at ss_high_hot: Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully.; doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xdut.xrf.x130:npn13g2_nx_vbic-instance q.xdut.xrf.x130.qnpn13g2
+     - 14.69
+     - -0.2982
+     - 0.9138
+     - -0.2982
+     - 0.9138
+     - ran
 
 Bench idle:
 
@@ -668,8 +664,8 @@ Bench settle:
      - ipd_ua
      - Result
    * - ff_low_cold
-     - 91.92
-     - 0.003813
+     - 91.91
+     - 0.003821
      - ran
    * - ff_low_hot
      - 90.98
@@ -680,32 +676,28 @@ Bench settle:
      - 0.003915
      - ran
    * - ss_bcs_passives
-     - 172.2
-     - 0.005873
+     - 172.9
+     - 0.007612
      - ran
    * - ss_high_cold
-     - 218
+     - 219.6
      - 0.004155
      - ran
    * - ss_high_hot
-     - 
-     - 
-     - failed (below)
-
-Failures:
-
-- settle at ss_high_hot: Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully.; doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xdut.xrf.x130:npn13g2_nx_vbic-instance q.xdut.xrf.x130.qnpn13g2
+     - 203.4
+     - 0.008164
+     - ran
 
 Rows as signoff judged them:
 
 - function_tt, met on the schematic: 14.3019 dB (at least 14) at ss_high_hot; 6 values from 14.302 to 17.243
 - function, met on the schematic: 14.3019 dB (at least 14) at ss_high_hot; 6 values from 14.302 to 17.243
-- gain, not measured: 1 of 6 runs gave no value: at ss_high_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/sweeps/crossings/spec/sparam/ss_high_hot/run.log
-- k_min, not measured: 1 of 6 runs gave no value: at ss_high_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/sweeps/crossings/spec/sparam/ss_high_hot/run.log
-- mu_min, not measured: 1 of 6 runs gave no value: at ss_high_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/sweeps/crossings/spec/sparam/ss_high_hot/run.log
+- gain, met on the schematic: 14.5656 dB (at least 14) at ss_bcs_passives; 6 values from 14.566 to 17.334
+- k_min, missed on the schematic: -0.3954875 (at least 1) at ff_wcs_passives; 6 values from -0.39549 to -0.18942, 6 outside
+- mu_min, missed on the schematic: 0.8881259 (at least 1) at ff_low_cold; 6 values from 0.88813 to 0.91853, 6 outside
 - pq, met on the schematic: 7.45656 mW (at most 8) at ss_high_hot; 6 values from 6.1291 to 7.4566
-- settle, not measured: 1 of 6 runs gave no value: at ss_high_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 4 more; see build/sweeps/crossings/spec/settle/ss_high_hot/run.log
+- settle, met on the schematic: 219.622 ns (at most 1000) at ss_high_cold; 6 values from 90.985 to 219.62
 - loop_gain, met on the schematic: 0.1968982 (at most 0.8) at ff_low_hot; 6 values from 0.14921 to 0.1969
 - idle_supply, met on the schematic: 4.19356 % (at most 10) at ss_high_cold; 6 values from 3.5489 to 4.1936
-- k_min_wide, not measured: 1 of 6 runs gave no value: at ss_high_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/sweeps/crossings/spec/sparam/ss_high_hot/run.log
-- mu_min_wide, not measured: 1 of 6 runs gave no value: at ss_high_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/sweeps/crossings/spec/sparam/ss_high_hot/run.log
+- k_min_wide, missed on the schematic: -0.3954732 (at least 1) at ff_wcs_passives; 6 values from -0.39547 to -0.18938, 6 outside
+- mu_min_wide, missed on the schematic: 0.8881262 (at least 1) at ff_low_cold; 6 values from 0.88813 to 0.91853, 6 outside
