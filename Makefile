@@ -11,7 +11,16 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile cells/xschemrc \
 .PHONY: all clean
 .DELETE_ON_ERROR:
 
-all: $(NETLISTS) layout
+all: $(NETLISTS) layout model
+
+# BEHAVIOURAL MODEL
+.PHONY: model
+model: build/model/pa_driver.osdi
+
+build/model/pa_driver.osdi: model/pa_driver.va
+	@mkdir -p $(@D)
+	@echo "openvaf $< -> $@"
+	@openvaf $< -o $@ >$(@D)/openvaf.log 2>&1 || { cat $(@D)/openvaf.log >&2; rm -f $@; exit 1; }
 
 # NETLISTS
 build/cells/%.spice: cells/%.sch cells/xschemrc

@@ -244,3 +244,33 @@ top step is now 0 dBm, which is 3.5 dB or more above compression at every corner
 by ``make deepdrive`` only. On the extracted core (commit e5ff5e7) the stop came back in Q1 after 0 dBm at tt,
 +1 dBm at ff_hot and +3 to +4 dBm at ss_hot, while ss_cold and ff_cold reached +5 dBm. Every locked p1db run reaches its
 0 dBm top step, so the stop beyond it is open and recorded in the deep-drive table.
+
+The behavioural model stalled in its first time steps
+-----------------------------------------------------
+
+The first build of model/pa_driver.va took its quadrature as ddt(vin)/omega inside the envelope and wrote the
+input capacitance, which follows the envelope, as c11 times ddt(vin). ngspice stopped both the model bench and a
+plain sine test at under 1 ps with 'timestep too small' on the source node, because on the first tiny steps the
+derivative inside the nonlinear terms is huge. The quadrature now comes from a leaky integrator (5 ns) on an internal
+node, whose lead and lag at f0 are removed exactly, and the input charge is written as ddt(c11 * vin). Both decks
+then ran at once, and tests/test_model.py holds the compiled model to its equations at two drive levels.
+
+The model's small-signal gain came out 0.4 dB high
+--------------------------------------------------
+
+The first fit was a two-port between rfin and rfout, and in the model bench at tt its output ran 0.41 dB above the
+transistors at -20 dBm and within 0.08 dB near compression. The input envelope at rfin came out 5 % high although
+the fitted input admittance matched the transistors within 0.4 %. The transistors return 2.9 mA of RF current
+through the vdd pin at -20 dBm and 12 mA at P1dB drive, because the cascode gate bypass and the decoupling sit on
+vdd, and the model returned all of it through vss, so the 0.15 nH ground return carried a different current and
+moved the input. The supply pin is now a third port: the model bench measures the 3 by 3 admittance matrix at the
+operating point, the pin takes a share of the forward current that moves from 0.55 at small drive to 0.25 at
+large drive, and the pin's own admittance is a decoupling capacitance with its series resistance (7.9 pF and
+19 ohm at tt). Along the whole staircase the model then stayed within 0.08 dB of the transistors at tt, and at P1dB
+drive within 0.014 dB.
+
+The AM-AM fit found a false minimum
+-----------------------------------
+
+From a single start the least-squares fit of the compression curve settled at a knee order of 0.7 with 15 % of
+residual. The fit now starts from knee orders 1, 2 and 4 and keeps the best, which gave 0.55 % at tt.
