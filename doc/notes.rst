@@ -226,6 +226,95 @@ those runs in which we edited the extracted netlist:
 The stability rows stay on the pending list. The next step is a circuit change that adds loss near 3 to 8 GHz at
 the drain or at M1's gate without costing the 0.3 dB of gain that ss_hot has left.
 
+Damping at x, at the bases and at the drain (open)
+--------------------------------------------------
+
+A fourth attempt looked for the loop and for damping at nodes not tried before. The figures come from our own
+sparam runs on copies of the extracted netlist of commit a2674d9 (``signoff extract``), with the bench's corner
+decks and networks and the small-signal point from .op, as in the bench. The unchanged copy gave the bench's
+figures (S21 16.39 dB and K -0.34 near 6.2 GHz at tt, 14.38 dB and -0.25 at ss_hot, -0.36 at ff_cold).
+
+The deficit is broad. With lossless networks K is below 1 from 1.7 to 11.4 GHz at tt and from 1.8 to 12.3 GHz at
+ff_cold, and at the carrier itself it is 0.70 at tt, 0.72 at ss_hot and 0.78 at ff_cold, where the schematic gives
+2.08 at tt (sparam bench). From the Y-parameters of the bare core (networks removed, tt) at 6 GHz, the output
+conductance is 0.95 mS on the extracted core against 4.4 mS on the schematic, and K above 1 there needs the
+product of the input and output conductances to grow about fourfold. The rfout-to-x capacitance is the largest
+single cause. It makes M1's source follow its drain, and M1's transconductance turns that into a negative
+conductance at the drain once x is capacitive rather than 1/gm. Removing its 106 fF raised the output conductance
+from 0.95 to 2.66 mS at 6 GHz and K near 2.44 GHz from 0.70 to 3.1, but K still fell to 0.32 at 6 GHz and 0.02
+near 9.2 GHz. The ground bond wire still takes part, as in the entry above.
+
+Each line below is one change to the extracted core at tt, with K and mu over 50 MHz to 20 GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - S21 at tt
+     - K, worst
+     - mu, worst
+   * - None
+     - 16.39 dB
+     - -0.34 at 6.2 GHz
+     - 0.896 at 6.8 GHz
+   * - RC snubber from x to vss, 200 ohm and 0.3 pF
+     - 15.80 dB
+     - -0.25 at 6.4 GHz
+     - 0.901
+   * - The same, 100 ohm and 0.5 pF
+     - 15.37 dB
+     - -0.18 at 6.5 GHz
+     - 0.906
+   * - The same, 30 ohm and 2 pF
+     - 13.08 dB
+     - 0.09 at 6.7 GHz
+     - 0.925
+   * - 1 pF from x to vss
+     - 14.54 dB
+     - 0.06 at 6.4 GHz
+     - 0.909
+   * - 25 ohm in series with each Q1 base
+     - 16.26 dB
+     - -0.30 at 6.2 GHz
+     - 0.905
+   * - 300 ohm and 0.1 pF from each Q1 base to vss
+     - 6.50 dB
+     - 0.18 at 4.8 GHz
+     - 0.963
+   * - Rst and Cst replaced by 150 ohm and 0.25 pF
+     - 15.91 dB
+     - 0.79 at 3.9 GHz
+     - 0.974 at 2.1 GHz
+   * - Rst and Cst kept, 150 ohm and 0.25 pF added at rfout
+     - 15.35 dB
+     - 1.07 at 8.6 GHz
+     - 1.000
+   * - M1 as 40 fingers instead of 50
+     - 16.60 dB
+     - -0.33 at 7.1 GHz
+     - 0.879
+   * - Half of the rfout-to-x capacitance
+     - 16.27 dB
+     - -0.10 at 7.8 GHz
+     - 0.892
+   * - 10 ohm and 5 pF from cg to vss
+     - 16.69 dB
+     - -0.62 at 6.7 GHz
+     - 0.808
+
+Only damping at the drain reached K above 1, and not at every corner. Rst and Cst kept with 150 ohm and 0.25 pF
+added left ff_cold at K 0.73 near 9.6 GHz and cost 1.10 dB of S21 at ss_hot. With 100 ohm and 0.35 pF added, ff_cold
+reached K 1.06 (mu at its floor of 1.000 at 50 MHz, as on the schematic), and S21 at ss_hot fell from 14.38 to
+12.84 dB. Snubbers at x cost more gain than drain damping for the same K, because x is the node that carries Q1's
+collector current into M1, and shunts at the bases load an input whose conductance is only 1.6 mS at 2.44 GHz.
+Halving or doubling Ccg, or the decoupling resistors cut to a quarter, left K between -0.61 and -0.27, and with the
+decoupling resistors opened mu fell to -0.71 near 12 GHz.
+
+Because K is below 1 at 2.44 GHz itself, no frequency-selective network can restore it without loss in the band,
+and what the drain needs over 2 to 10 GHz costs about 1.5 dB at ss_hot against a margin of 0.03 dB in the tone
+gain. We made no change to the cells. Even with the rfout-to-x capacitance removed K stayed at 0.02, so a layout
+change to M1 alone will not close the rows, and any damping on top of it needs gain that ss_hot does not have.
+
 Time step too small under deep drive at the hot corners
 -------------------------------------------------------
 
