@@ -48,12 +48,24 @@ SAMPLES ?= 300
 SWEEP_OPTIONS ?=            # --schematic simulates the schematics where a layout exists
 SWEEP := python3 sweeps/sweep.py --jobs $(SWEEP_JOBS) $(SWEEP_OPTIONS)
 
-.PHONY: p1db-tt deepdrive updown mismatch crossings
-p1db-tt deepdrive updown crossings: all
+.PHONY: p1db-tt deepdrive updown mismatch crossings datasheet-extracted datasheet-schematic
+p1db-tt deepdrive updown crossings datasheet-extracted datasheet-schematic: all
 	$(SWEEP) $@
 
 mismatch: all
 	$(SWEEP) --samples $(SAMPLES) $@
+
+# DATASHEET
+# The plots and the table read the runs of make datasheet-extracted, datasheet-schematic and mismatch, and never
+# start them, so a missing run stops them with its name.
+.PHONY: plots datasheet-table
+plots:
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib numpy
+	python3 plots/plots.py
+	python3 plots/table.py
+
+datasheet-table:
+	python3 plots/table.py
 
 # LAYOUT
 # Magic reads the kit's devices read-only, and prints Tcl errors without failing, so its log is checked.

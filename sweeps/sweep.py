@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "sweeps/pa_sweeps.toml"
 DOC = ROOT / "doc" / "sweeps.rst"
 CORNERS = "tt,ss_cold,ss_hot,ff_cold,ff_hot"
+DATASHEET_BENCHES = ["p1db", "tone", "sparam", "idle", "settle", "loopgain"]
 CROSSINGS = "ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,ss_bcs_passives,ff_wcs_passives"
 PQ_LIMIT = 8.0
 P1DB_FIGURES = ["op1db_dbm", "ip1db_dbm", "pae_pct", "icc_ratio", "vce_peak_v", "vds_peak_v", "drain_peak_v",
@@ -58,6 +59,18 @@ TARGETS = {
                  "cascode gate and the enable (pa_gate) run settle, which enables the driver twice around a burst "
                  "at the top drive step.",
         "benches": ["sparam", "tone", "idle", "loopgain", "settle"], "corners": CROSSINGS, "extra": ["--samples", "0"],
+    },
+    "datasheet-extracted": {
+        "title": "Datasheet runs on the extracted core",
+        "about": "Every bench of signoff/pa.toml at every corner, with its own mismatch samples, on the drawn core's "
+                 "extraction. The datasheet's curves and its extracted column are read from this run.",
+        "config": "signoff/pa.toml", "benches": DATASHEET_BENCHES, "corners": CORNERS, "extra": [],
+    },
+    "datasheet-schematic": {
+        "title": "Datasheet runs on the schematic",
+        "about": "Every bench of signoff/pa.toml at every corner, with its own mismatch samples, on the schematics. "
+                 "The datasheet's schematic column is read from this run.",
+        "config": "signoff/pa.toml", "benches": DATASHEET_BENCHES, "corners": CORNERS, "extra": ["--schematic"],
     },
 }
 
@@ -270,7 +283,7 @@ def main(arguments):
     if options.record_only:
         run = json.loads(facts.read_text())
     else:
-        command = ["signoff", "sim", CONFIG, *target["benches"], "--corner", target["corners"], *target["extra"],
+        command = ["signoff", "sim", target.get("config", CONFIG), *target["benches"], "--corner", target["corners"], *target["extra"],
                    "-j", str(options.jobs), "--out", str(out.relative_to(ROOT))]
         if options.target == "mismatch":
             command += ["--samples", str(options.samples)]
@@ -303,6 +316,10 @@ def main(arguments):
     elif options.target == "mismatch":
         results = runs(out, "idle")
         lines += mismatch_table(results) + failures(results)
+    elif options.target.startswith("datasheet-"):
+        results = runs(out, "p1db")
+        lines += ["Bench p1db:", ""] + p1db_table(results) + failures(results) + crossing_tables(out)
+        results |= {f"{bench} {name}": run for bench in CROSSING_FIGURES for name, run in runs(out, bench).items()}
     else:
         lines += crossing_tables(out)
         results = {f"{bench} {name}": run for bench in CROSSING_FIGURES for name, run in runs(out, bench).items()}
