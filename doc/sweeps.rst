@@ -701,3 +701,578 @@ Rows as signoff judged them:
 - idle_supply, met on the schematic: 4.19356 % (at most 10) at ss_high_cold; 6 values from 3.5489 to 4.1936
 - k_min_wide, missed on the schematic: -0.3954732 (at least 1) at ff_wcs_passives; 6 values from -0.39547 to -0.18938, 6 outside
 - mu_min_wide, missed on the schematic: 0.8881262 (at least 1) at ff_low_cold; 6 values from 0.88813 to 0.91853, 6 outside
+
+Datasheet runs on the extracted core
+------------------------------------
+
+Every bench of signoff/pa.toml at every corner, with its own mismatch samples, on the drawn core's extraction. The datasheet's curves and its extracted column are read from this run.
+
+``make datasheet-extracted`` ran ``signoff sim signoff/pa.toml p1db tone sparam idle settle loopgain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out build/sweeps/datasheet-extracted`` on commit 7b55b5b, starting 2026-12-22 20:05 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 21.5 minutes and signoff exited with 1.
+
+Bench p1db:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Minutes
+     - op1db_dbm
+     - ip1db_dbm
+     - pae_pct
+     - icc_ratio
+     - vce_peak_v
+     - vds_peak_v
+     - drain_peak_v
+     - q1_vce_min_v
+     - m1_vgs_swing_v
+     - Result
+   * - ff_cold
+     - 3.6
+     - 13.08
+     - -3.268
+     - 37.47
+     - 6.887
+     - 1.252 (q1d)
+     - 3.249 (m1)
+     - 4.499
+     - 0.1228
+     - 0.34
+     - ran
+   * - ff_cold_vdd_2.75
+     - 3.6
+     - 13.08
+     - -3.268
+     - 37.47
+     - 6.887
+     - 1.252 (q1d)
+     - 3.249 (m1)
+     - 4.499
+     - 0.1228
+     - 0.34
+     - ran
+   * - ff_hot
+     - 3.2
+     - 11.9
+     - -3.563
+     - 33.45
+     - 5.171
+     - 1.233 (q1d)
+     - 3.049 (m1)
+     - 4.276
+     - 0.1219
+     - 0.3714
+     - ran
+   * - ff_hot_vdd_2.75
+     - 3.3
+     - 11.9
+     - -3.563
+     - 33.45
+     - 5.171
+     - 1.233 (q1d)
+     - 3.049 (m1)
+     - 4.276
+     - 0.1219
+     - 0.3714
+     - ran
+   * - ss_cold
+     - 3.8
+     - 9.822
+     - -4.842
+     - 32.81
+     - 5.216
+     - 1.055 (q1d)
+     - 2.392 (m1)
+     - 3.446
+     - 0.1275
+     - 0.3098
+     - ran
+   * - ss_cold_vdd_2.75
+     - 3.7
+     - 11.41
+     - -3.548
+     - 33.07
+     - 5.859
+     - 1.217 (q1d)
+     - 2.967 (m1)
+     - 4.182
+     - 0.1479
+     - 0.3451
+     - ran
+   * - ss_hot
+     - 3.5
+     - 8.342
+     - -4.779
+     - 27.13
+     - 4.15
+     - 1.026 (q1d)
+     - 2.336 (mninv)
+     - 3.251
+     - 0.1287
+     - 0.334
+     - ran
+   * - ss_hot_vdd_2.75
+     - 3.6
+     - 10.03
+     - -3.396
+     - 27.83
+     - 4.717
+     - 1.19 (q1d)
+     - 2.854 (mninv)
+     - 3.962
+     - 0.1514
+     - 0.3764
+     - ran
+   * - tt
+     - 3.4
+     - 10.94
+     - -4.198
+     - 33.42
+     - 5.245
+     - 1.143 (q1d)
+     - 2.703 (m1)
+     - 3.842
+     - 0.1293
+     - 0.3364
+     - ran
+   * - tt_vdd_2.75
+     - 3.3
+     - 11.7
+     - -3.556
+     - 33.56
+     - 5.565
+     - 1.223 (q1d)
+     - 3.017 (m1)
+     - 4.238
+     - 0.1352
+     - 0.3556
+     - ran
+
+Bench tone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain_db
+     - Result
+   * - ff_cold
+     - 17.45
+     - ran
+   * - ff_hot
+     - 16.56
+     - ran
+   * - ss_cold
+     - 15.66
+     - ran
+   * - ss_hot
+     - 14.03
+     - ran
+   * - tt
+     - 16.16
+     - ran
+
+Bench sparam:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain_db
+     - k_min
+     - mu_min
+     - k_min_wide
+     - mu_min_wide
+     - Result
+   * - ff_cold
+     - 17.6
+     - -0.3623
+     - 0.8767
+     - -0.3623
+     - 0.8767
+     - ran
+   * - ff_hot
+     - 16.62
+     - -0.347
+     - 0.8877
+     - -0.3469
+     - 0.8877
+     - ran
+   * - ss_cold
+     - 16.01
+     - -0.3208
+     - 0.9024
+     - -0.3208
+     - 0.9024
+     - ran
+   * - ss_hot
+     - 14.38
+     - -0.2455
+     - 0.92
+     - -0.2455
+     - 0.92
+     - ran
+   * - tt
+     - 16.39
+     - -0.3357
+     - 0.8964
+     - -0.3357
+     - 0.8964
+     - ran
+
+Bench idle:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pq_mw
+     - iq1_ma
+     - vce_max_idle_v
+     - iq1_spread_pct
+     - Result
+   * - ff_cold
+     - 7.829
+     - 2.384
+     - 1.081
+     - 4.113
+     - ran
+   * - ff_cold_sample_1
+     - 8.031
+     - 2.448
+     - 1.077
+     - 4.054
+     - ran
+   * - ff_cold_sample_2
+     - 7.654
+     - 2.322
+     - 1.083
+     - 4.156
+     - ran
+   * - ff_cold_sample_3
+     - 7.785
+     - 2.366
+     - 1.082
+     - 4.088
+     - ran
+   * - ff_cold_sample_4
+     - 8.758
+     - 2.717
+     - 1.073
+     - 3.835
+     - ran
+   * - ff_cold_sample_5
+     - 8.382
+     - 2.584
+     - 1.073
+     - 3.995
+     - ran
+   * - ff_cold_sample_6
+     - 7.315
+     - 2.209
+     - 1.086
+     - 4.178
+     - ran
+   * - ff_cold_sample_7
+     - 8.241
+     - 2.54
+     - 1.079
+     - 3.893
+     - ran
+   * - ff_cold_sample_8
+     - 7.826
+     - 2.385
+     - 1.081
+     - 4.044
+     - ran
+   * - ff_hot
+     - 8.834
+     - 2.747
+     - 1.248
+     - 3.577
+     - ran
+   * - ff_hot_sample_1
+     - 9.052
+     - 2.819
+     - 1.244
+     - 3.523
+     - ran
+   * - ff_hot_sample_2
+     - 8.65
+     - 2.682
+     - 1.25
+     - 3.615
+     - ran
+   * - ff_hot_sample_3
+     - 8.778
+     - 2.726
+     - 1.249
+     - 3.56
+     - ran
+   * - ff_hot_sample_4
+     - 9.994
+     - 3.165
+     - 1.236
+     - 3.313
+     - ran
+   * - ff_hot_sample_5
+     - 9.546
+     - 3.005
+     - 1.237
+     - 3.459
+     - ran
+   * - ff_hot_sample_6
+     - 8.28
+     - 2.556
+     - 1.254
+     - 3.637
+     - ran
+   * - ff_hot_sample_7
+     - 9.358
+     - 2.943
+     - 1.245
+     - 3.395
+     - ran
+   * - ff_hot_sample_8
+     - 8.826
+     - 2.747
+     - 1.248
+     - 3.528
+     - ran
+   * - ss_cold
+     - 5.522
+     - 2.03
+     - 1.024
+     - 4.194
+     - ran
+   * - ss_cold_sample_1
+     - 5.657
+     - 2.082
+     - 1.031
+     - 4.159
+     - ran
+   * - ss_cold_sample_2
+     - 5.402
+     - 1.979
+     - 1.024
+     - 4.239
+     - ran
+   * - ss_cold_sample_3
+     - 5.493
+     - 2.016
+     - 1.037
+     - 4.17
+     - ran
+   * - ss_cold_sample_4
+     - 6.086
+     - 2.277
+     - 1.009
+     - 3.957
+     - ran
+   * - ss_cold_sample_5
+     - 5.865
+     - 2.182
+     - 1.017
+     - 4.091
+     - ran
+   * - ss_cold_sample_6
+     - 5.191
+     - 1.894
+     - 1.035
+     - 4.222
+     - ran
+   * - ss_cold_sample_7
+     - 5.766
+     - 2.145
+     - 0.9969
+     - 3.979
+     - ran
+   * - ss_cold_sample_8
+     - 5.509
+     - 2.027
+     - 1.014
+     - 4.132
+     - ran
+   * - ss_hot
+     - 5.874
+     - 2.18
+     - 0.8994
+     - 3.549
+     - ran
+   * - ss_hot_sample_1
+     - 6.003
+     - 2.231
+     - 0.9042
+     - 3.522
+     - ran
+   * - ss_hot_sample_2
+     - 5.754
+     - 2.129
+     - 0.9006
+     - 3.591
+     - ran
+   * - ss_hot_sample_3
+     - 5.846
+     - 2.167
+     - 0.9131
+     - 3.533
+     - ran
+   * - ss_hot_sample_4
+     - 6.468
+     - 2.44
+     - 0.8816
+     - 3.34
+     - ran
+   * - ss_hot_sample_5
+     - 6.241
+     - 2.343
+     - 0.8927
+     - 3.453
+     - ran
+   * - ss_hot_sample_6
+     - 5.566
+     - 2.053
+     - 0.9136
+     - 3.573
+     - ran
+   * - ss_hot_sample_7
+     - 6.132
+     - 2.3
+     - 0.8718
+     - 3.386
+     - ran
+   * - ss_hot_sample_8
+     - 5.853
+     - 2.173
+     - 0.8897
+     - 3.512
+     - ran
+   * - tt
+     - 6.981
+     - 2.349
+     - 0.9332
+     - 3.821
+     - ran
+   * - tt_sample_1
+     - 7.151
+     - 2.409
+     - 0.9369
+     - 3.774
+     - ran
+   * - tt_sample_2
+     - 6.831
+     - 2.291
+     - 0.937
+     - 3.863
+     - ran
+   * - tt_sample_3
+     - 6.943
+     - 2.333
+     - 0.9459
+     - 3.8
+     - ran
+   * - tt_sample_4
+     - 7.781
+     - 2.664
+     - 0.9238
+     - 3.572
+     - ran
+   * - tt_sample_5
+     - 7.469
+     - 2.543
+     - 0.9321
+     - 3.711
+     - ran
+   * - tt_sample_6
+     - 6.556
+     - 2.189
+     - 0.9471
+     - 3.869
+     - ran
+   * - tt_sample_7
+     - 7.334
+     - 2.496
+     - 0.9328
+     - 3.627
+     - ran
+   * - tt_sample_8
+     - 6.968
+     - 2.346
+     - 0.9381
+     - 3.767
+     - ran
+
+Bench loopgain:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - loopgain_peak
+     - Result
+   * - ff_cold
+     - 
+     - ran
+   * - ff_hot
+     - 
+     - ran
+   * - ss_cold
+     - 
+     - ran
+   * - ss_hot
+     - 
+     - ran
+   * - tt
+     - 
+     - ran
+
+Bench settle:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle_ns
+     - ipd_ua
+     - Result
+   * - ff_cold
+     - 118.5
+     - 0.003875
+     - ran
+   * - ff_hot
+     - 117.2
+     - 0.007674
+     - ran
+   * - ss_cold
+     - 257.3
+     - 0.004165
+     - ran
+   * - ss_hot
+     - 243.8
+     - 0.02428
+     - ran
+   * - tt
+     - 166.8
+     - 0.004741
+     - ran
+
+Rows as signoff judged them:
+
+- function_tt, met on the schematic: 14.0332 dB (at least 14) at ss_hot; 5 values from 14.033 to 17.447
+- function, met on the schematic: 14.0332 dB (at least 14) at ss_hot; 5 values from 14.033 to 17.447
+- gain, met on the schematic: 14.3803 dB (at least 14) at ss_hot; 5 values from 14.38 to 17.602
+- k_min, missed on the schematic: -0.3623391 (at least 1) at ff_cold; 5 values from -0.36234 to -0.24552, 5 outside
+- mu_min, missed on the schematic: 0.8766642 (at least 1) at ff_cold; 5 values from 0.87666 to 0.91997, 5 outside
+- op1db, met on the schematic: 8.3422 dBm (at least 8) at ss_hot; 5 values from 8.3422 to 13.08
+- pae, met on the schematic: 27.1267 % (at least 15) at ss_hot; 5 values from 27.127 to 37.467
+- icc_ratio, met on the schematic: 4.14967 (at least 3) at ss_hot; 5 values from 4.1497 to 6.8873
+- vce_peak, met on the schematic: 1.25226 V (at most 1.5) at ff_cold vdd=2.75; 5 values from 1.1902 to 1.2523
+- vce_peak_fast, met on the schematic: 1.25226 V (at most 1.5) at ff_cold; 5 values from 1.0256 to 1.2523
+- vds_peak, met on the schematic: 3.24919 V (at most 3.3) at ff_cold vdd=2.75; 5 values from 2.8536 to 3.2492
+- vds_peak_fast, met on the schematic: 3.24919 V (at most 3.3) at ff_cold; 5 values from 2.3356 to 3.2492
+- pq, missed on the schematic: 8.83358 mW (at most 8) at ff_hot; 5 values from 5.5222 to 8.8336, 1 outside
+- pq_mismatch, missed on the schematic: 9.99444 mW (at most 8) at ff_hot sample 4; 40 values from 5.1911 to 9.9944, 12 outside
+- settle, met on the schematic: 257.283 ns (at most 1000) at ss_cold; 5 values from 117.19 to 257.28
+- loop_gain, met on the schematic: 0.1962813 (at most 0.8) at ff_hot; 5 values from 0.14987 to 0.19628
+- idle_supply, met on the schematic: 4.19356 % (at most 10) at ss_cold; 5 values from 3.5489 to 4.1936
+- k_min_wide, missed on the schematic: -0.3623365 (at least 1) at ff_cold; 5 values from -0.36234 to -0.24549, 5 outside
+- mu_min_wide, missed on the schematic: 0.8766643 (at least 1) at ff_cold; 5 values from 0.87666 to 0.91997, 5 outside
