@@ -461,7 +461,7 @@ Quiescent power over mismatch
 
 The idle bench at tt over fixed-seed mismatch samples.
 
-``make mismatch`` ran ``signoff sim sweeps/pa_sweeps.toml idle --corner tt -j 6 --out build/sweeps/mismatch --samples 300`` on commit e5ff5e7 with uncommitted changes, starting 2026-12-22 07:52 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 9.5 minutes and signoff exited with 1.
+``make mismatch`` ran ``signoff sim sweeps/pa_sweeps.toml idle --corner tt -j 3 --out build/sweeps/mismatch --samples 300`` on commit 3729735, starting 2026-12-22 20:27 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 22.1 minutes and signoff exited with 1.
 
 .. list-table::
    :header-rows: 1
@@ -482,7 +482,7 @@ The idle bench at tt over fixed-seed mismatch samples.
      - 2.814 mA
      - 
 
-300 of 300 samples gave a figure. The nominal tt run gave 6.981 mW. One sample took 0.19 minutes on average.
+300 of 300 samples gave a figure. The nominal tt run gave 6.981 mW. One sample took 0.22 minutes on average.
 
 Rows as signoff judged them:
 
