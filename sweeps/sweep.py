@@ -63,13 +63,15 @@ TARGETS = {
     "datasheet-extracted": {
         "title": "Datasheet runs on the extracted core",
         "about": "Every bench of signoff/pa.toml at every corner, with its own mismatch samples, on the drawn core's "
-                 "extraction. The datasheet's curves and its extracted column are read from this run.",
+                 "extraction. The datasheet's curves and its extracted column are read from this run. The five corners "
+                 "replace each row's own, so a row held at tt alone is judged here at every corner too.",
         "config": "signoff/pa.toml", "benches": DATASHEET_BENCHES, "corners": CORNERS, "extra": [],
     },
     "datasheet-schematic": {
         "title": "Datasheet runs on the schematic",
         "about": "Every bench of signoff/pa.toml at every corner, with its own mismatch samples, on the schematics. "
-                 "The datasheet's schematic column is read from this run.",
+                 "The datasheet's schematic column is read from this run. The five corners replace each row's own, as in "
+                 "the extracted run.",
         "config": "signoff/pa.toml", "benches": DATASHEET_BENCHES, "corners": CORNERS, "extra": ["--schematic"],
     },
 }
