@@ -1276,3 +1276,578 @@ Rows as signoff judged them:
 - idle_supply, met on the schematic: 4.19356 % (at most 10) at ss_cold; 5 values from 3.5489 to 4.1936
 - k_min_wide, missed on the schematic: -0.3623365 (at least 1) at ff_cold; 5 values from -0.36234 to -0.24549, 5 outside
 - mu_min_wide, missed on the schematic: 0.8766643 (at least 1) at ff_cold; 5 values from 0.87666 to 0.91997, 5 outside
+
+Datasheet runs on the schematic
+-------------------------------
+
+Every bench of signoff/pa.toml at every corner, with its own mismatch samples, on the schematics. The datasheet's schematic column is read from this run.
+
+``make datasheet-schematic`` ran ``signoff sim signoff/pa.toml p1db tone sparam idle settle loopgain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic -j 3 --out build/sweeps/datasheet-schematic`` on commit c6c40d0, starting 2026-12-22 20:49 UTC, with pa_rf schematic, pa_bias schematic, pa_gate schematic. It took 13.3 minutes and signoff exited with 1.
+
+Bench p1db:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Minutes
+     - op1db_dbm
+     - ip1db_dbm
+     - pae_pct
+     - icc_ratio
+     - vce_peak_v
+     - vds_peak_v
+     - drain_peak_v
+     - q1_vce_min_v
+     - m1_vgs_swing_v
+     - Result
+   * - ff_cold
+     - 2.2
+     - 12.54
+     - -1.811
+     - 31.77
+     - 7.228
+     - 1.25 (q1a)
+     - 3.296 (m1)
+     - 4.485
+     - 0.1329
+     - 0.356
+     - ran
+   * - ff_cold_vdd_2.75
+     - 2.3
+     - 12.54
+     - -1.811
+     - 31.77
+     - 7.228
+     - 1.25 (q1a)
+     - 3.296 (m1)
+     - 4.485
+     - 0.1329
+     - 0.356
+     - ran
+   * - ff_hot
+     - 2.0
+     - 11.32
+     - -2.156
+     - 28.05
+     - 5.441
+     - 1.226 (q4)
+     - 2.995 (m1)
+     - 4.176
+     - 0.1405
+     - 0.3714
+     - ran
+   * - ff_hot_vdd_2.75
+     - 1.9
+     - 11.32
+     - -2.156
+     - 28.05
+     - 5.441
+     - 1.226 (q4)
+     - 2.995 (m1)
+     - 4.176
+     - 0.1405
+     - 0.3714
+     - ran
+   * - ss_cold
+     - 2.7
+     - 9.103
+     - -4.074
+     - 27.44
+     - 5.347
+     - 1.038 (q1a)
+     - 2.365 (mninv)
+     - 3.329
+     - 0.1434
+     - 0.3113
+     - ran
+   * - ss_cold_vdd_2.75
+     - 2.3
+     - 10.6
+     - -2.883
+     - 27.47
+     - 5.908
+     - 1.199 (q1a)
+     - 2.937 (m1)
+     - 4.102
+     - 0.1608
+     - 0.3523
+     - ran
+   * - ss_hot
+     - 2.5
+     - 7.43
+     - -4.28
+     - 21.95
+     - 4.221
+     - 1.025 (q1a)
+     - 2.342 (mninv)
+     - 3.147
+     - 0.1502
+     - 0.327
+     - ran
+   * - ss_hot_vdd_2.75
+     - 2.3
+     - 9.043
+     - -2.964
+     - 22.42
+     - 4.734
+     - 1.194 (q1a)
+     - 2.87 (mninv)
+     - 3.88
+     - 0.1673
+     - 0.3753
+     - ran
+   * - tt
+     - 2.3
+     - 10.25
+     - -3.141
+     - 27.95
+     - 5.409
+     - 1.126 (q1a)
+     - 2.652 (m1)
+     - 3.746
+     - 0.1446
+     - 0.3391
+     - ran
+   * - tt_vdd_2.75
+     - 2.0
+     - 10.97
+     - -2.547
+     - 27.98
+     - 5.698
+     - 1.205 (q1a)
+     - 2.975 (m1)
+     - 4.144
+     - 0.1515
+     - 0.3602
+     - ran
+
+Bench tone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain_db
+     - Result
+   * - ff_cold
+     - 15.22
+     - ran
+   * - ff_hot
+     - 14.41
+     - ran
+   * - ss_cold
+     - 13.95
+     - ran
+   * - ss_hot
+     - 12.47
+     - ran
+   * - tt
+     - 14.23
+     - ran
+
+Bench sparam:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain_db
+     - k_min
+     - mu_min
+     - k_min_wide
+     - mu_min_wide
+     - Result
+   * - ff_cold
+     - 15.61
+     - 1.458
+     - 1.001
+     - 1.458
+     - 1
+     - ran
+   * - ff_hot
+     - 14.63
+     - 1.611
+     - 1.001
+     - 1.611
+     - 1
+     - ran
+   * - ss_cold
+     - 14.51
+     - 1.562
+     - 1.001
+     - 1.562
+     - 1
+     - ran
+   * - ss_hot
+     - 12.96
+     - 1.905
+     - 1.001
+     - 1.608
+     - 1
+     - ran
+   * - tt
+     - 14.63
+     - 1.574
+     - 1.001
+     - 1.574
+     - 1
+     - ran
+
+Bench idle:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pq_mw
+     - iq1_ma
+     - vce_max_idle_v
+     - iq1_spread_pct
+     - Result
+   * - ff_cold
+     - 7.829
+     - 2.384
+     - 1.081
+     - 4.113
+     - ran
+   * - ff_cold_sample_1
+     - 7.361
+     - 2.22
+     - 1.084
+     - 4.172
+     - ran
+   * - ff_cold_sample_2
+     - 7.463
+     - 2.252
+     - 1.082
+     - 4.223
+     - ran
+   * - ff_cold_sample_3
+     - 7.573
+     - 2.3
+     - 1.085
+     - 4.079
+     - ran
+   * - ff_cold_sample_4
+     - 7.371
+     - 2.218
+     - 1.084
+     - 4.342
+     - ran
+   * - ff_cold_sample_5
+     - 7.55
+     - 2.288
+     - 1.083
+     - 4.172
+     - ran
+   * - ff_cold_sample_6
+     - 7.201
+     - 2.155
+     - 1.089
+     - 4.238
+     - ran
+   * - ff_cold_sample_7
+     - 7.45
+     - 2.244
+     - 1.081
+     - 4.237
+     - ran
+   * - ff_cold_sample_8
+     - 8.592
+     - 2.655
+     - 1.072
+     - 3.898
+     - ran
+   * - ff_hot
+     - 8.834
+     - 2.747
+     - 1.248
+     - 3.577
+     - ran
+   * - ff_hot_sample_1
+     - 8.29
+     - 2.555
+     - 1.252
+     - 3.635
+     - ran
+   * - ff_hot_sample_2
+     - 8.389
+     - 2.587
+     - 1.25
+     - 3.681
+     - ran
+   * - ff_hot_sample_3
+     - 8.591
+     - 2.667
+     - 1.252
+     - 3.547
+     - ran
+   * - ff_hot_sample_4
+     - 8.285
+     - 2.548
+     - 1.252
+     - 3.769
+     - ran
+   * - ff_hot_sample_5
+     - 8.56
+     - 2.653
+     - 1.25
+     - 3.616
+     - ran
+   * - ff_hot_sample_6
+     - 8.047
+     - 2.461
+     - 1.259
+     - 3.716
+     - ran
+   * - ff_hot_sample_7
+     - 8.357
+     - 2.572
+     - 1.25
+     - 3.694
+     - ran
+   * - ff_hot_sample_8
+     - 9.755
+     - 3.077
+     - 1.236
+     - 3.374
+     - ran
+   * - ss_cold
+     - 5.522
+     - 2.03
+     - 1.024
+     - 4.194
+     - ran
+   * - ss_cold_sample_1
+     - 5.225
+     - 1.905
+     - 1.024
+     - 4.24
+     - ran
+   * - ss_cold_sample_2
+     - 5.3
+     - 1.934
+     - 1.041
+     - 4.282
+     - ran
+   * - ss_cold_sample_3
+     - 5.341
+     - 1.959
+     - 1.008
+     - 4.149
+     - ran
+   * - ss_cold_sample_4
+     - 5.243
+     - 1.907
+     - 1.03
+     - 4.411
+     - ran
+   * - ss_cold_sample_5
+     - 5.346
+     - 1.957
+     - 1.016
+     - 4.242
+     - ran
+   * - ss_cold_sample_6
+     - 5.123
+     - 1.853
+     - 1.052
+     - 4.298
+     - ran
+   * - ss_cold_sample_7
+     - 5.298
+     - 1.929
+     - 1.04
+     - 4.307
+     - ran
+   * - ss_cold_sample_8
+     - 6.004
+     - 2.238
+     - 1.012
+     - 4.014
+     - ran
+   * - ss_hot
+     - 5.874
+     - 2.18
+     - 0.8994
+     - 3.549
+     - ran
+   * - ss_hot_sample_1
+     - 5.579
+     - 2.055
+     - 0.9016
+     - 3.594
+     - ran
+   * - ss_hot_sample_2
+     - 5.648
+     - 2.082
+     - 0.9197
+     - 3.629
+     - ran
+   * - ss_hot_sample_3
+     - 5.713
+     - 2.116
+     - 0.8837
+     - 3.516
+     - ran
+   * - ss_hot_sample_4
+     - 5.592
+     - 2.056
+     - 0.9066
+     - 3.722
+     - ran
+   * - ss_hot_sample_5
+     - 5.722
+     - 2.118
+     - 0.8905
+     - 3.579
+     - ran
+   * - ss_hot_sample_6
+     - 5.447
+     - 1.991
+     - 0.9294
+     - 3.662
+     - ran
+   * - ss_hot_sample_7
+     - 5.642
+     - 2.076
+     - 0.9171
+     - 3.65
+     - ran
+   * - ss_hot_sample_8
+     - 6.365
+     - 2.394
+     - 0.8842
+     - 3.39
+     - ran
+   * - tt
+     - 6.981
+     - 2.349
+     - 0.9332
+     - 3.821
+     - ran
+   * - tt_sample_1
+     - 6.582
+     - 2.195
+     - 0.9381
+     - 3.875
+     - ran
+   * - tt_sample_2
+     - 6.671
+     - 2.227
+     - 0.9534
+     - 3.918
+     - ran
+   * - tt_sample_3
+     - 6.768
+     - 2.272
+     - 0.934
+     - 3.788
+     - ran
+   * - tt_sample_4
+     - 6.593
+     - 2.194
+     - 0.9402
+     - 4.025
+     - ran
+   * - tt_sample_5
+     - 6.759
+     - 2.265
+     - 0.9414
+     - 3.867
+     - ran
+   * - tt_sample_6
+     - 6.427
+     - 2.127
+     - 0.9624
+     - 3.941
+     - ran
+   * - tt_sample_7
+     - 6.659
+     - 2.218
+     - 0.9511
+     - 3.935
+     - ran
+   * - tt_sample_8
+     - 7.638
+     - 2.606
+     - 0.9281
+     - 3.63
+     - ran
+
+Bench loopgain:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - loopgain_peak
+     - Result
+   * - ff_cold
+     - 
+     - ran
+   * - ff_hot
+     - 
+     - ran
+   * - ss_cold
+     - 
+     - ran
+   * - ss_hot
+     - 
+     - ran
+   * - tt
+     - 
+     - ran
+
+Bench settle:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle_ns
+     - ipd_ua
+     - Result
+   * - ff_cold
+     - 113.2
+     - 0.0023
+     - ran
+   * - ff_hot
+     - 111.1
+     - 0.02917
+     - ran
+   * - ss_cold
+     - 257.6
+     - 0.00231
+     - ran
+   * - ss_hot
+     - 244.2
+     - 0.02033
+     - ran
+   * - tt
+     - 175
+     - 0.002932
+     - ran
+
+Rows as signoff judged them:
+
+- function_tt, missed on the schematic: 12.4666 dB (at least 14) at ss_hot; 5 values from 12.467 to 15.215, 2 outside
+- function, missed on the schematic: 12.4666 dB (at least 14) at ss_hot; 5 values from 12.467 to 15.215, 2 outside
+- gain, missed on the schematic: 12.9552 dB (at least 14) at ss_hot; 5 values from 12.955 to 15.607, 1 outside
+- k_min, met on the schematic: 1.457904 (at least 1) at ff_cold; 5 values from 1.4579 to 1.9054
+- mu_min, met on the schematic: 1.000676 (at least 1) at ss_cold; 5 values from 1.0007 to 1.0007
+- op1db, missed on the schematic: 7.4301 dBm (at least 8) at ss_hot; 5 values from 7.4301 to 12.54, 1 outside
+- pae, met on the schematic: 21.9453 % (at least 15) at ss_hot; 5 values from 21.945 to 31.775
+- icc_ratio, met on the schematic: 4.22115 (at least 3) at ss_hot; 5 values from 4.2211 to 7.2283
+- vce_peak, met on the schematic: 1.25009 V (at most 1.5) at ff_cold vdd=2.75; 5 values from 1.1938 to 1.2501
+- vce_peak_fast, met on the schematic: 1.25009 V (at most 1.5) at ff_cold; 5 values from 1.025 to 1.2501
+- vds_peak, met on the schematic: 3.29634 V (at most 3.3) at ff_cold vdd=2.75; 5 values from 2.8703 to 3.2963
+- vds_peak_fast, met on the schematic: 3.29634 V (at most 3.3) at ff_cold; 5 values from 2.3419 to 3.2963
+- pq, missed on the schematic: 8.83358 mW (at most 8) at ff_hot; 5 values from 5.5222 to 8.8336, 1 outside
+- pq_mismatch, missed on the schematic: 9.75498 mW (at most 8) at ff_hot sample 8; 40 values from 5.1229 to 9.755, 9 outside
+- settle, met on the schematic: 257.599 ns (at most 1000) at ss_cold; 5 values from 111.08 to 257.6
+- loop_gain, met on the schematic: 0.1962812 (at most 0.8) at ff_hot; 5 values from 0.14987 to 0.19628
+- idle_supply, met on the schematic: 4.19356 % (at most 10) at ss_cold; 5 values from 3.5489 to 4.1936
+- k_min_wide, met on the schematic: 1.457942 (at least 1) at ff_cold; 5 values from 1.4579 to 1.6106
+- mu_min_wide, met on the schematic: 1.000005 (at least 1) at tt; 5 values from 1 to 1
