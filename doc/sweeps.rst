@@ -705,7 +705,7 @@ Rows as signoff judged them:
 Datasheet runs on the extracted core
 ------------------------------------
 
-Every bench of signoff/pa.toml at every corner, with its own mismatch samples, on the drawn core's extraction. The datasheet's curves and its extracted column are read from this run.
+Every bench of signoff/pa.toml at every corner, with its own mismatch samples, on the drawn core's extraction. The datasheet's curves and its extracted column are read from this run. The five corners replace each row's own, so a row held at tt alone is judged here at every corner too.
 
 ``make datasheet-extracted`` ran ``signoff sim signoff/pa.toml p1db tone sparam idle settle loopgain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out build/sweeps/datasheet-extracted`` on commit 7b55b5b, starting 2026-12-22 20:05 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 21.5 minutes and signoff exited with 1.
 
@@ -1280,7 +1280,7 @@ Rows as signoff judged them:
 Datasheet runs on the schematic
 -------------------------------
 
-Every bench of signoff/pa.toml at every corner, with its own mismatch samples, on the schematics. The datasheet's schematic column is read from this run.
+Every bench of signoff/pa.toml at every corner, with its own mismatch samples, on the schematics. The datasheet's schematic column is read from this run. The five corners replace each row's own, as in the extracted run.
 
 ``make datasheet-schematic`` ran ``signoff sim signoff/pa.toml p1db tone sparam idle settle loopgain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic -j 3 --out build/sweeps/datasheet-schematic`` on commit c6c40d0, starting 2026-12-22 20:49 UTC, with pa_rf schematic, pa_bias schematic, pa_gate schematic. It took 13.3 minutes and signoff exited with 1.
 
