@@ -461,7 +461,7 @@ Quiescent power over mismatch
 
 The idle bench at tt over fixed-seed mismatch samples.
 
-``make mismatch`` ran ``signoff sim sweeps/pa_sweeps.toml idle --corner tt -j 6 --out build/sweeps/mismatch --samples 300`` on commit e5ff5e7 with uncommitted changes, starting 2026-12-22 07:52 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 9.5 minutes and signoff exited with 1.
+``make mismatch`` ran ``signoff sim sweeps/pa_sweeps.toml idle --corner tt -j 3 --out build/sweeps/mismatch --samples 300`` on commit 3729735, starting 2026-12-22 20:27 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 22.1 minutes and signoff exited with 1.
 
 .. list-table::
    :header-rows: 1
@@ -482,7 +482,7 @@ The idle bench at tt over fixed-seed mismatch samples.
      - 2.814 mA
      - 
 
-300 of 300 samples gave a figure. The nominal tt run gave 6.981 mW. One sample took 0.19 minutes on average.
+300 of 300 samples gave a figure. The nominal tt run gave 6.981 mW. One sample took 0.22 minutes on average.
 
 Rows as signoff judged them:
 
@@ -701,3 +701,1153 @@ Rows as signoff judged them:
 - idle_supply, met on the schematic: 4.19356 % (at most 10) at ss_high_cold; 6 values from 3.5489 to 4.1936
 - k_min_wide, missed on the schematic: -0.3954732 (at least 1) at ff_wcs_passives; 6 values from -0.39547 to -0.18938, 6 outside
 - mu_min_wide, missed on the schematic: 0.8881262 (at least 1) at ff_low_cold; 6 values from 0.88813 to 0.91853, 6 outside
+
+Datasheet runs on the extracted core
+------------------------------------
+
+Every bench of signoff/pa.toml at every corner, with its own mismatch samples, on the drawn core's extraction. The datasheet's curves and its extracted column are read from this run. The five corners replace each row's own, so a row held at tt alone is judged here at every corner too.
+
+``make datasheet-extracted`` ran ``signoff sim signoff/pa.toml p1db tone sparam idle settle loopgain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out build/sweeps/datasheet-extracted`` on commit 7b55b5b, starting 2026-12-22 20:05 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 21.5 minutes and signoff exited with 1.
+
+Bench p1db:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Minutes
+     - op1db_dbm
+     - ip1db_dbm
+     - pae_pct
+     - icc_ratio
+     - vce_peak_v
+     - vds_peak_v
+     - drain_peak_v
+     - q1_vce_min_v
+     - m1_vgs_swing_v
+     - Result
+   * - ff_cold
+     - 3.6
+     - 13.08
+     - -3.268
+     - 37.47
+     - 6.887
+     - 1.252 (q1d)
+     - 3.249 (m1)
+     - 4.499
+     - 0.1228
+     - 0.34
+     - ran
+   * - ff_cold_vdd_2.75
+     - 3.6
+     - 13.08
+     - -3.268
+     - 37.47
+     - 6.887
+     - 1.252 (q1d)
+     - 3.249 (m1)
+     - 4.499
+     - 0.1228
+     - 0.34
+     - ran
+   * - ff_hot
+     - 3.2
+     - 11.9
+     - -3.563
+     - 33.45
+     - 5.171
+     - 1.233 (q1d)
+     - 3.049 (m1)
+     - 4.276
+     - 0.1219
+     - 0.3714
+     - ran
+   * - ff_hot_vdd_2.75
+     - 3.3
+     - 11.9
+     - -3.563
+     - 33.45
+     - 5.171
+     - 1.233 (q1d)
+     - 3.049 (m1)
+     - 4.276
+     - 0.1219
+     - 0.3714
+     - ran
+   * - ss_cold
+     - 3.8
+     - 9.822
+     - -4.842
+     - 32.81
+     - 5.216
+     - 1.055 (q1d)
+     - 2.392 (m1)
+     - 3.446
+     - 0.1275
+     - 0.3098
+     - ran
+   * - ss_cold_vdd_2.75
+     - 3.7
+     - 11.41
+     - -3.548
+     - 33.07
+     - 5.859
+     - 1.217 (q1d)
+     - 2.967 (m1)
+     - 4.182
+     - 0.1479
+     - 0.3451
+     - ran
+   * - ss_hot
+     - 3.5
+     - 8.342
+     - -4.779
+     - 27.13
+     - 4.15
+     - 1.026 (q1d)
+     - 2.336 (mninv)
+     - 3.251
+     - 0.1287
+     - 0.334
+     - ran
+   * - ss_hot_vdd_2.75
+     - 3.6
+     - 10.03
+     - -3.396
+     - 27.83
+     - 4.717
+     - 1.19 (q1d)
+     - 2.854 (mninv)
+     - 3.962
+     - 0.1514
+     - 0.3764
+     - ran
+   * - tt
+     - 3.4
+     - 10.94
+     - -4.198
+     - 33.42
+     - 5.245
+     - 1.143 (q1d)
+     - 2.703 (m1)
+     - 3.842
+     - 0.1293
+     - 0.3364
+     - ran
+   * - tt_vdd_2.75
+     - 3.3
+     - 11.7
+     - -3.556
+     - 33.56
+     - 5.565
+     - 1.223 (q1d)
+     - 3.017 (m1)
+     - 4.238
+     - 0.1352
+     - 0.3556
+     - ran
+
+Bench tone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain_db
+     - Result
+   * - ff_cold
+     - 17.45
+     - ran
+   * - ff_hot
+     - 16.56
+     - ran
+   * - ss_cold
+     - 15.66
+     - ran
+   * - ss_hot
+     - 14.03
+     - ran
+   * - tt
+     - 16.16
+     - ran
+
+Bench sparam:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain_db
+     - k_min
+     - mu_min
+     - k_min_wide
+     - mu_min_wide
+     - Result
+   * - ff_cold
+     - 17.6
+     - -0.3623
+     - 0.8767
+     - -0.3623
+     - 0.8767
+     - ran
+   * - ff_hot
+     - 16.62
+     - -0.347
+     - 0.8877
+     - -0.3469
+     - 0.8877
+     - ran
+   * - ss_cold
+     - 16.01
+     - -0.3208
+     - 0.9024
+     - -0.3208
+     - 0.9024
+     - ran
+   * - ss_hot
+     - 14.38
+     - -0.2455
+     - 0.92
+     - -0.2455
+     - 0.92
+     - ran
+   * - tt
+     - 16.39
+     - -0.3357
+     - 0.8964
+     - -0.3357
+     - 0.8964
+     - ran
+
+Bench idle:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pq_mw
+     - iq1_ma
+     - vce_max_idle_v
+     - iq1_spread_pct
+     - Result
+   * - ff_cold
+     - 7.829
+     - 2.384
+     - 1.081
+     - 4.113
+     - ran
+   * - ff_cold_sample_1
+     - 8.031
+     - 2.448
+     - 1.077
+     - 4.054
+     - ran
+   * - ff_cold_sample_2
+     - 7.654
+     - 2.322
+     - 1.083
+     - 4.156
+     - ran
+   * - ff_cold_sample_3
+     - 7.785
+     - 2.366
+     - 1.082
+     - 4.088
+     - ran
+   * - ff_cold_sample_4
+     - 8.758
+     - 2.717
+     - 1.073
+     - 3.835
+     - ran
+   * - ff_cold_sample_5
+     - 8.382
+     - 2.584
+     - 1.073
+     - 3.995
+     - ran
+   * - ff_cold_sample_6
+     - 7.315
+     - 2.209
+     - 1.086
+     - 4.178
+     - ran
+   * - ff_cold_sample_7
+     - 8.241
+     - 2.54
+     - 1.079
+     - 3.893
+     - ran
+   * - ff_cold_sample_8
+     - 7.826
+     - 2.385
+     - 1.081
+     - 4.044
+     - ran
+   * - ff_hot
+     - 8.834
+     - 2.747
+     - 1.248
+     - 3.577
+     - ran
+   * - ff_hot_sample_1
+     - 9.052
+     - 2.819
+     - 1.244
+     - 3.523
+     - ran
+   * - ff_hot_sample_2
+     - 8.65
+     - 2.682
+     - 1.25
+     - 3.615
+     - ran
+   * - ff_hot_sample_3
+     - 8.778
+     - 2.726
+     - 1.249
+     - 3.56
+     - ran
+   * - ff_hot_sample_4
+     - 9.994
+     - 3.165
+     - 1.236
+     - 3.313
+     - ran
+   * - ff_hot_sample_5
+     - 9.546
+     - 3.005
+     - 1.237
+     - 3.459
+     - ran
+   * - ff_hot_sample_6
+     - 8.28
+     - 2.556
+     - 1.254
+     - 3.637
+     - ran
+   * - ff_hot_sample_7
+     - 9.358
+     - 2.943
+     - 1.245
+     - 3.395
+     - ran
+   * - ff_hot_sample_8
+     - 8.826
+     - 2.747
+     - 1.248
+     - 3.528
+     - ran
+   * - ss_cold
+     - 5.522
+     - 2.03
+     - 1.024
+     - 4.194
+     - ran
+   * - ss_cold_sample_1
+     - 5.657
+     - 2.082
+     - 1.031
+     - 4.159
+     - ran
+   * - ss_cold_sample_2
+     - 5.402
+     - 1.979
+     - 1.024
+     - 4.239
+     - ran
+   * - ss_cold_sample_3
+     - 5.493
+     - 2.016
+     - 1.037
+     - 4.17
+     - ran
+   * - ss_cold_sample_4
+     - 6.086
+     - 2.277
+     - 1.009
+     - 3.957
+     - ran
+   * - ss_cold_sample_5
+     - 5.865
+     - 2.182
+     - 1.017
+     - 4.091
+     - ran
+   * - ss_cold_sample_6
+     - 5.191
+     - 1.894
+     - 1.035
+     - 4.222
+     - ran
+   * - ss_cold_sample_7
+     - 5.766
+     - 2.145
+     - 0.9969
+     - 3.979
+     - ran
+   * - ss_cold_sample_8
+     - 5.509
+     - 2.027
+     - 1.014
+     - 4.132
+     - ran
+   * - ss_hot
+     - 5.874
+     - 2.18
+     - 0.8994
+     - 3.549
+     - ran
+   * - ss_hot_sample_1
+     - 6.003
+     - 2.231
+     - 0.9042
+     - 3.522
+     - ran
+   * - ss_hot_sample_2
+     - 5.754
+     - 2.129
+     - 0.9006
+     - 3.591
+     - ran
+   * - ss_hot_sample_3
+     - 5.846
+     - 2.167
+     - 0.9131
+     - 3.533
+     - ran
+   * - ss_hot_sample_4
+     - 6.468
+     - 2.44
+     - 0.8816
+     - 3.34
+     - ran
+   * - ss_hot_sample_5
+     - 6.241
+     - 2.343
+     - 0.8927
+     - 3.453
+     - ran
+   * - ss_hot_sample_6
+     - 5.566
+     - 2.053
+     - 0.9136
+     - 3.573
+     - ran
+   * - ss_hot_sample_7
+     - 6.132
+     - 2.3
+     - 0.8718
+     - 3.386
+     - ran
+   * - ss_hot_sample_8
+     - 5.853
+     - 2.173
+     - 0.8897
+     - 3.512
+     - ran
+   * - tt
+     - 6.981
+     - 2.349
+     - 0.9332
+     - 3.821
+     - ran
+   * - tt_sample_1
+     - 7.151
+     - 2.409
+     - 0.9369
+     - 3.774
+     - ran
+   * - tt_sample_2
+     - 6.831
+     - 2.291
+     - 0.937
+     - 3.863
+     - ran
+   * - tt_sample_3
+     - 6.943
+     - 2.333
+     - 0.9459
+     - 3.8
+     - ran
+   * - tt_sample_4
+     - 7.781
+     - 2.664
+     - 0.9238
+     - 3.572
+     - ran
+   * - tt_sample_5
+     - 7.469
+     - 2.543
+     - 0.9321
+     - 3.711
+     - ran
+   * - tt_sample_6
+     - 6.556
+     - 2.189
+     - 0.9471
+     - 3.869
+     - ran
+   * - tt_sample_7
+     - 7.334
+     - 2.496
+     - 0.9328
+     - 3.627
+     - ran
+   * - tt_sample_8
+     - 6.968
+     - 2.346
+     - 0.9381
+     - 3.767
+     - ran
+
+Bench loopgain:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - loopgain_peak
+     - Result
+   * - ff_cold
+     - 
+     - ran
+   * - ff_hot
+     - 
+     - ran
+   * - ss_cold
+     - 
+     - ran
+   * - ss_hot
+     - 
+     - ran
+   * - tt
+     - 
+     - ran
+
+Bench settle:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle_ns
+     - ipd_ua
+     - Result
+   * - ff_cold
+     - 118.5
+     - 0.003875
+     - ran
+   * - ff_hot
+     - 117.2
+     - 0.007674
+     - ran
+   * - ss_cold
+     - 257.3
+     - 0.004165
+     - ran
+   * - ss_hot
+     - 243.8
+     - 0.02428
+     - ran
+   * - tt
+     - 166.8
+     - 0.004741
+     - ran
+
+Rows as signoff judged them:
+
+- function_tt, met on the schematic: 14.0332 dB (at least 14) at ss_hot; 5 values from 14.033 to 17.447
+- function, met on the schematic: 14.0332 dB (at least 14) at ss_hot; 5 values from 14.033 to 17.447
+- gain, met on the schematic: 14.3803 dB (at least 14) at ss_hot; 5 values from 14.38 to 17.602
+- k_min, missed on the schematic: -0.3623391 (at least 1) at ff_cold; 5 values from -0.36234 to -0.24552, 5 outside
+- mu_min, missed on the schematic: 0.8766642 (at least 1) at ff_cold; 5 values from 0.87666 to 0.91997, 5 outside
+- op1db, met on the schematic: 8.3422 dBm (at least 8) at ss_hot; 5 values from 8.3422 to 13.08
+- pae, met on the schematic: 27.1267 % (at least 15) at ss_hot; 5 values from 27.127 to 37.467
+- icc_ratio, met on the schematic: 4.14967 (at least 3) at ss_hot; 5 values from 4.1497 to 6.8873
+- vce_peak, met on the schematic: 1.25226 V (at most 1.5) at ff_cold vdd=2.75; 5 values from 1.1902 to 1.2523
+- vce_peak_fast, met on the schematic: 1.25226 V (at most 1.5) at ff_cold; 5 values from 1.0256 to 1.2523
+- vds_peak, met on the schematic: 3.24919 V (at most 3.3) at ff_cold vdd=2.75; 5 values from 2.8536 to 3.2492
+- vds_peak_fast, met on the schematic: 3.24919 V (at most 3.3) at ff_cold; 5 values from 2.3356 to 3.2492
+- pq, missed on the schematic: 8.83358 mW (at most 8) at ff_hot; 5 values from 5.5222 to 8.8336, 1 outside
+- pq_mismatch, missed on the schematic: 9.99444 mW (at most 8) at ff_hot sample 4; 40 values from 5.1911 to 9.9944, 12 outside
+- settle, met on the schematic: 257.283 ns (at most 1000) at ss_cold; 5 values from 117.19 to 257.28
+- loop_gain, met on the schematic: 0.1962813 (at most 0.8) at ff_hot; 5 values from 0.14987 to 0.19628
+- idle_supply, met on the schematic: 4.19356 % (at most 10) at ss_cold; 5 values from 3.5489 to 4.1936
+- k_min_wide, missed on the schematic: -0.3623365 (at least 1) at ff_cold; 5 values from -0.36234 to -0.24549, 5 outside
+- mu_min_wide, missed on the schematic: 0.8766643 (at least 1) at ff_cold; 5 values from 0.87666 to 0.91997, 5 outside
+
+Datasheet runs on the schematic
+-------------------------------
+
+Every bench of signoff/pa.toml at every corner, with its own mismatch samples, on the schematics. The datasheet's schematic column is read from this run. The five corners replace each row's own, as in the extracted run.
+
+``make datasheet-schematic`` ran ``signoff sim signoff/pa.toml p1db tone sparam idle settle loopgain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic -j 3 --out build/sweeps/datasheet-schematic`` on commit c6c40d0, starting 2026-12-22 20:49 UTC, with pa_rf schematic, pa_bias schematic, pa_gate schematic. It took 13.3 minutes and signoff exited with 1.
+
+Bench p1db:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Minutes
+     - op1db_dbm
+     - ip1db_dbm
+     - pae_pct
+     - icc_ratio
+     - vce_peak_v
+     - vds_peak_v
+     - drain_peak_v
+     - q1_vce_min_v
+     - m1_vgs_swing_v
+     - Result
+   * - ff_cold
+     - 2.2
+     - 12.54
+     - -1.811
+     - 31.77
+     - 7.228
+     - 1.25 (q1a)
+     - 3.296 (m1)
+     - 4.485
+     - 0.1329
+     - 0.356
+     - ran
+   * - ff_cold_vdd_2.75
+     - 2.3
+     - 12.54
+     - -1.811
+     - 31.77
+     - 7.228
+     - 1.25 (q1a)
+     - 3.296 (m1)
+     - 4.485
+     - 0.1329
+     - 0.356
+     - ran
+   * - ff_hot
+     - 2.0
+     - 11.32
+     - -2.156
+     - 28.05
+     - 5.441
+     - 1.226 (q4)
+     - 2.995 (m1)
+     - 4.176
+     - 0.1405
+     - 0.3714
+     - ran
+   * - ff_hot_vdd_2.75
+     - 1.9
+     - 11.32
+     - -2.156
+     - 28.05
+     - 5.441
+     - 1.226 (q4)
+     - 2.995 (m1)
+     - 4.176
+     - 0.1405
+     - 0.3714
+     - ran
+   * - ss_cold
+     - 2.7
+     - 9.103
+     - -4.074
+     - 27.44
+     - 5.347
+     - 1.038 (q1a)
+     - 2.365 (mninv)
+     - 3.329
+     - 0.1434
+     - 0.3113
+     - ran
+   * - ss_cold_vdd_2.75
+     - 2.3
+     - 10.6
+     - -2.883
+     - 27.47
+     - 5.908
+     - 1.199 (q1a)
+     - 2.937 (m1)
+     - 4.102
+     - 0.1608
+     - 0.3523
+     - ran
+   * - ss_hot
+     - 2.5
+     - 7.43
+     - -4.28
+     - 21.95
+     - 4.221
+     - 1.025 (q1a)
+     - 2.342 (mninv)
+     - 3.147
+     - 0.1502
+     - 0.327
+     - ran
+   * - ss_hot_vdd_2.75
+     - 2.3
+     - 9.043
+     - -2.964
+     - 22.42
+     - 4.734
+     - 1.194 (q1a)
+     - 2.87 (mninv)
+     - 3.88
+     - 0.1673
+     - 0.3753
+     - ran
+   * - tt
+     - 2.3
+     - 10.25
+     - -3.141
+     - 27.95
+     - 5.409
+     - 1.126 (q1a)
+     - 2.652 (m1)
+     - 3.746
+     - 0.1446
+     - 0.3391
+     - ran
+   * - tt_vdd_2.75
+     - 2.0
+     - 10.97
+     - -2.547
+     - 27.98
+     - 5.698
+     - 1.205 (q1a)
+     - 2.975 (m1)
+     - 4.144
+     - 0.1515
+     - 0.3602
+     - ran
+
+Bench tone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain_db
+     - Result
+   * - ff_cold
+     - 15.22
+     - ran
+   * - ff_hot
+     - 14.41
+     - ran
+   * - ss_cold
+     - 13.95
+     - ran
+   * - ss_hot
+     - 12.47
+     - ran
+   * - tt
+     - 14.23
+     - ran
+
+Bench sparam:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gain_db
+     - k_min
+     - mu_min
+     - k_min_wide
+     - mu_min_wide
+     - Result
+   * - ff_cold
+     - 15.61
+     - 1.458
+     - 1.001
+     - 1.458
+     - 1
+     - ran
+   * - ff_hot
+     - 14.63
+     - 1.611
+     - 1.001
+     - 1.611
+     - 1
+     - ran
+   * - ss_cold
+     - 14.51
+     - 1.562
+     - 1.001
+     - 1.562
+     - 1
+     - ran
+   * - ss_hot
+     - 12.96
+     - 1.905
+     - 1.001
+     - 1.608
+     - 1
+     - ran
+   * - tt
+     - 14.63
+     - 1.574
+     - 1.001
+     - 1.574
+     - 1
+     - ran
+
+Bench idle:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pq_mw
+     - iq1_ma
+     - vce_max_idle_v
+     - iq1_spread_pct
+     - Result
+   * - ff_cold
+     - 7.829
+     - 2.384
+     - 1.081
+     - 4.113
+     - ran
+   * - ff_cold_sample_1
+     - 7.361
+     - 2.22
+     - 1.084
+     - 4.172
+     - ran
+   * - ff_cold_sample_2
+     - 7.463
+     - 2.252
+     - 1.082
+     - 4.223
+     - ran
+   * - ff_cold_sample_3
+     - 7.573
+     - 2.3
+     - 1.085
+     - 4.079
+     - ran
+   * - ff_cold_sample_4
+     - 7.371
+     - 2.218
+     - 1.084
+     - 4.342
+     - ran
+   * - ff_cold_sample_5
+     - 7.55
+     - 2.288
+     - 1.083
+     - 4.172
+     - ran
+   * - ff_cold_sample_6
+     - 7.201
+     - 2.155
+     - 1.089
+     - 4.238
+     - ran
+   * - ff_cold_sample_7
+     - 7.45
+     - 2.244
+     - 1.081
+     - 4.237
+     - ran
+   * - ff_cold_sample_8
+     - 8.592
+     - 2.655
+     - 1.072
+     - 3.898
+     - ran
+   * - ff_hot
+     - 8.834
+     - 2.747
+     - 1.248
+     - 3.577
+     - ran
+   * - ff_hot_sample_1
+     - 8.29
+     - 2.555
+     - 1.252
+     - 3.635
+     - ran
+   * - ff_hot_sample_2
+     - 8.389
+     - 2.587
+     - 1.25
+     - 3.681
+     - ran
+   * - ff_hot_sample_3
+     - 8.591
+     - 2.667
+     - 1.252
+     - 3.547
+     - ran
+   * - ff_hot_sample_4
+     - 8.285
+     - 2.548
+     - 1.252
+     - 3.769
+     - ran
+   * - ff_hot_sample_5
+     - 8.56
+     - 2.653
+     - 1.25
+     - 3.616
+     - ran
+   * - ff_hot_sample_6
+     - 8.047
+     - 2.461
+     - 1.259
+     - 3.716
+     - ran
+   * - ff_hot_sample_7
+     - 8.357
+     - 2.572
+     - 1.25
+     - 3.694
+     - ran
+   * - ff_hot_sample_8
+     - 9.755
+     - 3.077
+     - 1.236
+     - 3.374
+     - ran
+   * - ss_cold
+     - 5.522
+     - 2.03
+     - 1.024
+     - 4.194
+     - ran
+   * - ss_cold_sample_1
+     - 5.225
+     - 1.905
+     - 1.024
+     - 4.24
+     - ran
+   * - ss_cold_sample_2
+     - 5.3
+     - 1.934
+     - 1.041
+     - 4.282
+     - ran
+   * - ss_cold_sample_3
+     - 5.341
+     - 1.959
+     - 1.008
+     - 4.149
+     - ran
+   * - ss_cold_sample_4
+     - 5.243
+     - 1.907
+     - 1.03
+     - 4.411
+     - ran
+   * - ss_cold_sample_5
+     - 5.346
+     - 1.957
+     - 1.016
+     - 4.242
+     - ran
+   * - ss_cold_sample_6
+     - 5.123
+     - 1.853
+     - 1.052
+     - 4.298
+     - ran
+   * - ss_cold_sample_7
+     - 5.298
+     - 1.929
+     - 1.04
+     - 4.307
+     - ran
+   * - ss_cold_sample_8
+     - 6.004
+     - 2.238
+     - 1.012
+     - 4.014
+     - ran
+   * - ss_hot
+     - 5.874
+     - 2.18
+     - 0.8994
+     - 3.549
+     - ran
+   * - ss_hot_sample_1
+     - 5.579
+     - 2.055
+     - 0.9016
+     - 3.594
+     - ran
+   * - ss_hot_sample_2
+     - 5.648
+     - 2.082
+     - 0.9197
+     - 3.629
+     - ran
+   * - ss_hot_sample_3
+     - 5.713
+     - 2.116
+     - 0.8837
+     - 3.516
+     - ran
+   * - ss_hot_sample_4
+     - 5.592
+     - 2.056
+     - 0.9066
+     - 3.722
+     - ran
+   * - ss_hot_sample_5
+     - 5.722
+     - 2.118
+     - 0.8905
+     - 3.579
+     - ran
+   * - ss_hot_sample_6
+     - 5.447
+     - 1.991
+     - 0.9294
+     - 3.662
+     - ran
+   * - ss_hot_sample_7
+     - 5.642
+     - 2.076
+     - 0.9171
+     - 3.65
+     - ran
+   * - ss_hot_sample_8
+     - 6.365
+     - 2.394
+     - 0.8842
+     - 3.39
+     - ran
+   * - tt
+     - 6.981
+     - 2.349
+     - 0.9332
+     - 3.821
+     - ran
+   * - tt_sample_1
+     - 6.582
+     - 2.195
+     - 0.9381
+     - 3.875
+     - ran
+   * - tt_sample_2
+     - 6.671
+     - 2.227
+     - 0.9534
+     - 3.918
+     - ran
+   * - tt_sample_3
+     - 6.768
+     - 2.272
+     - 0.934
+     - 3.788
+     - ran
+   * - tt_sample_4
+     - 6.593
+     - 2.194
+     - 0.9402
+     - 4.025
+     - ran
+   * - tt_sample_5
+     - 6.759
+     - 2.265
+     - 0.9414
+     - 3.867
+     - ran
+   * - tt_sample_6
+     - 6.427
+     - 2.127
+     - 0.9624
+     - 3.941
+     - ran
+   * - tt_sample_7
+     - 6.659
+     - 2.218
+     - 0.9511
+     - 3.935
+     - ran
+   * - tt_sample_8
+     - 7.638
+     - 2.606
+     - 0.9281
+     - 3.63
+     - ran
+
+Bench loopgain:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - loopgain_peak
+     - Result
+   * - ff_cold
+     - 
+     - ran
+   * - ff_hot
+     - 
+     - ran
+   * - ss_cold
+     - 
+     - ran
+   * - ss_hot
+     - 
+     - ran
+   * - tt
+     - 
+     - ran
+
+Bench settle:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle_ns
+     - ipd_ua
+     - Result
+   * - ff_cold
+     - 113.2
+     - 0.0023
+     - ran
+   * - ff_hot
+     - 111.1
+     - 0.02917
+     - ran
+   * - ss_cold
+     - 257.6
+     - 0.00231
+     - ran
+   * - ss_hot
+     - 244.2
+     - 0.02033
+     - ran
+   * - tt
+     - 175
+     - 0.002932
+     - ran
+
+Rows as signoff judged them:
+
+- function_tt, missed on the schematic: 12.4666 dB (at least 14) at ss_hot; 5 values from 12.467 to 15.215, 2 outside
+- function, missed on the schematic: 12.4666 dB (at least 14) at ss_hot; 5 values from 12.467 to 15.215, 2 outside
+- gain, missed on the schematic: 12.9552 dB (at least 14) at ss_hot; 5 values from 12.955 to 15.607, 1 outside
+- k_min, met on the schematic: 1.457904 (at least 1) at ff_cold; 5 values from 1.4579 to 1.9054
+- mu_min, met on the schematic: 1.000676 (at least 1) at ss_cold; 5 values from 1.0007 to 1.0007
+- op1db, missed on the schematic: 7.4301 dBm (at least 8) at ss_hot; 5 values from 7.4301 to 12.54, 1 outside
+- pae, met on the schematic: 21.9453 % (at least 15) at ss_hot; 5 values from 21.945 to 31.775
+- icc_ratio, met on the schematic: 4.22115 (at least 3) at ss_hot; 5 values from 4.2211 to 7.2283
+- vce_peak, met on the schematic: 1.25009 V (at most 1.5) at ff_cold vdd=2.75; 5 values from 1.1938 to 1.2501
+- vce_peak_fast, met on the schematic: 1.25009 V (at most 1.5) at ff_cold; 5 values from 1.025 to 1.2501
+- vds_peak, met on the schematic: 3.29634 V (at most 3.3) at ff_cold vdd=2.75; 5 values from 2.8703 to 3.2963
+- vds_peak_fast, met on the schematic: 3.29634 V (at most 3.3) at ff_cold; 5 values from 2.3419 to 3.2963
+- pq, missed on the schematic: 8.83358 mW (at most 8) at ff_hot; 5 values from 5.5222 to 8.8336, 1 outside
+- pq_mismatch, missed on the schematic: 9.75498 mW (at most 8) at ff_hot sample 8; 40 values from 5.1229 to 9.755, 9 outside
+- settle, met on the schematic: 257.599 ns (at most 1000) at ss_cold; 5 values from 111.08 to 257.6
+- loop_gain, met on the schematic: 0.1962812 (at most 0.8) at ff_hot; 5 values from 0.14987 to 0.19628
+- idle_supply, met on the schematic: 4.19356 % (at most 10) at ss_cold; 5 values from 3.5489 to 4.1936
+- k_min_wide, met on the schematic: 1.457942 (at least 1) at ff_cold; 5 values from 1.4579 to 1.6106
+- mu_min_wide, met on the schematic: 1.000005 (at least 1) at tt; 5 values from 1 to 1
