@@ -16,6 +16,8 @@ CORNERS = "tt,ss_cold,ss_hot,ff_cold,ff_hot"
 DATASHEET_BENCHES = ["p1db", "tone", "sparam", "idle", "settle", "loopgain"]
 CROSSINGS = "ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,ss_bcs_passives,ff_wcs_passives"
 PQ_LIMIT = 8.0
+MODEL_FIGURES = ["error_db", "im3_dbc", "transistor_op1db_dbm", "model_op1db_dbm", "transistor_gain_db", "model_gain_db",
+                 "transistor_pae_pct", "model_pae_pct", "transistor_ampm_deg", "model_ampm_deg", "bias_tau_ns"]
 P1DB_FIGURES = ["op1db_dbm", "ip1db_dbm", "pae_pct", "icc_ratio", "vce_peak_v", "vds_peak_v", "drain_peak_v",
                 "q1_vce_min_v", "m1_vgs_swing_v"]
 CROSSING_FIGURES = {
@@ -74,6 +76,13 @@ TARGETS = {
                  "the extracted run.",
         "config": "signoff/pa.toml", "benches": DATASHEET_BENCHES, "corners": CORNERS, "extra": ["--schematic"],
     },
+    "datasheet-model": {
+        "title": "Datasheet runs of the model bench",
+        "about": "The model bench at every corner: the transistors (extracted core) driven up the staircase, the "
+                 "model fitted to them and run at the same drive, and the model's two-tone test. The datasheet's "
+                 "model column is read from this run.",
+        "config": "signoff/pa.toml", "benches": ["model"], "corners": CORNERS, "extra": [],
+    },
 }
 
 INTRO = """Sweeps outside CI
@@ -106,6 +115,8 @@ def read_run(folder):
                 name, text = line.split(": ", 1)
                 notes[name.strip()] = text.strip()
     log = folder / "run.log"
+    if not log.is_file() and (folder / "command.log").is_file():
+        log = folder / "command.log"
     if log.is_file():
         text = log.read_text(errors="replace")
         if not post.is_file() or not figures:
@@ -115,7 +126,7 @@ def read_run(folder):
                     figures.setdefault(match.group(1), float(match.group(2)))
         # singular-matrix warnings that the run recovers from are left out
         trouble = [line.strip() for line in text.splitlines()
-                   if re.search(r"timestep too small|^\s*error\b|simulation aborted|stopped:", line, re.I)]
+                   if re.search(r"timestep too small|^\s*error\b|simulation aborted|stopped:|^model bench: ", line, re.I)]
         if trouble and not error:
             error = "; ".join(dict.fromkeys(trouble[:3]))
             steps = [line.strip() for line in text.splitlines() if line.startswith("p1db step ")]
@@ -125,7 +136,7 @@ def read_run(folder):
         error = "no run.log"
     if not figures and not error:
         error = "no figure printed"
-    start = folder / "run.log.cmd"
+    start = log.with_name(log.name + ".cmd")
     ends = [path.stat().st_mtime for path in (log, post) if path.is_file()]
     minutes = (max(ends) - start.stat().st_mtime) / 60 if start.is_file() and ends else math.nan
     if error:
@@ -187,6 +198,12 @@ def p1db_table(results):
                 cells[P1DB_FIGURES.index(figure)] += f" ({run['notes'][note]})"
         rows.append([name, f"{run['minutes']:.1f}"] + cells + [result(run)])
     return list_table(header, rows)
+
+
+def model_table(results):
+    header = ["Corner", "Minutes"] + MODEL_FIGURES + ["Result"]
+    return list_table(header, [[name, f"{run['minutes']:.1f}"] + [value(run, figure) for figure in MODEL_FIGURES]
+                               + [result(run)] for name, run in results.items()])
 
 
 def updown_tables(out, results):
@@ -318,6 +335,9 @@ def main(arguments):
     elif options.target == "mismatch":
         results = runs(out, "idle")
         lines += mismatch_table(results) + failures(results)
+    elif options.target == "datasheet-model":
+        results = runs(out, "model")
+        lines += model_table(results) + failures(results)
     elif options.target.startswith("datasheet-"):
         results = runs(out, "p1db")
         lines += ["Bench p1db:", ""] + p1db_table(results) + failures(results) + crossing_tables(out)
