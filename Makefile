@@ -57,8 +57,8 @@ SAMPLES ?= 300
 SWEEP_OPTIONS ?=            # --schematic simulates the schematics where a layout exists
 SWEEP := python3 sweeps/sweep.py --jobs $(SWEEP_JOBS) $(SWEEP_OPTIONS)
 
-.PHONY: p1db-tt deepdrive updown mismatch crossings datasheet-extracted datasheet-schematic datasheet-model
-p1db-tt deepdrive updown crossings datasheet-extracted datasheet-schematic datasheet-model: all
+.PHONY: p1db-tt deepdrive updown mismatch crossings datasheet-extracted datasheet-schematic datasheet-model twotone
+p1db-tt deepdrive updown crossings datasheet-extracted datasheet-schematic datasheet-model twotone: all
 	$(SWEEP) $@
 
 mismatch: all

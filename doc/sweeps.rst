@@ -1851,3 +1851,103 @@ Rows as signoff judged them:
 - idle_supply, met on the schematic: 4.19356 % (at most 10) at ss_cold; 5 values from 3.5489 to 4.1936
 - k_min_wide, met on the schematic: 1.457942 (at least 1) at ff_cold; 5 values from 1.4579 to 1.6106
 - mu_min_wide, met on the schematic: 1.000005 (at least 1) at tt; 5 values from 1 to 1
+
+Datasheet runs of the model bench
+---------------------------------
+
+The model bench at every corner: the transistors (extracted core) driven up the staircase, the model fitted to them and run at the same drive, and the model's two-tone test. The datasheet's model column is read from this run.
+
+``make datasheet-model`` ran ``signoff sim signoff/pa.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out build/sweeps/datasheet-model`` on commit a06e0af with uncommitted changes, starting 2026-12-22 21:10 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 5.8 minutes and signoff exited with 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Minutes
+     - error_db
+     - im3_dbc
+     - transistor_op1db_dbm
+     - model_op1db_dbm
+     - transistor_gain_db
+     - model_gain_db
+     - transistor_pae_pct
+     - model_pae_pct
+     - transistor_ampm_deg
+     - model_ampm_deg
+     - bias_tau_ns
+     - Result
+   * - ff_cold
+     - 3.3
+     - 0.01937
+     - -23.7
+     - 13.09
+     - 13.04
+     - 17.33
+     - 17.37
+     - 37.48
+     - 37.22
+     - 7.533
+     - 8.888
+     - 14.02
+     - ran
+   * - ff_hot
+     - 3.1
+     - 5.075e-05
+     - -24.68
+     - 11.9
+     - 11.88
+     - 16.47
+     - 16.5
+     - 33.45
+     - 33.3
+     - 14.2
+     - 14.82
+     - 11.92
+     - ran
+   * - ss_cold
+     - 2.8
+     - 0.02306
+     - -26.87
+     - 9.84
+     - 9.871
+     - 15.64
+     - 15.59
+     - 32.85
+     - 32.92
+     - 14.25
+     - 14.75
+     - 16.62
+     - ran
+   * - ss_hot
+     - 2.4
+     - 0.0114
+     - -27.22
+     - 8.357
+     - 8.386
+     - 14.1
+     - 14
+     - 27.16
+     - 27.25
+     - 17.82
+     - 17.79
+     - 14.02
+     - ran
+   * - tt
+     - 2.5
+     - 0.0139
+     - -25.2
+     - 10.95
+     - 10.96
+     - 16.11
+     - 16.09
+     - 33.46
+     - 33.46
+     - 14.48
+     - 15.05
+     - 13.92
+     - ran
+
+Rows as signoff judged them:
+
+- model_error, met on the schematic: 0.023057 dB (at most 0.5) at ss_cold; 5 values from 5.075e-05 to 0.023057
+- im3, missed on the schematic: -23.6956 dBc (at most -25) at ff_cold; 5 values from -27.215 to -23.696, 2 outside

@@ -7,13 +7,11 @@ from pathlib import Path
 
 from rfmeas.wrdata import MeasureError
 
-from .fit import fit, model_card, read_drive, read_ports, tone_powers, ampm_deg, efficiency_pct, icc_ratio
+from .fit import (PRODUCTS, SPAN, TONES, ampm_deg, efficiency_pct, fit, icc_ratio, im3_dbc, model_card, read_drive,
+                  read_ports, tone_powers)
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-TONES = (2.43e9, 2.45e9)
-PRODUCTS = (2.41e9, 2.47e9)     # 2 f1 - f2 and 2 f2 - f1
-SPAN = 100e-9                   # last 100 ns of the two-tone run, whole cycles of all four
 TONE_DBM = 2.0                  # output power per tone
 TONE_TOLERANCE = 0.02
 SEARCH_RUNS = 8
@@ -57,11 +55,6 @@ def figure(name, value, digits=6):
     if not math.isfinite(value):
         raise MeasureError(f"{name} comes out as {value}")
     return f"{name} = {value:.{digits}g}"
-
-
-def im3_dbc(powers):
-    """The stronger third-order product against the weaker tone, from powers at f1, f2, 2 f1 - f2 and 2 f2 - f1."""
-    return max(powers[2:]) - min(powers[:2])
 
 
 def two_tone(folder, header, card, start_dbm):

@@ -14,6 +14,9 @@ SLICE = 2 / F0              # bias transient sampled over two carrier cycles
 DRIVE_COLUMNS = ["env", "vsrc", "isrc", "vin", "vout", "vpin", "vload", "vsup", "icc", "ichoke", "iiref", "viref"]
 PORTS = [f"y{row}{column}" for row in (1, 2, 3) for column in (1, 2, 3)]
 INPUT_ORDER = 4
+TONES = (2.43e9, 2.45e9)
+PRODUCTS = (2.41e9, 2.47e9)     # 2 f1 - f2 and 2 f2 - f1
+SPAN = 100e-9                   # last 100 ns of a two-tone run, whole cycles of all four
 
 
 # LEAST SQUARES
@@ -322,3 +325,8 @@ def tone_powers(path, frequencies, span, rload=R0):
     t = table.scale
     end = float(t[-1])
     return [dbm(load_power(fundamental(t, table["vload"], end - span, end, f), rload)) for f in frequencies]
+
+
+def im3_dbc(powers):
+    """The stronger third-order product against the weaker tone, from powers at f1, f2, 2 f1 - f2 and 2 f2 - f1."""
+    return max(powers[2:]) - min(powers[:2])

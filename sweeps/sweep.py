@@ -76,6 +76,14 @@ TARGETS = {
                  "the extracted run.",
         "config": "signoff/pa.toml", "benches": DATASHEET_BENCHES, "corners": CORNERS, "extra": ["--schematic"],
     },
+    "twotone": {
+        "title": "Two tones on the transistors",
+        "about": "The model bench takes IM3 from the fitted model alone. This run drives the transistors with the "
+                 "same two tones (2.43 and 2.45 GHz, each at the power available named in the run) at every corner, "
+                 "and the last table reads IM3 where the weaker tone reaches 2 dBm, between the two runs around it.",
+        "config": CONFIG, "benches": ["twotone"], "corners": CORNERS,
+        "extra": ["--at", "ptone=-16,-14.5,-13,-11.5"],
+    },
     "datasheet-model": {
         "title": "Datasheet runs of the model bench",
         "about": "The model bench at every corner: the transistors (extracted core) driven up the staircase, the "
@@ -204,6 +212,31 @@ def model_table(results):
     header = ["Corner", "Minutes"] + MODEL_FIGURES + ["Result"]
     return list_table(header, [[name, f"{run['minutes']:.1f}"] + [value(run, figure) for figure in MODEL_FIGURES]
                                + [result(run)] for name, run in results.items()])
+
+
+def twotone_tables(results, target_dbm=2.0):
+    levels = {}
+    for name, run in results.items():
+        match = re.match(r"^(\w+?)_ptone_(-?[\d.]+)$", name)
+        if not match:
+            run["error"] = run["error"] or f"run name {name} does not give its corner and ptone"
+            continue
+        levels.setdefault(match[1], []).append((float(match[2]), run))
+    lines = list_table(["Run", "Minutes", "tone_dbm", "im3_dbc", "Result"],
+                       [[name, f"{run['minutes']:.1f}", value(run, "tone_dbm"), value(run, "im3_dbc"), result(run)]
+                        for name, run in results.items()])
+    rows = []
+    for corner, found in levels.items():
+        points = sorted((run["figures"]["tone_dbm"], run["figures"]["im3_dbc"]) for _, run in found
+                        if not run["error"] and {"tone_dbm", "im3_dbc"} <= set(run["figures"]))
+        pairs = [(low, high) for low, high in zip(points, points[1:]) if low[0] <= target_dbm <= high[0]]
+        if pairs:
+            (t0, i0), (t1, i1) = pairs[0]
+            rows.append([corner, f"{i0 + (i1 - i0) * (target_dbm - t0) / (t1 - t0):.4g}"])
+        else:
+            rows.append([corner, f"not bracketed by the runs that gave figures ({len(points)})"])
+    return lines + [f"IM3 at {target_dbm:g} dBm a tone, interpolated in tone power:", ""] + \
+        list_table(["Corner", "im3_dbc"], rows)
 
 
 def updown_tables(out, results):
@@ -335,6 +368,9 @@ def main(arguments):
     elif options.target == "mismatch":
         results = runs(out, "idle")
         lines += mismatch_table(results) + failures(results)
+    elif options.target == "twotone":
+        results = runs(out, "twotone")
+        lines += twotone_tables(results) + failures(results)
     elif options.target == "datasheet-model":
         results = runs(out, "model")
         lines += model_table(results) + failures(results)

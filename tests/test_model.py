@@ -4,8 +4,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from model.__main__ import compose, im3_dbc
-from model.fit import (OMEGA, compression, least_squares, model_card, phase_shift, read_drive, read_ports,
+from model.__main__ import compose
+from model.fit import (OMEGA, compression, im3_dbc, least_squares, model_card, phase_shift, read_drive, read_ports,
                        rectified, supply_share, tone_powers)
 from rfmeas.waveform import fundamental
 from rfmeas.wrdata import MeasureError, read_wrdata

@@ -63,3 +63,25 @@ def test_write_section(tmp_path, monkeypatch):
     assert text.startswith("Sweeps outside CI")
     assert "third" in text and "second" in text and "first" not in text
     assert text.index("Drive up and down") < text.index("Quiescent power over mismatch")
+
+
+def two_tone_run(tone, im3, error=None):
+    return {"figures": {"tone_dbm": tone, "im3_dbc": im3}, "notes": {}, "error": error, "minutes": 1.0}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_twotone_reads_im3_at_two_dbm(reverse):
+    runs = {"tt_ptone_-16.0": two_tone_run(1.0, -30.0), "tt_ptone_-14.5": two_tone_run(2.5, -24.0),
+            "ff_cold_ptone_-16.0": two_tone_run(2.4, -22.0), "ff_cold_ptone_-14.5": two_tone_run(3.9, -18.0)}
+    if reverse:
+        runs = dict(reversed(list(runs.items())))
+    text = "\n".join(sweep.twotone_tables(runs))
+    summary = text.split("IM3 at 2 dBm")[1]
+    assert "- tt\n     - -26" in summary
+    assert "- ff_cold\n     - not bracketed" in summary
+
+
+def test_twotone_needs_corner_and_drive_in_the_name():
+    runs = {"tt": two_tone_run(2.0, -30.0)}
+    sweep.twotone_tables(runs)
+    assert "does not give its corner" in runs["tt"]["error"]

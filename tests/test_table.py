@@ -24,7 +24,7 @@ def cells(text):
 def write_table(tmp_path, *options):
     out = tmp_path / "results.md"
     arguments = ["--schematic", str(CASE / "schematic"), "--extracted", str(CASE / "extracted"),
-                 "--model", str(tmp_path / "absent"), "--out", str(out), *options]
+                 "--model", str(tmp_path / "absent"), "--out", str(out), "--datasheet", "-", *options]
     assert table.main(arguments) == 0
     return cells(out.read_text())
 
@@ -45,7 +45,7 @@ def test_known_table(tmp_path):
 
 def test_swapped_folders(tmp_path, capsys):
     arguments = ["--schematic", str(CASE / "extracted"), "--extracted", str(CASE / "schematic"),
-                 "--out", str(tmp_path / "results.md")]
+                 "--model", str(tmp_path / "absent"), "--out", str(tmp_path / "results.md"), "--datasheet", "-"]
     assert table.main(arguments) == 1
     assert "where the schematic column needs" in capsys.readouterr().err
     assert not (tmp_path / "results.md").exists()
@@ -57,7 +57,7 @@ def test_garbled_values(tmp_path, capsys):
     values = folder / "spec" / "values.csv"
     values.write_text(values.read_text().replace("9.8216", "9.8x"))
     arguments = ["--schematic", str(CASE / "schematic"), "--extracted", str(folder),
-                 "--out", str(tmp_path / "results.md")]
+                 "--model", str(tmp_path / "absent"), "--out", str(tmp_path / "results.md"), "--datasheet", "-"]
     assert table.main(arguments) == 1
     assert "line 3: value '9.8x' is not a number" in capsys.readouterr().err
 
@@ -66,3 +66,65 @@ def test_number_keeps_the_margin():
     row = table.Row("mu_min", "mu", "sparam", low=1.0)
     assert table.number(1.000005, row) == "1.000005"
     assert table.number(0.896413322, row) == "0.8964"
+
+
+def test_table_goes_between_the_markers(tmp_path):
+    datasheet = tmp_path / "datasheet.md"
+    datasheet.write_text(f"# Sheet\n\nBefore.\n\n{table.BEGIN}\nold table\n{table.END}\n\nAfter.\n")
+    arguments = ["--schematic", str(CASE / "schematic"), "--extracted", str(CASE / "extracted"),
+                 "--model", str(tmp_path / "absent"), "--out", str(tmp_path / "results.md"), "--datasheet", str(datasheet)]
+    assert table.main(arguments) == 0
+    text = datasheet.read_text()
+    assert "old table" not in text and "Before." in text and "After." in text
+    assert cells(text)["op1db"]["ss_cold extracted"] == "9.822"
+    assert text.index(table.BEGIN) < text.index("| Row") < text.index(table.END)
+
+
+def test_datasheet_without_markers_fails(tmp_path):
+    datasheet = tmp_path / "datasheet.md"
+    datasheet.write_text("# Sheet\n\nNo markers.\n")
+    arguments = ["--schematic", str(CASE / "schematic"), "--extracted", str(CASE / "extracted"),
+                 "--model", str(tmp_path / "absent"), "--out", str(tmp_path / "results.md"), "--datasheet", str(datasheet)]
+    assert table.main(arguments) == 1
+    assert datasheet.read_text() == "# Sheet\n\nNo markers.\n"
+
+
+def model_run(folder, op1db, missing=None):
+    """A model bench run at every corner, printing the model's P1dB as op1db and its other figures."""
+    (folder / "spec").mkdir(parents=True)
+    (folder / "sweep.json").write_text('{"command": "signoff sim signoff/pa.toml model --corner '
+                                       'tt,ss_cold,ss_hot,ff_cold,ff_hot", "commit": "3333333"}')
+    lines = ["row,where,value,unit,netlist"]
+    for number, corner in enumerate(table.CORNERS):
+        lines.append(f"model_error,{corner},0.0{number + 1},dB,schematic")
+        figures = {"model_gain_db": 16.0 - number, "model_op1db_dbm": op1db[number], "model_pae_pct": 30.0,
+                   "model_icc_ratio": 5.0}
+        figures.pop(missing, None)
+        run = folder / "spec" / "model" / corner
+        run.mkdir(parents=True)
+        (run / "command.log").write_text("fit residual amam_pct: 0.5\n"
+                                         + "".join(f"{name} = {value}\n" for name, value in figures.items()))
+        (run / "command.log.cmd").write_text("python3 -m model\n")
+    (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+
+
+def test_model_column_reads_the_model_figures(tmp_path):
+    model_run(tmp_path / "model", [10.9, 9.8, 8.4, 13.0, 11.9])
+    out = tmp_path / "results.md"
+    arguments = ["--schematic", str(CASE / "schematic"), "--extracted", str(CASE / "extracted"),
+                 "--model", str(tmp_path / "model"), "--out", str(out), "--datasheet", "-"]
+    assert table.main(arguments) == 0
+    rows = cells(out.read_text())
+    assert rows["op1db"]["ss_hot model"] == "8.4"
+    assert rows["op1db"]["ff_cold model"] == "13"
+    assert rows["function"]["ss_cold model"] == "15"
+    assert rows["model_error"]["ff_hot model"] == "0.05"
+    assert rows["k_min"]["tt model"] == "n/a"
+
+
+def test_model_column_needs_every_figure(tmp_path, capsys):
+    model_run(tmp_path / "model", [10.9, 9.8, 8.4, 13.0, 11.9], missing="model_pae_pct")
+    arguments = ["--schematic", str(CASE / "schematic"), "--extracted", str(CASE / "extracted"),
+                 "--model", str(tmp_path / "model"), "--out", str(tmp_path / "results.md"), "--datasheet", "-"]
+    assert table.main(arguments) == 1
+    assert "printed no model_pae_pct" in capsys.readouterr().err

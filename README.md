@@ -28,6 +28,8 @@ sees about 85 ohm through a high-pass L-section, and both the vdd and the vss pi
 ```
 
 pa_rf and pa_bias are drawn (layout/, Magic Tcl scripts over the kit's device cells); pa_gate stays a schematic.
+The IP has no logic: pd drives one inverter in pa_gate, so the specification's checks of logic (a self-checking
+bench, a reset test in Icarus and the OpenROAD flow) do not apply to it.
 
 | pa_rf | pa_bias |
 |---|---|
@@ -68,6 +70,25 @@ The extracted core is potentially unstable near 5 to 7 GHz, where the schematic 
 causes found so far and the attempts. Q1's least Vce at P1dB drive is 0.12 to 0.15 V, below the 0.3 V aimed at,
 and the slow corners reach 8.3 to 9.8 dBm, below the 10 dBm aimed at. The sweeps outside CI (deep drive, up and
 down drive, mismatch over 300 samples, the crossings of the ranges) are recorded in doc/sweeps.rst.
+
+## Behavioural model
+
+model/pa_driver.va is a Verilog-A model of the driver for system simulation, built by `make` with OpenVAF into
+build/model/pa_driver.osdi (module pa_driver_va, the driver's six pins in the order of spice/pa_driver.spice). It
+works at the carrier: the quadrature of the input voltage at f0 gives its envelope, and the input admittance, the
+forward transadmittance (AM-AM with gain expansion, and AM-PM), the supply pin's share of the forward current and the
+supply current follow that envelope. The supply current rises with the drive at once and then settles with the
+time constant of the adaptive bias loop. The output, reverse and supply-pin admittances are small-signal. pd
+powers the model down through a first-order enable whose time constant is a stated value, not a fit.
+
+The model bench (`python3 -m model`, bench model in signoff/pa.toml) fits the model at each corner. It measures the
+transistors' admittance matrix at the operating point (benches/model_ports.sp) and a drive staircase from -20 to
+0 dBm (benches/model_drive.sp), fits the parameters with least squares, runs the fitted model on the same staircase
+plus one step at the transistors' P1dB drive (benches/model_check.sp), and prints error_db, the difference in output
+power at P1dB drive. It then searches, on the model alone, the drive that gives 2 dBm a tone with two tones 20 MHz
+apart, and prints im3_dbc there (benches/model_twotone.sp). The fitted card of each corner is written to the run
+folder as model_params.spice. The model holds near 2.44 GHz with the bench's 50 uA reference and its package; its
+AM-AM and AM-PM are static, so the memory of the bias loop shows only in the supply current.
 
 ## Build and test
 
