@@ -128,7 +128,8 @@ doc/sweeps.rst.
      - major
      - The locked rows run the fast corners once, p1db runs at reltol 1e-3 (0.04 dB from 1e-4), holds each step
        only until its own settling check passes, and takes 1 dB steps only from -10 to 0 dBm.
-     - The whole signoff run of commit e5ff5e7 took 9.3 minutes on 8 cores; the README records the CI time.
+     - The whole signoff run of commit e5ff5e7 took 9.3 minutes on 8 cores; the README records the CI time. The
+       model bench drives the transistors for 515 ns with fixed holds and takes about 2.3 minutes a corner.
    * - DR13
      - p1db stopped at +4 dBm at ss_hot and ff_hot with 'timestep too small' in Q1.
      - major
@@ -174,5 +175,6 @@ doc/sweeps.rst.
        gives 1.46 or more. Found when the layout keys were added.
      - blocker
      - Not fixed. The layout rework (caps flipped, M1 regrouped, narrow rfout bus) moved K from -0.44 to -0.34 at tt;
-       damping that reaches K above 1 costs 1.45 dB. Causes and attempts are in the design notes.
+       damping that reaches K above 1 costs 1.45 to 1.54 dB (four attempts, with damping at x, at the bases and at
+       the drain in the fourth). Causes and attempts are in the design notes.
      - sparam at every corner on the extracted core; the four stability rows are on the pending list.

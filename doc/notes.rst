@@ -363,3 +363,17 @@ The AM-AM fit found a false minimum
 
 From a single start the least-squares fit of the compression curve settled at a knee order of 0.7 with 15 % of
 residual. The fit now starts from knee orders 1, 2 and 4 and keeps the best, which gave 0.55 % at tt.
+
+Planted faults and what they move
+---------------------------------
+
+Q2 drawn at a Q1 unit's size (Nx=5, ballast unchanged) raised Q1's idle current from 2.35 to 2.76 mA and the
+quiescent power at tt from 6.98 to 8.02 mW (idle bench, extracted core, patched copy). That is 0.3 % above the
+limit, too thin a margin to aim the fault at row pq, so it is aimed at pq_mismatch, where 5 of the 8 samples rose
+above 8 mW (highest 8.66 mW). Q2's idle current only doubled and the loop gain peak went from 0.169 to 0.233,
+because Q2's five ballast units hold it back. The model bench on the patched copy stopped at the 0 dBm step with
+'timestep too small' in Qd2a, the deep-drive failure of the design notes, so the faulted core has no fit.
+
+Q2's ballast drawn in parallel (five units side by side instead of in series) moved the sense ratio of rf_idle from
+about 40 to 21 to 28 at every corner, but at tt it left the quiescent power at 7.96 mW, inside the limit, so that
+fault is aimed at sense_ratio in the pa_rf configuration.

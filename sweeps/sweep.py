@@ -82,7 +82,7 @@ TARGETS = {
                  "same two tones (2.43 and 2.45 GHz, each at the power available named in the run) at every corner, "
                  "and the last table reads IM3 where the weaker tone reaches 2 dBm, between the two runs around it.",
         "config": CONFIG, "benches": ["twotone"], "corners": CORNERS,
-        "extra": ["--at", "ptone=-16,-14.5,-13,-11.5"],
+        "extra": ["--at", "ptone=-17.5,-16,-14.5,-13,-11.5"],
     },
     "datasheet-model": {
         "title": "Datasheet runs of the model bench",

@@ -37,11 +37,16 @@ bench, a reset test in Icarus and the OpenROAD flow) do not apply to it.
 
 ## Results
 
-The extracted figures come from the whole `signoff run signoff/pa.toml` of commit e5ff5e7, with pa_rf and pa_bias
-extracted (capacitance only) and pa_gate as schematic. The schematic figures come from `signoff sim signoff/pa.toml
-BENCH --schematic` for each bench on commit fe26def (idle on e58784b), with the same bench networks. The input match
-(9.2 nH) is tuned for the drawn core's input, so the schematic, which lacks the base wiring, sits off it and shows
-less gain. No figure comes from a model. The limits are the specification's. Rows not met are on signoff/pending.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the conditions, every row at every corner
+with schematic, extracted and model columns, and the curves (gain and PAE, supply current and AM-PM against output
+power, K and mu against frequency, quiescent power over 300 mismatch samples). The summary below takes its extracted
+figures from the whole `signoff run signoff/pa.toml` of commit e5ff5e7, with pa_rf and pa_bias extracted
+(capacitance only) and pa_gate as schematic; `make datasheet-extracted` on commit 7b55b5b gave the same figures. The
+schematic figures come from `signoff sim signoff/pa.toml BENCH --schematic` for each bench on commit fe26def (idle on
+e58784b), with the same bench networks. The input match (9.2 nH) is tuned for the drawn core's input, so the
+schematic, which lacks the base wiring, sits off it and shows less gain. The two model rows come from `make
+datasheet-model`, whose transistors are the extracted core. The limits are the specification's. Rows not met are on
+signoff/pending.
 
 | Row | Limit | Schematic, worst corner | Extracted, tt | Extracted, worst corner | Status (extracted) |
 |---|---|---|---|---|---|
@@ -60,11 +65,29 @@ less gain. No figure comes from a model. The limits are the specification's. Row
 | Bias settled after pd falls (settle) | at most 1000 ns | 258 ns ss_cold | 164 ns | 256 ns ss_cold | met |
 | Bias loop gain, broken at q (loop_gain, own row) | at most 0.8 | 0.20 ff_hot | 0.17 | 0.20 ff_hot | met |
 | Q1 idle current over 2.25 to 2.75 V (idle_supply, own row) | at most 10 % | 4.2 % ss_cold | 3.8 % | 4.2 % ss_cold | met |
-| Model against transistors | at most 0.5 dB | | | | not built yet |
+| Model against transistors, output power at P1dB drive (model_error) | at most 0.5 dB | | 0.014 dB | 0.023 dB ss_cold | met |
+| Two-tone IM3 at 2 dBm a tone, from the model (im3, stretch) | at most -25 dBc | | -25.2 dBc | -23.7 dBc ff_cold | missed at ff_cold and ff_hot, stretch |
 
 The drawn core's own configurations, signoff/pa_rf.toml and signoff/pa_bias.toml, end in SIGNOFF PASS: zero DRC
 errors, an LVS match, Q1's idle current over Q2's within 36 to 44 and pa_bias's idle current within 10 % of its
 design value at every corner, and the layout fault (one Q1 unit's emitter left off vss) caught by LVS.
+
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, and must turn a passing row
+into a failing one. The two circuit slips are made in the schematic and the layout script alike, so LVS still
+matches and the row itself must find them.
+
+| Fault | Slip | Caught by | Clean | With the fault |
+|---|---|---|---|---|
+| pa_rf_q1a_emitter | the vss tie of Q1a's emitter ballast left out of the layout | lvs:pa_rf (signoff/pa_rf.toml) | match | mismatch |
+| pa_rf_q2_unit_size | Q2 drawn at a Q1 unit's size (Nx=5) | spec:pq_mismatch (signoff/pa.toml) | 7.78 mW highest of 8 | 8.66 mW highest of 8, 5 samples above 8 mW |
+| pa_rf_q2_ballast_parallel | Q2's five emitter ballast units drawn in parallel | spec:sense_ratio (signoff/pa_rf.toml) | 39.99 to 40.74 | 21.08 to 27.98 |
+
+Q2 drawn at a Q1 unit's size moves a figure of the model: Q1's idle current, which the model carries as iq, rises
+from 2.35 to 2.76 mA at tt (idle bench, extracted core). The model bench itself stopped on the faulted copy at the
+0 dBm step with 'timestep too small' in Qd2a, so it gives no fit there. The figures come from `signoff sim` runs on
+patched copies at tt (pq, idle, model) and at every corner (sense_ratio).
 
 The extracted core is potentially unstable near 5 to 7 GHz, where the schematic is not; the design notes give the
 causes found so far and the attempts. Q1's least Vce at P1dB drive is 0.12 to 0.15 V, below the 0.3 V aimed at,
@@ -93,10 +116,12 @@ AM-AM and AM-PM are static, so the memory of the bias loop shows only in the sup
 ## Build and test
 
 ```
-make          # netlists the xschem cells into build/cells and draws pa_rf and pa_bias into build/layout
+make          # netlists the xschem cells, draws pa_rf and pa_bias, builds the model into build/model
 make test     # pytest, then signoff run on every configuration in signoff/
 make png      # the layout pictures committed in layout/
-make deepdrive updown mismatch crossings   # sweeps outside CI, recorded in doc/sweeps.rst
+make deepdrive updown mismatch crossings twotone   # sweeps outside CI, recorded in doc/sweeps.rst
+make datasheet-extracted datasheet-schematic datasheet-model   # the datasheet's runs, recorded there too
+make plots    # the datasheet's curves in doc/plots and its table, from those runs and make mismatch
 ```
 
 `.ci/run` installs the Python packages, runs `make` and `make test`, and prints signoff/pending. The last clean-clone run of `.ci/run` on commit c01ca5e, 2026-12-22 took 9.7 minutes on 8 cores and ended green, with SIGNOFF OPEN for pa and SIGNOFF PASS for pa_rf and pa_bias.
@@ -119,12 +144,14 @@ make deepdrive updown mismatch crossings   # sweeps outside CI, recorded in doc/
 | cells | xschem leaf cells pa_rf, pa_bias and pa_gate, and the xschemrc that points at the PDK |
 | spice | pa_driver.spice, the wiring above the cells |
 | benches | ngspice testbenches and the bench network |
+| model | the Verilog-A model and the model bench's Python (`python3 -m model`) |
+| plots | the scripts of `make plots` |
 | rfmeas | the Python measurement code that the benches' post scripts call |
 | layout | the Magic Tcl scripts of pa_rf and pa_bias, the device script they call, and their PNG pictures |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | sweeps | the configuration and script of the sweeps outside CI |
-| tests | pytest tests of the measurement code, the probes and the bench network, cases, and the layout fault patch |
-| doc | the design review table, the design notes and the sweep records |
+| tests | pytest tests of the measurement code, the model, the probes, the bench network and the plots, their cases, and the fault patches |
+| doc | the datasheet and its curves, the design review table, the design notes and the sweep records |
 
 ## Tools
 
@@ -137,4 +164,5 @@ The project needs these tools on the machine:
 - xschem 3.4 with the PDK's xschem set-up.
 - Magic 8.3, Netgen 1.5 and KLayout 0.30 with the PDK's set-ups, and a Python with the klayout module in
   `$PYTHON_EXE` for the kit's PCells.
-- Python 3 with numpy and pytest.
+- OpenVAF, which compiles the Verilog-A model for ngspice.
+- Python 3 with numpy and pytest; `make plots` installs matplotlib.
