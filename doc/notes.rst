@@ -377,3 +377,17 @@ because Q2's five ballast units hold it back. The model bench on the patched cop
 Q2's ballast drawn in parallel (five units side by side instead of in series) moved the sense ratio of rf_idle from
 about 40 to 21 to 28 at every corner, but at tt it left the quiescent power at 7.96 mW, inside the limit, so that
 fault is aimed at sense_ratio in the pa_rf configuration.
+
+The model reads IM3 too good at the slow corners (open)
+-------------------------------------------------------
+
+With two tones at 2 dBm each, the fitted model gives -25.2 dBc at tt, -26.9 at ss_cold and -27.2 at ss_hot, and the
+transistors -23.6, -23.4 and -22.5 dBc (model bench of ``make datasheet-model`` against ``make twotone``, both on
+the extracted core). At the fast corners the two agree within 0.9 dB. The model's AM-AM and AM-PM are static and
+are fitted to the settled drive steps, while the 20 MHz beat of the tones is faster than the bias loop settles, so
+the transistors expand differently along the beat. In the staircase the load power overshoots after each 1 dB step
+by 0.16 dB at -7 dBm and 0.30 dB at -3 dBm (tt) and settles with the loop. We tried a gain term that the loop takes
+back as it settles, in proportion to the change of rectified current: its fit came to 0.15 with 1.1 % rms residual,
+because the overshoot grows with compression while the rectified current grows most at low drive, so we dropped it.
+The model still meets its agreement row at P1dB drive (0.023 dB or less), and the IM3 stretch row is reported
+from the model as the specification asks, beside the transistor figures.

@@ -1857,7 +1857,7 @@ Two tones on the transistors
 
 The model bench takes IM3 from the fitted model alone. This run drives the transistors with the same two tones (2.43 and 2.45 GHz, each at the power available named in the run) at every corner, and the last table reads IM3 where the weaker tone reaches 2 dBm, between the two runs around it.
 
-``make twotone`` ran ``signoff sim sweeps/pa_sweeps.toml twotone --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at ptone=-16,-14.5,-13,-11.5 -j 3 --out build/sweeps/twotone`` on commit 2f5e95e, starting 2026-12-22 21:17 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 5.1 minutes and signoff exited with 0.
+``make twotone`` ran ``signoff sim sweeps/pa_sweeps.toml twotone --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at ptone=-17.5,-16,-14.5,-13,-11.5 -j 3 --out build/sweeps/twotone`` on commit 3bc62d7, starting 2026-12-22 21:23 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 5.9 minutes and signoff exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -1868,12 +1868,12 @@ The model bench takes IM3 from the fitted model alone. This run drives the trans
      - im3_dbc
      - Result
    * - ff_cold_ptone_-11.5
-     - 0.8
+     - 0.7
      - 6.445
      - -42.42
      - ran
    * - ff_cold_ptone_-13.0
-     - 0.8
+     - 0.7
      - 5.139
      - -27.59
      - ran
@@ -1887,45 +1887,60 @@ The model bench takes IM3 from the fitted model alone. This run drives the trans
      - 2.02
      - -24.59
      - ran
-   * - ff_hot_ptone_-11.5
+   * - ff_cold_ptone_-17.5
      - 0.7
+     - 0.4563
+     - -24.26
+     - ran
+   * - ff_hot_ptone_-11.5
+     - 0.6
      - 5.511
      - -29.54
      - ran
    * - ff_hot_ptone_-13.0
-     - 0.8
+     - 0.6
      - 4.262
      - -25.48
      - ran
    * - ff_hot_ptone_-14.5
-     - 0.7
+     - 0.6
      - 2.731
      - -24.44
      - ran
    * - ff_hot_ptone_-16.0
-     - 0.7
+     - 0.6
      - 1.151
      - -24.11
      - ran
+   * - ff_hot_ptone_-17.5
+     - 0.6
+     - -0.4308
+     - -24.22
+     - ran
    * - ss_cold_ptone_-11.5
-     - 0.9
+     - 0.7
      - 4.208
      - -34.04
      - ran
    * - ss_cold_ptone_-13.0
-     - 0.8
+     - 0.7
      - 3.291
      - -26.24
      - ran
    * - ss_cold_ptone_-14.5
-     - 0.6
+     - 0.7
      - 1.963
      - -23.34
      - ran
    * - ss_cold_ptone_-16.0
-     - 0.7
+     - 0.6
      - 0.4103
      - -22.74
+     - ran
+   * - ss_cold_ptone_-17.5
+     - 0.7
+     - -1.251
+     - -22.85
      - ran
    * - ss_hot_ptone_-11.5
      - 0.7
@@ -1938,14 +1953,19 @@ The model bench takes IM3 from the fitted model alone. This run drives the trans
      - -21.99
      - ran
    * - ss_hot_ptone_-14.5
-     - 0.7
+     - 0.6
      - 0.3346
      - -21.29
      - ran
    * - ss_hot_ptone_-16.0
-     - 0.7
+     - 0.6
      - -1.272
      - -21.33
+     - ran
+   * - ss_hot_ptone_-17.5
+     - 0.6
+     - -2.935
+     - -21.67
      - ran
    * - tt_ptone_-11.5
      - 0.7
@@ -1958,14 +1978,19 @@ The model bench takes IM3 from the fitted model alone. This run drives the trans
      - -25.45
      - ran
    * - tt_ptone_-14.5
-     - 0.6
+     - 0.7
      - 2.391
      - -23.73
      - ran
    * - tt_ptone_-16.0
-     - 0.6
+     - 0.7
      - 0.8376
      - -23.18
+     - ran
+   * - tt_ptone_-17.5
+     - 0.7
+     - -0.799
+     - -23.43
      - ran
 
 IM3 at 2 dBm a tone, interpolated in tone power:
@@ -1976,7 +2001,7 @@ IM3 at 2 dBm a tone, interpolated in tone power:
    * - Corner
      - im3_dbc
    * - ff_cold
-     - not bracketed by the runs that gave figures (4)
+     - -24.59
    * - ff_hot
      - -24.29
    * - ss_cold

@@ -66,7 +66,7 @@ signoff/pending.
 | Bias loop gain, broken at q (loop_gain, own row) | at most 0.8 | 0.20 ff_hot | 0.17 | 0.20 ff_hot | met |
 | Q1 idle current over 2.25 to 2.75 V (idle_supply, own row) | at most 10 % | 4.2 % ss_cold | 3.8 % | 4.2 % ss_cold | met |
 | Model against transistors, output power at P1dB drive (model_error) | at most 0.5 dB | | 0.014 dB | 0.023 dB ss_cold | met |
-| Two-tone IM3 at 2 dBm a tone, from the model (im3, stretch) | at most -25 dBc | | -25.2 dBc | -23.7 dBc ff_cold | missed at ff_cold and ff_hot, stretch |
+| Two-tone IM3 at 2 dBm a tone, from the model (im3, stretch) | at most -25 dBc | | -25.2 dBc | -23.7 dBc ff_cold | missed at ff_cold and ff_hot, stretch; the transistors give -22.5 to -24.6 dBc (`make twotone`) |
 
 The drawn core's own configurations, signoff/pa_rf.toml and signoff/pa_bias.toml, end in SIGNOFF PASS: zero DRC
 errors, an LVS match, Q1's idle current over Q2's within 36 to 44 and pa_bias's idle current within 10 % of its

@@ -121,8 +121,10 @@ The model bench fits these parameters at each corner from the transistors (extra
 run folder as model_params.spice, and compares the model with the transistors at the transistors' P1dB drive. In
 the run of `make datasheet-model` (doc/sweeps.rst) the difference was 0.023 dB or less at every corner, the bias
 loop's time constant came out at 12 to 17 ns, and the model's two-tone IM3 at 2 dBm a tone was -27.2 dBc (ss_hot)
-to -23.7 dBc (ff_cold), which misses the -25 dBc stretch row at the fast corners. The model column of the results
-table gives the fitted model's own gain, P1dB, PAE and supply current ratio. Its AM-AM and AM-PM are static, so the
+to -23.7 dBc (ff_cold), which misses the -25 dBc stretch row at the fast corners. The transistors (extracted core) with the same two tones give -22.5 dBc
+(ss_hot) to -24.6 dBc (ff_cold) at 2 dBm a tone (`make twotone`, doc/sweeps.rst), so they miss the stretch row at
+every corner, and the model reads IM3 up to 4.7 dB better than the transistors at the slow corners. The model
+column of the results table gives the fitted model's own gain, P1dB, PAE and supply current ratio. Its AM-AM and AM-PM are static, so the
 memory of the bias loop (an output overshoot of about 0.3 dB that settles within about 30 ns after a 1 dB step near
 compression, seen in the model bench's transistor runs at tt) shows only in the supply current.
 
@@ -131,7 +133,9 @@ compression, seen in the model bench's transistor runs at tt) shows only in the 
 - K and mu on the extracted core: K is -0.36 (ff_cold) to -0.25 (ss_hot) near 5 to 7 GHz and below 1 from about
   1.7 GHz, mu 0.88 to 0.92, where the schematic gives K 1.46 or more. Four recorded attempts at damping (design
   notes) reach K above 1 only for about 1.5 dB of gain, which ss_hot does not have.
-- IM3 from the model at the fast corners (stretch row): -23.7 and -24.7 dBc against -25 dBc.
+- Two-tone IM3 at 2 dBm a tone (stretch row, from the model): -23.7 and -24.7 dBc at the fast corners against
+  -25 dBc. The transistors miss it at every corner (-22.5 to -24.6 dBc), and the model's static AM-AM and AM-PM read
+  it 1.6 to 4.7 dB too good at tt and the slow corners (design notes).
 - The aims beyond the limits that the design notes keep open: 15 dB of gain on the schematic, Q1 above 0.3 V at
   P1dB, 10 dBm at the slow corners.
 - Quiescent power over 300 mismatch samples at tt: 5 samples lie above 8 mW (highest 8.155 mW, `make mismatch`);
