@@ -46,7 +46,8 @@ or delivered into the 50 ohm load.
 
 The limits are the specification's. The sign-off (`signoff run signoff/pa.toml`) judges each row at its own
 corners; the runs below hold every row at every corner. Rows K and mu miss on the extracted core and stand on the
-pending list (see Open items).
+pending list (see Open items). Note that the quiescent power, bounded at the typical corner, reaches 8.8 mW at
+ff_hot, where the supply is 2.75 V.
 
 <!-- results by corner: written by plots/table.py from the runs it names; do not edit by hand -->
 Each value is the worst at that corner over its samples and supply points. The extracted netlists are pa_rf and pa_bias extracted by Magic (capacitance only) with pa_gate as schematic, and the schematic netlists are the three xschem cells. The runs hold every row at every corner, so a value marked * lies outside the row's own corners and is not judged against its limit.
@@ -118,15 +119,16 @@ at rfin, taken from the input and its quadrature at f0:
 - a first-order enable from pd with a stated time constant (60 ns), not fitted.
 
 The model bench fits these parameters at each corner from the transistors (extracted core), writes the card to its
-run folder as model_params.spice, and compares the model with the transistors at the transistors' P1dB drive. In
-the run of `make datasheet-model` (doc/sweeps.rst) the difference was 0.023 dB or less at every corner, the bias
-loop's time constant came out at 12 to 17 ns, and the model's two-tone IM3 at 2 dBm a tone was -27.2 dBc (ss_hot)
-to -23.7 dBc (ff_cold), which misses the -25 dBc stretch row at the fast corners. The transistors (extracted core) with the same two tones give -22.5 dBc
-(ss_hot) to -24.6 dBc (ff_cold) at 2 dBm a tone (`make twotone`, doc/sweeps.rst), so they miss the stretch row at
-every corner, and the model reads IM3 up to 4.7 dB better than the transistors at the slow corners. The model
-column of the results table gives the fitted model's own gain, P1dB, PAE and supply current ratio. Its AM-AM and AM-PM are static, so the
-memory of the bias loop (an output overshoot of about 0.3 dB that settles within about 30 ns after a 1 dB step near
-compression, seen in the model bench's transistor runs at tt) shows only in the supply current.
+run folder as model_params.spice, and compares the model with the transistors at the transistors' P1dB drive. In the
+run of `make datasheet-model` (doc/sweeps.rst) the difference was 0.023 dB or less at every corner, the bias loop's
+time constant came out at 12 to 17 ns, and the model's two-tone IM3 at 2 dBm a tone was -27.2 dBc (ss_hot) to -23.7
+dBc (ff_cold), which misses the -25 dBc stretch row at the fast corners. The transistors (extracted core) with the
+same two tones give -22.5 dBc (ss_hot) to -24.6 dBc (ff_cold) at 2 dBm a tone (`make twotone`, doc/sweeps.rst), so
+they miss the stretch row at every corner, and the model reads IM3 up to 4.7 dB better than the transistors at the
+slow corners. The model column of the results table gives the fitted model's own gain, P1dB, PAE and supply current
+ratio. Its AM-AM and AM-PM are static, so the memory of the bias loop (an output overshoot of about 0.3 dB that
+settles within about 30 ns after a 1 dB step near compression, seen in the model bench's transistor runs at tt)
+shows only in the supply current.
 
 ## Open items
 
