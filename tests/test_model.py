@@ -1,4 +1,5 @@
 import math
+import os
 import subprocess
 
 import numpy as np
@@ -49,7 +50,7 @@ wrdata drive.dat vin iin iout ipin
 .end
 """)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env={"PATH": "/usr/bin:/bin:/usr/local/bin", "SPICE_USERINIT_DIR": str(folder)})
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
     assert done.returncode == 0 and "rror" not in done.stdout, done.stdout + done.stderr
     table = read_wrdata(folder / "drive.dat", ["vin", "iin", "iout", "ipin"])
     t = table.scale
@@ -103,7 +104,7 @@ meas tran iout avg i(vout) from=500n to=600n
 .end
 """)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env={"PATH": "/usr/bin:/bin:/usr/local/bin", "SPICE_USERINIT_DIR": str(tmp_path)})
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
     line = next(line for line in done.stdout.splitlines() if line.strip().startswith("iout"))
     assert abs(float(line.split("=")[1].split()[0])) < 1e-6
 
