@@ -164,7 +164,7 @@ def read_ports(path):
 
 def bias_transient(drive):
     """Samples of the supply current after each drive step: (time since the step, current, settled current of the
-    step, rectified current before and after the step)."""
+    step, settled current of the step before)."""
     t = drive.table.scale
     icc = drive.table["icc"]
     samples = []

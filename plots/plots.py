@@ -14,10 +14,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "sweeps")]
 
 import sweep  # noqa: E402
-from rfmeas import (MeasureError, added_efficiency, bounded_k, compression_point, cycle_mean, dbm,  # noqa: E402
-                    delivered_power, fundamental, load_power, mu_factor, read_wrdata, settled_window,
-                    stability_minima)
-from rfmeas.__main__ import BAND, S_COLUMNS, WIDE_BAND, drive_steps, s_parameters  # noqa: E402
+from rfmeas import (MeasureError, added_efficiency, bounded_k, compression_point, dbm, mu_factor,  # noqa: E402
+                    read_wrdata, stability_minima)
+from rfmeas.__main__ import (BAND, S_COLUMNS, WIDE_BAND, drive_point, drive_steps, s_parameters,  # noqa: E402
+                             supply_power)
 
 CORNERS = sweep.CORNERS.split(",")
 EXTRACTED = "pa_rf extracted, pa_bias extracted, pa_gate schematic"
@@ -97,26 +97,19 @@ def drive_sweep(folder):
     table = read_wrdata(path, ["env", "vsrc", "isrc", "vload", "icc", "iref", "vsup"])
     t = table.scale
     steps, settled = drive_steps(t, table["env"], table["icc"])
-    supply = table["vsup"] * (table["icc"] + table["iref"])
+    supply = supply_power(table)
 
     # per drive step over its settled window, as rfmeas p1db measures it
     available, output, efficiency, current, load = [], [], [], [], []
     for step, icc in zip(steps, settled):
         if not step.rf:
             continue
-        start, end = settled_window(step)
-        tone = fundamental(t, table["vload"], start, end)
-        pout = load_power(tone)
-        pin = delivered_power(fundamental(t, table["vsrc"], start, end), fundamental(t, table["isrc"], start, end))
-        pdc = cycle_mean(t, supply, start, end)
-        if not (pout > 0 and pin > 0 and pdc > 0):
-            raise MeasureError(f"{path}: {step.describe()}: output {pout:.4g} W, input {pin:.4g} W and DC "
-                               f"{pdc:.4g} W must all be positive")
+        point = drive_point(t, table, supply, step)
         available.append(step.available_dbm)
-        output.append(dbm(pout))
-        efficiency.append(100 * added_efficiency(pout, pin, pdc))
+        output.append(dbm(point.pout_w))
+        efficiency.append(100 * added_efficiency(point.pout_w, point.pin_w, point.pdc_w))
         current.append(1e3 * icc)
-        load.append(tone)
+        load.append(point.load)
 
     # The generator's phase is fixed to absolute time in every step, so the load tone's phase against the
     # lowest step is the AM-PM conversion.
@@ -250,30 +243,28 @@ def gain_pae_plot(sweeps, run, path):
     finish(figure, run, "Gain and PAE against output power, dots at P1dB", path)
 
 
-def current_plot(sweeps, run, path):
+def marked_plot(sweeps, values, ylabel, legend, title, run, path):
+    """One curve a corner against output power, with a dot at P1dB."""
     figure, (axis,) = new_figure()
     for corner, curve in sweeps.items():
-        axis.plot(curve.output_dbm, curve.icc_ma, color=COLORS[corner], label=corner)
-        axis.plot(curve.op1db_dbm, np.interp(curve.op1db_dbm, curve.output_dbm, curve.icc_ma), "o",
+        axis.plot(curve.output_dbm, values(curve), color=COLORS[corner], label=corner)
+        axis.plot(curve.op1db_dbm, np.interp(curve.op1db_dbm, curve.output_dbm, values(curve)), "o",
                   color=COLORS[corner], markersize=4)
     axis.set_xlabel("Output power (dBm)")
-    axis.set_ylabel("Supply current icc (mA)")
+    axis.set_ylabel(ylabel)
     axis.grid(alpha=0.3)
-    corner_legend(axis, loc="upper left", ncols=1)
-    finish(figure, run, "Settled supply current against output power, dots at P1dB", path)
+    corner_legend(axis, loc=legend, ncols=1)
+    finish(figure, run, title, path)
+
+
+def current_plot(sweeps, run, path):
+    marked_plot(sweeps, lambda curve: curve.icc_ma, "Supply current icc (mA)", "upper left",
+                "Settled supply current against output power, dots at P1dB", run, path)
 
 
 def am_pm_plot(sweeps, run, path):
-    figure, (axis,) = new_figure()
-    for corner, curve in sweeps.items():
-        axis.plot(curve.output_dbm, curve.phase_deg, color=COLORS[corner], label=corner)
-        axis.plot(curve.op1db_dbm, np.interp(curve.op1db_dbm, curve.output_dbm, curve.phase_deg), "o",
-                  color=COLORS[corner], markersize=4)
-    axis.set_xlabel("Output power (dBm)")
-    axis.set_ylabel("Phase of the output tone (deg)")
-    axis.grid(alpha=0.3)
-    corner_legend(axis, loc="best", ncols=1)
-    finish(figure, run, "AM-PM against the -25 dBm step, dots at P1dB", path)
+    marked_plot(sweeps, lambda curve: curve.phase_deg, "Phase of the output tone (deg)", "best",
+                "AM-PM against the -25 dBm step, dots at P1dB", run, path)
 
 
 def stability_plot(curves, run, path):

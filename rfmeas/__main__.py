@@ -2,6 +2,7 @@ import math
 import os
 import sys
 from contextlib import contextmanager
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -208,6 +209,37 @@ def drive_steps(t, env, icc):
     return steps, [check_settled(t, icc, step) for step in steps]
 
 
+@dataclass
+class DrivePoint:
+    load: complex           # load fundamental over the step's settled window
+    pin_w: float            # delivered at the source terminal
+    pdc_w: float            # from the supply, iref included
+
+    @property
+    def pout_w(self):
+        return load_power(self.load)
+
+
+def supply_power(table):
+    return table["vsup"] * table["icc"] + table["vsup"] * table["iref"]
+
+
+def drive_point(t, table, supply, step):
+    """One RF drive step of p1db.dat over its settled window, with supply from supply_power."""
+    start, end = settled_window(step)
+    load = fundamental(t, table["vload"], start, end)
+    if not load_power(load) > 0:
+        raise MeasureError(f"{step.describe()}: no output power at the load")
+    pin = delivered_power(fundamental(t, table["vsrc"], start, end), fundamental(t, table["isrc"], start, end))
+    if not 0 < pin <= 1.01 * step.available_w:
+        raise MeasureError(f"{step.describe()}: power delivered at the source terminal is {dbm(pin) if pin > 0 else pin:.4g}"
+                           f"{' dBm' if pin > 0 else ' W'}, outside 0 to the available power; check the sign of isrc")
+    pdc = cycle_mean(t, supply, start, end)
+    if not pdc > 0:
+        raise MeasureError(f"{step.describe()}: DC supply power is {pdc:.4g} W; icc and iref must be positive")
+    return DrivePoint(load, pin, pdc)
+
+
 def p1db(folder):
     path = folder / "p1db.dat"
     table = read_wrdata(path, ["env", "vsrc", "isrc", "vload", "icc", "iref", "vsup", "vgs_m1", "vds_m1"])
@@ -229,21 +261,11 @@ def p1db(folder):
                                f"({first:.4g} A) by more than {100 * MATCH_TOLERANCE:g} %")
 
         # per drive step over its settled window
-        supply = table["vsup"] * table["icc"] + table["vsup"] * table["iref"]
-        output_dbm, efficiency, current = [], [], []
-        for step, icc in drive:
-            start, end = settled_window(step)
-            pout = load_power(fundamental(t, table["vload"], start, end))
-            pin = delivered_power(fundamental(t, table["vsrc"], start, end), fundamental(t, table["isrc"], start, end))
-            if not 0 < pin <= 1.01 * step.available_w:
-                raise MeasureError(f"{step.describe()}: power delivered at the source terminal is {dbm(pin) if pin > 0 else pin:.4g}"
-                                   f"{' dBm' if pin > 0 else ' W'}, outside 0 to the available power; check the sign of isrc")
-            pdc = cycle_mean(t, supply, start, end)
-            if not pdc > 0:
-                raise MeasureError(f"{step.describe()}: DC supply power is {pdc:.4g} W; icc and iref must be positive")
-            output_dbm.append(dbm(pout))
-            efficiency.append(added_efficiency(pout, pin, pdc))
-            current.append(icc)
+        supply = supply_power(table)
+        points = [drive_point(t, table, supply, step) for step, _ in drive]
+        output_dbm = [dbm(point.pout_w) for point in points]
+        efficiency = [added_efficiency(point.pout_w, point.pin_w, point.pdc_w) for point in points]
+        current = [icc for _, icc in drive]
 
         point = compression_point([step.available_dbm for step, _ in drive], output_dbm)
         step = next(step for step, _ in drive if step.available_dbm >= point.input_dbm - 1e-9)
