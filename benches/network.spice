@@ -9,7 +9,9 @@
 .param lchoke=3.54n         ; shunt arm of the output L-section, with the drain capacitance
 .param rchoke=0.2           ; DC resistance of the choke
 .param cblock=1.559p        ; series arm, so the drain sees about 85 ohm
-.param lground=0.15n        ; ground return of the vss pin
+.param lground=0.15n        ; each of the three bond wires of the vss pin
+.param rground=0.05         ; series resistance of each vss bond wire
+.param kground=0.4          ; coupling of neighbouring vss bond wires
 .param lsupply=0.15n        ; bond wire of the vdd pin
 .param irefdc=50u
 .param supplystart=1        ; share of vdd at time zero; 0 powers the board supply up over 20 ns
@@ -40,6 +42,17 @@ cblock rfout blockesr {cblock}
 rcblock blockesr load {1/(qcap*omega0*cblock)}
 rload load 0 {rload}
 
-* GROUND RETURN AND POWER-DOWN DRIVE
-lground vss 0 {lground}
+* GROUND RETURN
+* vss leaves on three pads side by side. Their bond wires couple, so the three give about half of one wire's
+* inductance, not a third.
+lground1 vss ground1 {lground}
+lground2 vss ground2 {lground}
+lground3 vss ground3 {lground}
+rground1 ground1 0 {rground}
+rground2 ground2 0 {rground}
+rground3 ground3 0 {rground}
+kground12 lground1 lground2 {kground}
+kground23 lground2 lground3 {kground}
+
+* POWER-DOWN DRIVE
 rpd pddrive pd 1k

@@ -6,7 +6,7 @@ import pytest
 
 NETWORK = Path(__file__).resolve().parent.parent / "benches" / "network.spice"
 F0 = 2.44e9
-PACKAGE = {"lground", "lsupply"}  # bond wires, lossless
+PACKAGE = {"lground1", "lground2", "lground3", "lsupply"}  # bond wires
 
 
 def network_lines():
