@@ -8,7 +8,7 @@ the RF drive grows, so the driver idles at about 2.3 mA in Q1 and draws more onl
 replica Qd2 runs at twice Q1's current density, so part of Q1's idle current is proportional to absolute temperature
 and holds the gain at the hot corners. The cascode gate divider is referred to an hv nmos diode. The matching
 networks, the output choke and the package are lumped elements of the testbench, each with a stated Q: the drain
-sees about 85 ohm through a high-pass L-section, and both the vdd and the vss pin have a 0.15 nH bond wire.
+sees about 85 ohm through a high-pass L-section, the vdd pin has a 0.15 nH bond wire and vss leaves on three coupled bond wires.
 
 ```
               vdd                                        vdd
@@ -133,7 +133,7 @@ make plots    # the datasheet's curves in doc/plots and its table, from those ru
 | rfin | input | RF input, DC-blocked inside; the bench's input network matches it to 50 ohm |
 | rfout | output | M1's drain, fed from the board supply through the bench's choke |
 | vdd | supply | 2.25 to 2.75 V |
-| vss | ground | returns to the board through 0.15 nH in every bench |
+| vss | ground | three pads, each bonded to the board with 0.15 nH and 0.05 ohm; neighbouring wires couple with k = 0.4 in every bench |
 | iref | input | 50 uA reference current, sunk into the pin from a source on vdd |
 | pd | input | power-down, active high, 0 to vdd |
 

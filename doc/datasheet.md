@@ -23,15 +23,15 @@ at every corner for system simulation.
 | rfin | input | RF input, DC-blocked inside. Matched to 50 ohm by a 9.2 nH series inductor on the board |
 | rfout | output | Drain of M1. Fed from the supply through a 3.54 nH choke, and coupled to the load through 1.56 pF |
 | vdd | supply | 2.25 to 2.75 V. Carries RF current, because the cascode gate bypass and the decoupling return to it |
-| vss | ground | Returns to the board through the package (0.15 nH) |
+| vss | ground | Three pads side by side, each bonded to the board ground (0.15 nH and 0.05 ohm a wire, neighbouring wires coupled with k = 0.4) |
 | iref | input | 50 uA reference current, sunk into the pin from a source on vdd |
 | pd | input | Power-down, active high, 0 to vdd |
 
 ## Conditions
 
 Every figure below is taken with the board network of the testbenches: a 50 ohm source and load, the input and
-output networks above with inductors at Q 15 and capacitors at Q 50 at 2.44 GHz, and 0.15 nH bond wires in the vdd
-and vss pins. The stability factors are taken with lossless networks. Power is the power available from the source
+output networks above with inductors at Q 15 and capacitors at Q 50 at 2.44 GHz, a 0.15 nH bond wire in the vdd
+pin and three coupled bond wires on the vss pads. The stability factors are taken with lossless networks. Power is the power available from the source
 or delivered into the 50 ohm load.
 
 | Corner | Process | Supply | Temperature | Resistors, capacitors, HBT |
