@@ -8,10 +8,11 @@ xdut rfin rfout vdd vss iref pd pa_driver
 
 * STIMULUS
 * Every run powers the board supply up from zero, because the operating points failed to converge at ss_hot,
-* enabled or not. The corner's own run powers up in power-down and enables at 10 ns; the supply sweep powers up
-* enabled.
+* enabled or not. The corner's own run powers up in power-down and holds it until tenable, long enough for every
+* node to settle, so the enable starts from the true power-down state; the supply sweep powers up enabled.
 .param pdstart=1
-vpd pddrive 0 pwl(0 {pdstart*vdd} 10n {pdstart*vdd} 11n 0)
+.param tenable=700n
+vpd pddrive 0 pwl(0 {pdstart*vdd} {tenable} {pdstart*vdd} {tenable+1n} 0)
 vgenerator generator 0 dc 0
 
 .save v(supply) v(pd) i(vicc) i(viref) i(vchoke)
@@ -24,7 +25,7 @@ option numdgt=10
 * CORNER SUPPLY
 alterparam supplystart=0
 reset
-tran 1n 1.2u 0 1n
+tran 1n 1.9u 0 1n              ; tenable, then 1.2 us enabled
 let icc = i(vicc)
 let vsup = v(supply)
 let iq1 = i(vchoke)
@@ -32,11 +33,12 @@ let pd = v(pd)
 .endc
 
 .include probes.spice
+.include currents.spice
 
 * A vector named iref would hide the node that the probes read, so it is formed after them.
 .control
 let iref = i(viref)
-wrdata idle.dat icc iref vsup iq1 pd $probes
+wrdata idle.dat icc iref vsup iq1 pd $probes $currents
 
 * SUPPLY SWEEP
 alterparam pdstart=0

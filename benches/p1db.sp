@@ -27,6 +27,15 @@ brf generator 0 v = v(envelope)*sin(2*pi*f0*time)
 
 .save v(envelope) v(source) i(visrc) v(load) v(supply) i(vicc) i(viref)
 
+* Q2 AGAINST IA
+* Ia is what the pmos mirror feeds into q: Q2's collector, Q3d's five units (collector and base, which R4 carries
+* as their emitter current) and Q3's base. Q3d's units are renumbered after extraction, so R4's current is read from
+* an observer, a copy of R4 driven from e3d against vss. It leaves out only Q3d's substrate current and the charge
+* of q's capacitance, which averages out over a settled step (0.03 % in a bench of one device).
+eor4 or4 0 xdut.xbias.e3d vss 1
+xor4 or4 0 0 rppd w=0.5u l=4u b=0
+.save @q.xdut.xrf.xq2.qnpn13g2[ic] @q.xdut.xbias.xq3.qnpn13g2[ib] i(eor4)
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -160,6 +169,8 @@ let isrc = i(visrc)
 let vload = v(load)
 let icc = i(vicc)
 let vsup = v(supply)
+let iq2 = @q.xdut.xrf.xq2.qnpn13g2[ic]
+let ia = iq2 - i(eor4) + @q.xdut.xbias.xq3.qnpn13g2[ib]
 .endc
 
 .include probes.spice
@@ -167,6 +178,6 @@ let vsup = v(supply)
 * A vector named iref would hide the node that the probes read, so it is formed after them.
 .control
 let iref = i(viref)
-wrdata p1db.dat env vsrc isrc vload icc iref vsup $probes
+wrdata p1db.dat env vsrc isrc vload icc iref vsup iq2 ia $probes
 .endc
 .end

@@ -9,8 +9,8 @@ import numpy as np
 
 from .compression import added_efficiency, compression_point, dbm, delivered_power, load_power
 from .stability import K_CEILING, gain_at, stability_minima
-from .waveform import (F0, check_settled, check_tone_settled, crossings, cycle_mean, extreme_over, find_steps,
-                       fundamental, mean_over, peak_column, settle_time, settled_window)
+from .waveform import (F0, check_settled, check_tone_settled, crossings, cycle_mean, cycle_means, extreme_over,
+                       find_steps, fundamental, mean_over, peak_column, settle_time, settled_window)
 from .wrdata import MeasureError, read_figures, read_wrdata
 
 # Files read from $SIGNOFF_DIR, each a wrdata file (wr_singlescale, wr_vecnames) unless noted
@@ -28,6 +28,11 @@ MATCH_TOLERANCE = 0.02
 IREF = 50e-6                # the bench's reference current
 IREF_TOLERANCE = 0.1
 STEP_TOLERANCE = 0.5e-9
+SENSE_CEILING = 1.01        # Q2 over Ia; Q2 takes only part of what feeds q, so more means a wrong ia
+PD_HOLD = 600e-9            # least time with pd high before the idle bench's enable
+PD_DRIFT = 0.01             # V between the last two power-down windows
+CONDUCTING = 1e-6           # collector current of an npn13G2 that counts as on
+Q1_SUM_TOLERANCE = 0.03     # emitter against collector currents, within 1/beta
 BAND = (0.5e9, 10e9)
 WIDE_BAND = (0.05e9, 20e9)
 
@@ -141,6 +146,7 @@ def idle(folder):
             # Settled idle only: with pd high the follower's collector floats up to vdd at zero current.
             device, vce = peak_column(t, columns, start, end)
             lines += [figure("vce_max_idle_v", vce), f"vce_max_idle_device: {device}"]
+        lines += enable_stress(table, start, end)
 
     supply_path = folder / "idle_supply.dat"
     supply = read_figures(supply_path, ["iq1_2p25", "iq1_2p5", "iq1_2p75"])
@@ -151,6 +157,61 @@ def idle(folder):
                                f"positive; the bias did not start or iq1 has the wrong sign")
     lines.append(figure("iq1_spread_pct", 100 * (max(values) - min(values)) / supply["iq1_2p5"]))
     return lines
+
+
+def enable_stress(table, start, end):
+    """Each npn13G2's Vce settled in power-down, and the highest of one that conducts from the enable on."""
+    t = table.scale
+    vce = device_columns(table, "vce_")
+    current = device_columns(table, "ic_")
+    if not vce:
+        raise MeasureError("no column named vce_*")
+    missing = sorted(set(vce) - set(current))
+    if missing:
+        raise MeasureError(f"no collector current for {' '.join(missing)} (columns ic_*)")
+
+    # the currents checked against Q1's, as the choke measures it
+    q1 = [current[name] for name in current if name.startswith("q1")]
+    if not q1:
+        raise MeasureError("no column named ic_q1*")
+    units = mean_over(t, sum(q1), start, end)
+    whole = mean_over(t, table["iq1"], start, end)
+    if not abs(units - whole) <= Q1_SUM_TOLERANCE * abs(whole):
+        raise MeasureError(f"Q1's units add up to {1e3 * units:.4g} mA where iq1 gives {1e3 * whole:.4g} mA; check "
+                           f"the columns ic_q1* and their sign")
+
+    # one enable after a settled power-down
+    pd = table["pd"]
+    high = float(np.max(pd))
+    falls = crossings(t, pd, high / 2, rising=False)
+    rises = crossings(t, pd, high / 2, rising=True)
+    if len(falls) != 1 or len(rises) or pd[0] < high / 2:
+        raise MeasureError(f"pd must start high and fall once; it rises {len(rises)} and falls {len(falls)} time(s)")
+    fall = falls[0]
+    if fall - t[0] < PD_HOLD:
+        raise MeasureError(f"pd is high for {1e9 * (fall - t[0]):.1f} ns before the enable, less than "
+                           f"{1e9 * PD_HOLD:g} ns")
+    last = fall - PD_EDGE_GUARD
+    standby = {}
+    for name, v in vce.items():
+        standby[name] = mean_over(t, v, last - PD_WINDOW, last)
+        drift = standby[name] - mean_over(t, v, last - 2 * PD_WINDOW, last - PD_WINDOW)
+        if not abs(drift) < PD_DRIFT:
+            raise MeasureError(f"power-down has not settled: Vce of {name} moved {1e3 * drift:.1f} mV between its last "
+                               f"two {1e9 * PD_WINDOW:g} ns windows (limit {1e3 * PD_DRIFT:g} mV)")
+    highest = max(standby, key=standby.get)
+
+    # conducting devices from the enable edge to the end of the run
+    after = t >= last
+    stress = {name: v[after & (current[name] > CONDUCTING)] for name, v in vce.items()}
+    stress = {name: float(np.max(v)) for name, v in stress.items() if len(v)}
+    if not stress:
+        raise MeasureError(f"no npn13G2 carries more than {1e6 * CONDUCTING:g} uA after the enable; check the sign "
+                           f"of the columns ic_*")
+    worst = max(stress, key=stress.get)
+    return [f"vce_pd: {', '.join(f'{name} {value:.4f} V' for name, value in standby.items())}",
+            figure("vce_pd_max_v", standby[highest]), f"vce_pd_max_device: {highest}",
+            figure("vce_enable_max_v", stress[worst]), f"vce_enable_max_device: {worst}"]
 
 
 def settle(folder):
@@ -242,7 +303,8 @@ def drive_point(t, table, supply, step):
 
 def p1db(folder):
     path = folder / "p1db.dat"
-    table = read_wrdata(path, ["env", "vsrc", "isrc", "vload", "icc", "iref", "vsup", "vgs_m1", "vds_m1"])
+    table = read_wrdata(path, ["env", "vsrc", "isrc", "vload", "icc", "iref", "vsup", "iq2", "ia", "vgs_m1",
+                               "vds_m1"])
     t = table.scale
     with about(path):
         steps, settled = drive_steps(t, table["env"], table["icc"])
@@ -287,13 +349,42 @@ def p1db(folder):
         drain = {unit: table["vds_m1"] + vce for unit, vce in q1.items()}
         _, drain_peak = peak_column(t, drain, step.start, step.end)
 
+        # Q2 against Ia at the step of P1dB drive
+        if "q2" not in vce:
+            raise MeasureError("no column named vce_q2")
+        sense = sense_ratio(t, table["iq2"], table["ia"], step)
+        q2_least = extreme_over(t, vce["q2"], step.start, step.end, lowest=True)
+
+        # return to idle after the last RF step
+        final = steps[-1]
+        start, end = settled_window(final)
+        recover, _ = settle_time(t, table["icc"], final.start, final.end, end - start, MATCH_TOLERANCE)
+
     return [figure("op1db_dbm", point.output_dbm), figure("ip1db_dbm", point.input_dbm),
             figure("pae_pct", 100 * point.interpolate(efficiency)),
             figure("icc_ratio", point.interpolate(current) / first),
             figure("vce_peak_v", vce_peak), f"vce_peak_device: {vce_device}",
             figure("vds_peak_v", vds_peak), f"vds_peak_device: {vds_device}",
             figure("q1_vce_min_v", q1_least), figure("m1_vgs_swing_v", vgs_swing),
-            figure("drain_peak_v", drain_peak)]
+            figure("drain_peak_v", drain_peak), figure("q2_ia_ratio", sense), figure("q2_vce_min_v", q2_least),
+            figure("recover_ns", 1e9 * recover)]
+
+
+def sense_ratio(t, iq2, ia, step):
+    """Q2's collector current over Ia, the largest of the cycle means over the step's settled window."""
+    start, end = settled_window(step)
+    sensed = cycle_means(t, iq2, start, end)
+    fed = cycle_means(t, ia, start, end)
+    if not np.all(sensed > 0):
+        raise MeasureError(f"{step.describe()}: Q2's current averages {1e6 * sensed.min():.4g} uA over a cycle; "
+                           f"check the sign of iq2")
+    if not np.all(fed > 0):
+        raise MeasureError(f"{step.describe()}: Ia averages {1e6 * fed.min():.4g} uA over a cycle; check the sign of ia")
+    ratio = sensed / fed
+    if not np.all(np.abs(ratio) <= SENSE_CEILING):
+        raise MeasureError(f"{step.describe()}: Q2 takes {np.max(np.abs(ratio)):.4g} times Ia over a cycle, more than "
+                           f"all of q's feed; check the parts of ia and the sign of iq2")
+    return float(np.max(ratio))
 
 
 def updown(folder):

@@ -46,6 +46,13 @@ def cycle_mean(t, v, start, end, f0=F0):
     return mean_over(t, v, *whole_cycles(start, end, f0))
 
 
+def cycle_means(t, v, start, end, f0=F0):
+    """The mean of each whole RF cycle in the window, the last cycle ending at its end."""
+    start, end = whole_cycles(start, end, f0)
+    bounds = np.linspace(start, end, round((end - start) * f0) + 1)
+    return np.array([mean_over(t, v, first, last) for first, last in zip(bounds[:-1], bounds[1:])])
+
+
 def fundamental(t, v, start, end, f0=F0):
     start, end = whole_cycles(start, end, f0)
     times, values = _segment(t, v, start, end)

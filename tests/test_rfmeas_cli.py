@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from rfmeas_synthetic import W0, env_for_dbm, run_cli, time_grid, write_figures, write_wrdata
+from rfmeas_synthetic import F0, W0, env_for_dbm, run_cli, time_grid, write_figures, write_wrdata
 
 VSUP = 2.5
 IREF = 50e-6
@@ -30,7 +30,15 @@ DRIVE = [(-25, 18.0, 2.7e-3, 0.02), (-15, 18.3, 3.5e-3, 0.06), (-8, 17.5, 8e-3, 
 STEP = 60e-9
 
 
-def p1db_columns(drive=DRIVE, final_icc=2.62e-3, slow=None, reverse=False):
+def sense_ratio(t, index, falling):
+    # Q2 over Ia for each step; at the -6 dBm step (P1dB drive) it ramps between 0.6 and 0.7 over the settled window
+    ratio = np.array([0.3, 0.35, 0.4, 0.5, 0.55, 0.6, 0.9, 0.3])[index]
+    window = 48 / F0
+    ramp = np.clip((t - (6 * STEP - window)) / window, 0, 1)
+    return np.where(index == 5, 0.7 - 0.1 * ramp if falling else 0.6 + 0.1 * ramp, ratio)
+
+
+def p1db_columns(drive=DRIVE, final_icc=2.62e-3, slow=None, reverse=False, falling=False):
     plan = [(None, 0.0, 2.6e-3, 0.0)] + list(drive) + [(None, 0.0, final_icc, 0.0)]
     t = time_grid(len(plan) * STEP, 10e-12)
     index = np.minimum((t / STEP).astype(int), len(plan) - 1)
@@ -52,20 +60,22 @@ def p1db_columns(drive=DRIVE, final_icc=2.62e-3, slow=None, reverse=False):
     isrc = env / 200 * np.cos(W0 * t + 0.4)
     vload = np.sqrt(2 * 50 * env ** 2 / 400 * 10 ** (gain / 10)) * np.cos(W0 * t - 1.2)
     carrier = np.cos(W0 * t + math.pi)
+    ia = 150e-6 * (1 + 0.2 * np.cos(W0 * t))
     columns = {
         "time": t, "env": env, "vsrc": vsrc, "isrc": isrc, "vload": vload,
-        "icc": icc + 0.3 * icc * np.cos(2 * W0 * t), "iref": np.full_like(t, IREF), "vsup": np.full_like(t, VSUP),
-        "vce_q1a": 1.0 + 0.9 * swing * carrier, "vce_q1b": 1.0 + swing * carrier,
-        "vce_q2": np.full_like(t, 0.75), "vce_q4": np.full_like(t, 1.2),
+        "icc": icc + 0.3 * icc * (env > 0) * np.cos(2 * W0 * t), "iref": np.full_like(t, IREF),
+        "vsup": np.full_like(t, VSUP), "iq2": 150e-6 * sense_ratio(t, index, falling) * (1 + 0.5 * np.cos(W0 * t)),
+        "ia": ia, "vce_q1a": 1.0 + 0.9 * swing * carrier, "vce_q1b": 1.0 + swing * carrier,
+        "vce_q2": 0.75 + 0.5 * swing * carrier, "vce_q4": np.full_like(t, 1.2),
         "vds_m1": 1.5 + 2 * swing * carrier, "vds_mp1": np.full_like(t, 1.9),
         "vgs_m1": 0.9 + 0.1 * swing + 0.6 * swing * carrier,
     }
     return reorder(columns, reverse)
 
 
-@pytest.mark.parametrize("reverse", [False, True])
-def test_p1db(tmp_path, reverse):
-    write_wrdata(tmp_path / "p1db.dat", p1db_columns(reverse=reverse))
+@pytest.mark.parametrize("reverse, falling", [(False, False), (True, True)])
+def test_p1db(tmp_path, reverse, falling):
+    write_wrdata(tmp_path / "p1db.dat", p1db_columns(reverse=reverse, falling=falling))
     result, figures = run_cli("p1db", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["op1db_dbm"] == pytest.approx(10.3333, abs=0.005)
@@ -81,6 +91,39 @@ def test_p1db(tmp_path, reverse):
     assert figures["drain_peak_v"] == pytest.approx(3.49, abs=0.01)
     assert "vce_peak_device: q1b" in result.stdout.splitlines()
     assert "vds_peak_device: m1" in result.stdout.splitlines()
+    # the cycle at the ramp's high end: 0.7 less half a cycle of the 48 in the window
+    assert figures["q2_ia_ratio"] == pytest.approx(0.7 - 0.1 * 0.5 / 48, abs=0.001)
+    assert figures["q2_vce_min_v"] == pytest.approx(0.75 - 0.5 * 0.33, abs=0.002)
+    # 11.38 mA above the final 2.62 mA decays with 3 ns to 2 % of it: 3 ns ln(11.38 / 0.0524)
+    assert figures["recover_ns"] == pytest.approx(3 * math.log(11.38 / 0.0524), abs=0.05)
+
+
+def test_p1db_reversed_sense_current(tmp_path):
+    columns = p1db_columns()
+    columns["iq2"] = -columns["iq2"]
+    write_wrdata(tmp_path / "p1db.dat", columns)
+    result, _ = run_cli("p1db", tmp_path)
+    assert_failed(result, "-6.00 dBm available", "check the sign of iq2")
+
+
+def test_p1db_sense_above_feed(tmp_path):
+    # ia without Q2's own share
+    columns = p1db_columns()
+    columns["ia"] = columns["ia"] - columns["iq2"]
+    write_wrdata(tmp_path / "p1db.dat", columns)
+    result, _ = run_cli("p1db", tmp_path)
+    assert_failed(result, "more than all of q's feed")
+
+
+def test_p1db_late_return(tmp_path):
+    # a 1 ns excursion of 3 % late in the final no-RF step, which its 1 % settling check averages away
+    columns = p1db_columns()
+    t = columns["time"]
+    late = (t > 8 * STEP - 8e-9) & (t < 8 * STEP - 7e-9)
+    columns["icc"] = np.where(late, 1.03 * columns["icc"], columns["icc"])
+    write_wrdata(tmp_path / "p1db.dat", columns)
+    result, _ = run_cli("p1db", tmp_path)
+    assert_failed(result, "p1db.dat", "leaves the 2 % band inside its averaging window")
 
 
 def test_p1db_unsettled_step(tmp_path):
@@ -140,12 +183,13 @@ def test_p1db_garbled(tmp_path):
     assert_failed(result, str(path), "line 1001")
 
 
-def test_p1db_missing_column(tmp_path):
+@pytest.mark.parametrize("name", ["vgs_m1", "ia", "vce_q2"])
+def test_p1db_missing_column(tmp_path, name):
     columns = p1db_columns()
-    del columns["vgs_m1"]
+    del columns[name]
     write_wrdata(tmp_path / "p1db.dat", columns)
     result, _ = run_cli("p1db", tmp_path)
-    assert_failed(result, "no column named vgs_m1")
+    assert_failed(result, f"no column named {name}")
 
 
 # TONE
@@ -315,30 +359,84 @@ def test_sparam_missing_file(tmp_path):
 
 
 # IDLE
-@pytest.mark.parametrize("reverse", [False, True])
-def test_idle(tmp_path, reverse):
-    t = time_grid(300e-9, 20e-12)
-    start = 1 - np.exp(-t / 20e-9)
-    columns = {"time": t, "icc": 2.6e-3 * start, "iref": np.full_like(t, IREF), "vsup": np.full_like(t, VSUP),
-               "iq1": 2.0e-3 * start, "vce_q1a": 1.0 * start,
-               "vce_qd1": 0.8 + 1.6 * np.exp(-((t - 20e-9) / 5e-9) ** 2),
-               "vce_q4": 0.9 * start + 0.4 * np.exp(-((t - 250e-9) / 5e-9) ** 2)}
-    # The qd1 spike falls in the power-down start, before the settled window, and must not count
-    write_wrdata(tmp_path / "idle.dat", reorder(columns, reverse))
-    write_figures(tmp_path / "idle_supply.dat", {"iq1_2p25": 1.95e-3, "iq1_2p5": 2.0e-3, "iq1_2p75": 2.08e-3})
+# pd is high for 650 ns, then the bias starts with a 10 ns time constant and settles long before the idle window.
+ENABLE = 650e-9
+SUPPLY = {"iq1_2p25": 1.95e-3, "iq1_2p5": 2.0e-3, "iq1_2p75": 2.08e-3}
+
+
+def idle_columns(iref=IREF, late_follower=False, hold=ENABLE):
+    t = np.union1d(time_grid(hold + 250e-9, 50e-12), hold + np.array([0, 1e-9]))
+    pd = VSUP * np.clip((hold + 1e-9 - t) / 1e-9, 0, 1)
+    start = np.where(t > hold, 1 - np.exp(-(t - hold) / 10e-9), 0)
+    on = hold + np.array([3e-9, 12e-9])[int(late_follower)]
+    columns = {"time": t, "icc": 2.6e-3 * start + 5e-6, "iref": np.full_like(t, iref), "vsup": np.full_like(t, VSUP),
+               "iq1": 2.0e-3 * start, "pd": pd,
+               # Q1's units share the current unequally; a spike before the settled window must not count
+               "vce_q1a": 0.3 + 0.7 * start, "ic_q1a": 1.2e-3 * start,
+               "vce_q1b": 0.3 + 0.6 * start + 0.2 * np.exp(-((t - hold - 100e-9) / 5e-9) ** 2), "ic_q1b": 0.8e-3 * start,
+               # the stack conducts at once, with its Vce up at 1.2 V for 10 ns
+               "vce_qd1": np.where((t > hold) & (t < hold + 10e-9), 1.2, 1.0 - 0.2 * start),
+               "ic_qd1": 80e-6 * start,
+               # the follower falls from 2.4 V between 5 and 10 ns after the enable, and conducts from `on`
+               "vce_q4": 2.4 - 1.5 * np.clip((t - hold - 5e-9) / 5e-9, 0, 1),
+               "ic_q4": np.where(t > on, 50e-6, -2e-12)}
+    return columns
+
+
+@pytest.mark.parametrize("reverse, late_follower", [(False, False), (True, True)])
+def test_idle(tmp_path, reverse, late_follower):
+    write_wrdata(tmp_path / "idle.dat", reorder(idle_columns(late_follower=late_follower), reverse))
+    write_figures(tmp_path / "idle_supply.dat", SUPPLY)
     result, figures = run_cli("idle", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures["pq_mw"] == pytest.approx(2.5 * 2.65, rel=1e-4)
+    assert figures["pq_mw"] == pytest.approx(2.5 * 2.655, rel=1e-4)
     assert figures["iq1_ma"] == pytest.approx(2.0, rel=1e-4)
     assert figures["iq1_spread_pct"] == pytest.approx(6.5)
-    assert figures["vce_max_idle_v"] == pytest.approx(1.3, abs=0.01)
-    assert "vce_max_idle_device: q4" in result.stdout.splitlines()
+    assert figures["vce_max_idle_v"] == pytest.approx(1.0, abs=0.001)
+    assert "vce_max_idle_device: q1a" in result.stdout.splitlines()
+    assert figures["vce_pd_max_v"] == pytest.approx(2.4, abs=1e-6)
+    assert "vce_pd_max_device: q4" in result.stdout.splitlines()
+    standby = next(line for line in result.stdout.splitlines() if line.startswith("vce_pd: "))
+    assert sorted(standby[8:].split(", ")) == ["q1a 0.3000 V", "q1b 0.3000 V", "q4 2.4000 V", "qd1 1.0000 V"]
+    # the follower counts only while it conducts: at 2.4 V when it turns on early, at 0.9 V when late
+    assert figures["vce_enable_max_v"] == pytest.approx(1.2 if late_follower else 2.4, abs=1e-3)
+    assert f"vce_enable_max_device: {'qd1' if late_follower else 'q4'}" in result.stdout.splitlines()
 
 
-def idle_columns(iref=IREF):
-    t = time_grid(300e-9, 20e-12)
-    ones = np.ones_like(t)
-    return {"time": t, "icc": 2e-3 * ones, "iref": iref * ones, "vsup": VSUP * ones, "iq1": 2e-3 * ones}
+def test_idle_short_power_down(tmp_path):
+    write_wrdata(tmp_path / "idle.dat", idle_columns(hold=400e-9))
+    write_figures(tmp_path / "idle_supply.dat", SUPPLY)
+    result, _ = run_cli("idle", tmp_path)
+    assert_failed(result, "idle.dat", "pd is high for 40", "less than 600 ns")
+
+
+def test_idle_power_down_drifts(tmp_path):
+    # the follower's collector still climbs 20 mV in 50 ns when pd falls
+    columns = idle_columns()
+    t = columns["time"]
+    columns["vce_q4"] = columns["vce_q4"] + np.where(t < ENABLE, 0.4e6 * (t - ENABLE), 0)
+    write_wrdata(tmp_path / "idle.dat", columns)
+    write_figures(tmp_path / "idle_supply.dat", SUPPLY)
+    result, _ = run_cli("idle", tmp_path)
+    assert_failed(result, "power-down has not settled", "q4 moved 20.0 mV")
+
+
+def test_idle_missing_current(tmp_path):
+    columns = idle_columns()
+    del columns["ic_q4"]
+    write_wrdata(tmp_path / "idle.dat", columns)
+    write_figures(tmp_path / "idle_supply.dat", SUPPLY)
+    result, _ = run_cli("idle", tmp_path)
+    assert_failed(result, "idle.dat", "no collector current for q4")
+
+
+def test_idle_reversed_unit_current(tmp_path):
+    columns = idle_columns()
+    columns["ic_q1b"] = -columns["ic_q1b"]
+    write_wrdata(tmp_path / "idle.dat", columns)
+    write_figures(tmp_path / "idle_supply.dat", SUPPLY)
+    result, _ = run_cli("idle", tmp_path)
+    assert_failed(result, "Q1's units add up to 0.4 mA where iq1 gives 2 mA")
 
 
 def test_idle_missing_supply(tmp_path):
@@ -350,7 +448,7 @@ def test_idle_missing_supply(tmp_path):
 @pytest.mark.parametrize("iref", [-IREF, 0.5 * IREF])
 def test_idle_reference_current(tmp_path, iref):
     write_wrdata(tmp_path / "idle.dat", idle_columns(iref))
-    write_figures(tmp_path / "idle_supply.dat", {"iq1_2p25": 1.95e-3, "iq1_2p5": 2.0e-3, "iq1_2p75": 2.08e-3})
+    write_figures(tmp_path / "idle_supply.dat", SUPPLY)
     result, _ = run_cli("idle", tmp_path)
     assert_failed(result, "idle.dat", "check the sign of iref")
 
@@ -363,10 +461,7 @@ def test_idle_reversed_supply_sweep(tmp_path):
 
 
 def test_idle_garbled_supply(tmp_path):
-    t = time_grid(300e-9, 20e-12)
-    ones = np.ones_like(t)
-    write_wrdata(tmp_path / "idle.dat", {"time": t, "icc": 2e-3 * ones, "iref": IREF * ones, "vsup": VSUP * ones,
-                                         "iq1": 2e-3 * ones})
+    write_wrdata(tmp_path / "idle.dat", idle_columns())
     (tmp_path / "idle_supply.dat").write_text("iq1_2p25 = 1.9e-3\niq1_2p5 = \niq1_2p75 = 2e-3\n")
     result, _ = run_cli("idle", tmp_path)
     assert_failed(result, "idle_supply.dat, line 2")

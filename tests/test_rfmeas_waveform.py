@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rfmeas import (MeasureError, Step, check_settled, crossings, cycle_mean, find_steps, fundamental, mean_over,
-                    peak_column, read_wrdata, settle_time, settled_window, whole_cycles)
+from rfmeas import (MeasureError, Step, check_settled, crossings, cycle_mean, cycle_means, find_steps, fundamental,
+                    mean_over, peak_column, read_wrdata, settle_time, settled_window, whole_cycles)
 from rfmeas_synthetic import F0, W0, env_for_dbm, time_grid
 
 CASES = Path(__file__).parent / "cases"
@@ -32,6 +32,16 @@ def test_fundamental_of_ngspice_sine(sine_tran):
     value = fundamental(table.scale, table["vtone"], 0.0, 2e-9)
     assert abs(value) == pytest.approx(0.3, rel=1e-3)
     assert math.degrees(np.angle(value)) == pytest.approx(-60, abs=0.2)
+
+
+def test_cycle_means():
+    # 4.6 cycles fit: the last four count, each with its own level under a full-cycle ripple
+    end = 5e-9
+    start = end - 4.6 / F0
+    t = np.union1d(time_grid(6e-9, 5e-12), end - np.arange(4) / F0 - 1e-15)   # each level's first instant
+    level = np.select([t < end - 3 / F0, t < end - 2 / F0, t < end - 1 / F0], [1.0, 3.0, 2.0], 4.0)
+    means = cycle_means(t, level + 0.5 * np.sin(W0 * t), start, end)
+    assert means == pytest.approx([1.0, 3.0, 2.0, 4.0], abs=0.01)
 
 
 def test_whole_cycles():
