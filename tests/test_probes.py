@@ -6,6 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 PROBES = ROOT / "benches" / "probes.spice"
+CURRENTS = ROOT / "benches" / "currents.spice"
 DRIVER = ROOT / "spice" / "pa_driver.spice"
 BENCH = ROOT / "benches" / "p1db.sp"
 CELLS = sorted(path.stem for path in (ROOT / "cells").glob("*.sch"))
@@ -80,6 +81,32 @@ def devices(path):
     return found
 
 
+def parts(path):
+    """(device, model, bench nodes, parameters) for every device of one cell netlist."""
+    assert path.is_file(), f"{path.relative_to(ROOT)} is missing; run make (and signoff extract for a layout)"
+    instance, outside = placement()[path.stem]
+    body = subcircuits(path)[path.stem]
+    ports = dict(zip(body["ports"], outside))
+    found = []
+    for words in body["lines"]:
+        if words[0].startswith("x"):
+            nets = [word.replace("/", "_") for word in words[1:] if "=" not in word]
+            settings = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            nodes = [ports.get(net, f"xdut.{instance}.{net}") for net in nets[:-1]]
+            found.append((words[0], nets[-1], nodes, settings))
+    return instance, found
+
+
+def npn_groups(path):
+    """The npn13G2 devices of one cell netlist, grouped by their Vce probe's pair of nodes."""
+    instance, found = parts(path)
+    groups = defaultdict(list)
+    for name, model, nodes, settings in found:
+        if model == "npn13g2" and nodes[0] != nodes[2]:
+            groups[(nodes[0], nodes[2])].append((name, nodes, settings))
+    return instance, groups
+
+
 def probed(pairs, prefix, plus, minus):
     # An extraction names either end of a MOS channel as its drain.
     return (prefix, plus, minus) in pairs or (prefix == "vds" and (prefix, minus, plus) in pairs)
@@ -107,6 +134,62 @@ def probe_pairs():
     for name, pair in probes.items():
         pairs[(name.split("_")[0], *pair)].append(name)
     return pairs
+
+
+def observer_file(path):
+    """The net copies, observer instances and current definitions of a deck or include file."""
+    lines = [line.lower() for line in spice_lines(path)]
+    copies, observers, currents = {}, {}, {}
+    for line in lines:
+        words = line.split()
+        if re.fullmatch(r"e\w+", words[0]) and words[2:] and words[2] == "0" and words[4:] == ["vss", "1"]:
+            copies[words[0]] = (words[1], words[3])
+        elif words[0].startswith("xo") and not words[0].startswith("xout"):
+            nets = [word for word in words[1:] if "=" not in word]
+            observers[words[0]] = (nets[-1], nets[:-1], dict(word.split("=", 1) for word in words[1:] if "=" in word))
+        match = re.fullmatch(r"let\s+(\w+)\s*=\s*(.+)", line)
+        if match:
+            currents[match.group(1)] = match.group(2).replace(" ", "")
+    return copies, observers, currents
+
+
+def copied(copies, node):
+    sources = [net for copy, net in copies.values() if copy == node]
+    assert len(sources) == 1, f"observer node {node} is driven by {len(sources)} net copies"
+    return sources[0]
+
+
+def check_current(definition, group, instance, copies, observers, netlist):
+    """Why a current definition does not read the devices of one group, or None."""
+    device = re.fullmatch(r"@q\.xdut\.(\w+)\.(\w+)\.qnpn13g2\[ic\]", definition)
+    unit = re.fullmatch(r"(?:(\d+)\*)?@q\.(xo\w+)\.qnpn13g2\[ic\]", definition)
+    ballast = re.fullmatch(r"-i\((e\w+)\)", definition)
+    names = " ".join(name for name, *_ in group)
+    if device:
+        if device.group(1) != instance or [name for name, *_ in group] != [device.group(2)]:
+            return f"reads {device.group(1)}.{device.group(2)} where the group is {names} in {instance}"
+    elif unit:
+        model, nodes, settings = observers[unit.group(2)]
+        count = int(unit.group(1) or 1)
+        if model != "npn13g2" or nodes[3] != "0":
+            return f"observer {unit.group(2)} is no npn13G2 on ground"
+        wanted = [copied(copies, node) for node in nodes[:3]]
+        if count != len(group) or any(found[:3] != wanted or found_settings.get("nx") != settings.get("nx")
+                                      for _, found, found_settings in group):
+            return (f"observer {unit.group(2)} copies {count} unit(s) of Nx={settings.get('nx')} on "
+                    f"{' '.join(wanted)}, where the group is {names}")
+    elif ballast:
+        node, net = copies[ballast.group(1)]
+        resistors = [(name, nodes, settings) for name, model, nodes, settings in netlist
+                     if model == "rppd" and net in nodes[:2]]
+        model, nodes, settings = next(observer for observer in observers.values() if observer[1][0] == node)
+        same = [name for name, found, found_settings in resistors if sorted(found[:2]) == sorted([net, "vss"])
+                and all(found_settings.get(key) == settings.get(key) for key in ("w", "l", "b"))]
+        if len(group) != 1 or group[0][1][2] != net or len(resistors) != 1 or len(same) != 1:
+            return f"ballast observer on {net} does not match the one rppd from {net} to vss under {names}"
+    else:
+        return f"{definition} is no device probe, unit observer or ballast observer"
+    return None
 
 
 def unit_stem(name, siblings):
@@ -185,3 +268,77 @@ def test_no_vector_hides_a_probed_node(deck):
     _, probes, _ = probe_file()
     read = {node for pair in probes.values() for node in pair if "." not in node}
     assert not defined & read, f"{deck} defines {' '.join(sorted(defined & read))} before the probes read the node"
+
+
+@pytest.mark.parametrize("path", SCHEMATICS + EXTRACTED, ids=lambda path: str(path.relative_to(ROOT)))
+def test_every_npn_current_read(path):
+    instance, groups = npn_groups(path)
+    _, netlist = parts(path)
+    pairs = probe_pairs()
+    copies, observers, currents = observer_file(CURRENTS)
+    wrong = []
+    for (plus, minus), group in groups.items():
+        probe = pairs[("vce", plus, minus)][0]
+        name = "ic_" + probe.split("_", 1)[1]
+        if name not in currents:
+            wrong.append(f"no {name} in {CURRENTS.name} for {probe}")
+            continue
+        problem = check_current(currents[name], group, instance, copies, observers, netlist)
+        if problem:
+            wrong.append(f"{name} {problem}")
+    assert not wrong, f"{path.relative_to(ROOT)}: " + "; ".join(wrong)
+
+
+def test_currents_listed():
+    _, _, currents = observer_file(CURRENTS)
+    listed = re.search(r"set currents = \((.*)\)", CURRENTS.read_text()).group(1).split()
+    assert sorted(listed) == sorted(name for name in currents if name.startswith("ic_"))
+    _, probes, _ = probe_file()
+    unknown = [name for name in listed if "vce_" + name[3:] not in probes]
+    assert not unknown, f"currents without a Vce probe: {' '.join(unknown)}"
+
+
+@pytest.mark.parametrize("cells", [SCHEMATICS, EXTRACTED], ids=["schematic", "extracted"])
+def test_observed_nets_exist(cells):
+    # A controlling net that no netlist holds would be created afresh and read 0 V.
+    paths = {path.stem: path for path in SCHEMATICS} | {path.stem: path for path in cells}
+    nodes = {node for path in paths.values() for _, _, found, _ in parts(path)[1] for node in found}
+    copies = list(observer_file(CURRENTS)[0].values()) + list(observer_file(BENCH)[0].values())
+    missing = sorted({net for _, net in copies} - nodes)
+    assert not missing, f"no net {' '.join(missing)} in the {'extracted' if cells == EXTRACTED else 'schematic'} cells"
+
+
+@pytest.mark.parametrize("cells", [SCHEMATICS, EXTRACTED], ids=["schematic", "extracted"])
+def test_sense_feed_parts(cells):
+    # Ia in p1db.sp is Q2's collector, R4's current (read by its observer) and Q3's base: every device on q and
+    # e3d must be one of those, a mirror pmos or a capacitor.
+    copies, observers, _ = observer_file(BENCH)
+    (node, net), = copies.values()
+    assert net == "xdut.xbias.e3d"
+    model, _, settings = next(observer for observer in observers.values() if observer[1][0] == node)
+    definition = re.search(r"let ia = (.*)", BENCH.read_text()).group(1).replace(" ", "").lower()
+    assert definition == "iq2-i(eor4)+@q.xdut.xbias.xq3.qnpn13g2[ib]"
+    assert "let iq2 = @q.xdut.xrf.xq2.qnpn13g2[ic]" in BENCH.read_text()
+
+    paths = {path.stem: path for path in cells}
+    for cell, device in (("pa_rf", "xq2"), ("pa_bias", "xq3")):
+        assert device in [name for name, *_ in parts(paths[cell])[1]], f"{paths[cell].relative_to(ROOT)}: no {device}"
+    wrong, sensing = [], []
+    for path in (paths["pa_rf"], paths["pa_bias"]):
+        for name, kind, nodes, found in parts(path)[1]:
+            terminals = dict(zip("cbe" if kind == "npn13g2" else "dgsb", nodes))
+            on = {terminal for terminal, node in terminals.items() if node in ("xdut.q", net)}
+            if not on or kind == "cap_cmim":
+                continue
+            if kind == "npn13g2" and ((name == "xq2" and on == {"c"}) or (name == "xq3" and on == {"b"})
+                                      or (terminals == {"c": "xdut.q", "b": "xdut.q", "e": net})):
+                continue
+            if kind == "sg13_hv_pmos" and "g" not in on and "xdut.q" in nodes and net not in nodes:
+                continue
+            if (kind == model and sorted(nodes[:2]) == sorted([net, "vss"])
+                    and all(found.get(key) == settings.get(key) for key in ("w", "l", "b"))):
+                sensing.append(name)
+                continue
+            wrong.append(f"{name} ({kind} on {' '.join(sorted(on))})")
+        assert not wrong, f"{path.relative_to(ROOT)}: Ia leaves out " + ", ".join(wrong)
+    assert len(sensing) == 1, f"R4's observer stands for one resistor, where the netlists hold {len(sensing)}"
