@@ -51,7 +51,8 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # SWEEPS OUTSIDE CI
-# Each target runs signoff sim on sweeps/pa_sweeps.toml and records its table in doc/sweeps.rst, failures too.
+# Each target runs signoff sim on sweeps/pa_sweeps.toml (prelayout on sweeps/pa_prelayout.toml) and records its
+# table in doc/sweeps.rst, failures too.
 SWEEP_JOBS ?= 3
 SAMPLES ?= 300
 SWEEP_OPTIONS ?=            # --schematic simulates the schematics where a layout exists
@@ -63,6 +64,20 @@ p1db-tt deepdrive updown crossings datasheet-extracted datasheet-schematic datas
 
 mismatch: all
 	$(SWEEP) --samples $(SAMPLES) $@
+
+# sparam on the drawn core's extraction with pre_layout=1 on every MOS, from sweeps/pa_prelayout.toml. The
+# replacement must reach every extracted MOS, or the run would mix the two models.
+.PHONY: prelayout
+prelayout: all
+	signoff extract signoff/pa.toml
+	@mkdir -p build/prelayout
+	@for cell in $(LAYOUTS); do \
+		sed 's/pre_layout=0/pre_layout=1/' build/extracted/$$cell.spice >build/prelayout/$$cell.spice; \
+		mos=$$(grep -ci ' sg13_hv_[np]mos ' build/prelayout/$$cell.spice); \
+		set=$$(grep -ci ' sg13_hv_[np]mos .*pre_layout=1' build/prelayout/$$cell.spice); \
+		test "$$mos" = "$$set" || { echo "build/prelayout/$$cell.spice: $$set of $$mos MOS with pre_layout=1" >&2; exit 1; }; \
+	done
+	$(SWEEP) $@
 
 # DATASHEET
 # The plots and the table read the runs of make datasheet-extracted, datasheet-schematic and mismatch, and never

@@ -2,7 +2,8 @@
 * Vce of every npn13G2 and Vds of every sg13_hv device (pmos read source minus drain), formed after the run from
 * the saved nodes, so they cost no solver time. Each pair of nets has one probe, named after every device on it.
 * A deck includes this file after the .control block that runs its analysis and writes $probes in a later one.
-* tests/test_probes.py compares this list with the built netlists.
+* tests/test_probes.py compares this list with the built netlists. Every npn13G2 probe has its collector current
+* in currents.spice.
 
 .save v(xdut.xrf.x) v(xdut.xrf.e1) v(xdut.xrf.e2) v(xdut.xrf.e3) v(xdut.xrf.e4) v(xdut.xrf.e5) v(xdut.xrf.e6)
 + v(xdut.xrf.e7) v(xdut.xrf.e8) v(xdut.q) v(xdut.xrf.es) v(rfout) v(xdut.cg) v(iref) v(vss) v(xdut.xbias.pg)

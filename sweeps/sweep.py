@@ -19,11 +19,11 @@ PQ_LIMIT = 8.0
 MODEL_FIGURES = ["error_db", "im3_dbc", "transistor_op1db_dbm", "model_op1db_dbm", "transistor_gain_db", "model_gain_db",
                  "transistor_pae_pct", "model_pae_pct", "transistor_ampm_deg", "model_ampm_deg", "bias_tau_ns"]
 P1DB_FIGURES = ["op1db_dbm", "ip1db_dbm", "pae_pct", "icc_ratio", "vce_peak_v", "vds_peak_v", "drain_peak_v",
-                "q1_vce_min_v", "m1_vgs_swing_v"]
+                "q1_vce_min_v", "m1_vgs_swing_v", "q2_ia_ratio", "q2_vce_min_v", "recover_ns"]
 CROSSING_FIGURES = {
     "tone": ["gain_db"],
     "sparam": ["gain_db", "k_min", "mu_min", "k_min_wide", "mu_min_wide"],
-    "idle": ["pq_mw", "iq1_ma", "vce_max_idle_v", "iq1_spread_pct"],
+    "idle": ["pq_mw", "iq1_ma", "vce_max_idle_v", "iq1_spread_pct", "vce_pd_max_v", "vce_enable_max_v"],
     "loopgain": ["loopgain_peak"],
     "settle": ["settle_ns", "ipd_ua"],
 }
@@ -83,6 +83,14 @@ TARGETS = {
                  "and the last table reads IM3 where the weaker tone reaches 2 dBm, between the two runs around it.",
         "config": CONFIG, "benches": ["twotone"], "corners": CORNERS,
         "extra": ["--at", "ptone=-17.5,-16,-14.5,-13,-11.5"],
+    },
+    "prelayout": {
+        "title": "Stability with pre_layout=1 on the extracted MOS",
+        "about": "The sparam bench at every corner on the drawn core's extraction with pre_layout=1 on every MOS "
+                 "(sweeps/pa_prelayout.toml), where the sign-off's netlist has pre_layout=0. The kit's model then "
+                 "keeps each finger's outer gate fringe and overlap, which the extraction leaves mostly out, so the "
+                 "true gate capacitance lies between the two netlists. The design must be stable on both.",
+        "config": "sweeps/pa_prelayout.toml", "benches": ["sparam"], "corners": CORNERS, "extra": [],
     },
     "datasheet-model": {
         "title": "Datasheet runs of the model bench",
@@ -278,6 +286,12 @@ def mismatch_table(results):
     return lines
 
 
+def bench_table(results, names):
+    return list_table(["Corner", "Minutes"] + names + ["Result"],
+                      [[name, f"{run['minutes']:.1f}"] + [value(run, figure) for figure in names] + [result(run)]
+                       for name, run in results.items()])
+
+
 def crossing_tables(out):
     lines = []
     for bench, names in CROSSING_FIGURES.items():
@@ -371,6 +385,9 @@ def main(arguments):
     elif options.target == "twotone":
         results = runs(out, "twotone")
         lines += twotone_tables(results) + failures(results)
+    elif options.target == "prelayout":
+        results = runs(out, "sparam")
+        lines += bench_table(results, CROSSING_FIGURES["sparam"]) + failures(results)
     elif options.target == "datasheet-model":
         results = runs(out, "model")
         lines += model_table(results) + failures(results)

@@ -85,3 +85,11 @@ def test_twotone_needs_corner_and_drive_in_the_name():
     runs = {"tt": two_tone_run(2.0, -30.0)}
     sweep.twotone_tables(runs)
     assert "does not give its corner" in runs["tt"]["error"]
+
+
+def test_bench_table(tmp_path):
+    results = {"tt": sweep.read_run(run_folder(tmp_path / "tt", "gain_db = 14.5\nk_min = 1.02\n")),
+               "ff_cold": sweep.read_run(run_folder(tmp_path / "ff_cold", "rfmeas sparam: no data\n"))}
+    text = "\n".join(sweep.bench_table(results, ["gain_db", "k_min"]))
+    assert "   * - tt\n     - 1.0\n     - 14.5\n     - 1.02\n     - ran" in text
+    assert "   * - ff_cold\n     - 1.0\n     - \n     - \n     - failed (below)" in text

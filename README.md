@@ -120,6 +120,7 @@ make          # netlists the xschem cells, draws pa_rf and pa_bias, builds the m
 make test     # pytest, then signoff run on every configuration in signoff/
 make png      # the layout pictures committed in layout/
 make deepdrive updown mismatch crossings twotone   # sweeps outside CI, recorded in doc/sweeps.rst
+make prelayout   # sparam at every corner with pre_layout=1 on the extracted MOS, recorded there too
 make datasheet-extracted datasheet-schematic datasheet-model   # the datasheet's runs, recorded there too
 make plots    # the datasheet's curves in doc/plots and its table, from those runs and make mismatch
 ```
@@ -143,7 +144,7 @@ make plots    # the datasheet's curves in doc/plots and its table, from those ru
 |---|---|
 | cells | xschem leaf cells pa_rf, pa_bias and pa_gate, and the xschemrc that points at the PDK |
 | spice | pa_driver.spice, the wiring above the cells |
-| benches | ngspice testbenches and the bench network |
+| benches | ngspice testbenches, the bench network, the Vce and Vds probes (probes.spice) and the npn13G2 collector currents (currents.spice) |
 | model | the Verilog-A model and the model bench's Python (`python3 -m model`) |
 | plots | the scripts of `make plots` |
 | rfmeas | the Python measurement code that the benches' post scripts call |
