@@ -2011,6 +2011,71 @@ IM3 at 2 dBm a tone, interpolated in tone power:
    * - tt
      - -23.59
 
+Stability with pre_layout=1 on the extracted MOS
+------------------------------------------------
+
+The sparam bench at every corner on the drawn core's extraction with pre_layout=1 on every MOS (sweeps/pa_prelayout.toml), where the sign-off's netlist has pre_layout=0. The kit's model then keeps each finger's outer gate fringe and overlap, which the extraction leaves mostly out, so the true gate capacitance lies between the two netlists. The design must be stable on both.
+
+``make prelayout`` ran ``signoff sim sweeps/pa_prelayout.toml sparam --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 1 --out build/sweeps/prelayout`` on commit 5751312, starting 2026-12-22 23:57 UTC, with pa_rf extracted (the project's netlist), pa_bias extracted (the project's netlist), pa_gate schematic. It took 0.8 minutes and signoff exited with 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Minutes
+     - gain_db
+     - k_min
+     - mu_min
+     - k_min_wide
+     - mu_min_wide
+     - Result
+   * - ff_cold
+     - 0.2
+     - 16.97
+     - 0.9676
+     - 0.9913
+     - 0.9676
+     - 0.9913
+     - ran
+   * - ff_hot
+     - 0.2
+     - 15.9
+     - 1.076
+     - 1.001
+     - 1.076
+     - 1
+     - ran
+   * - ss_cold
+     - 0.3
+     - 15.06
+     - 0.9205
+     - 0.9802
+     - 0.9205
+     - 0.9802
+     - ran
+   * - ss_hot
+     - 0.4
+     - 13.31
+     - 1.12
+     - 1.001
+     - 1.12
+     - 1
+     - ran
+   * - tt
+     - 0.3
+     - 15.56
+     - 0.9815
+     - 0.9955
+     - 0.9815
+     - 0.9955
+     - ran
+
+Rows as signoff judged them:
+
+- gain, missed on the schematic: 13.3137 dB (at least 14) at ss_hot; 5 values from 13.314 to 16.974, 1 outside
+- k_min, missed on the schematic: 0.9204665 (at least 1) at ss_cold; 5 values from 0.92047 to 1.1199, 3 outside
+- mu_min, missed on the schematic: 0.9801725 (at least 1) at ss_cold; 5 values from 0.98017 to 1.0007, 3 outside
+
 Datasheet runs of the model bench
 ---------------------------------
 

@@ -170,9 +170,13 @@ def _number(text):
 def netlists(out):
     """The netlist of each cell, as the first run folder's cells.spice names it."""
     for path in sorted((out / "spec").glob("*/*/cells.spice")):
-        cells = re.findall(r"^\* (pa_\w+)(, extracted by Magic)?$", path.read_text(), re.M)
-        if cells:
-            return ", ".join(f"{cell} {'extracted' if extracted else 'schematic'}" for cell, extracted in cells)
+        # a netlist of the project's own extraction keeps its first line, a bare cell name, below signoff's label
+        found = {}
+        for cell, source in re.findall(r"^\* (pa_\w+)(?:, extracted by (Magic|the project))?$", path.read_text(), re.M):
+            found.setdefault(cell, source)
+        labels = {"Magic": "extracted", "the project": "extracted (the project's netlist)", "": "schematic"}
+        if found:
+            return ", ".join(f"{cell} {labels[source]}" for cell, source in found.items())
     return "netlists not found"
 
 

@@ -93,3 +93,13 @@ def test_bench_table(tmp_path):
     text = "\n".join(sweep.bench_table(results, ["gain_db", "k_min"]))
     assert "   * - tt\n     - 1.0\n     - 14.5\n     - 1.02\n     - ran" in text
     assert "   * - ff_cold\n     - 1.0\n     - \n     - \n     - failed (below)" in text
+
+
+def test_netlists(tmp_path):
+    folder = tmp_path / "spec" / "sparam" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* The cells of bench sparam\n* pa_rf, extracted by the project\n* pa_rf\n"
+                                        ".subckt pa_rf a\n.ends\n* pa_bias, extracted by Magic\n.subckt pa_bias a\n"
+                                        ".ends\n* pa_gate\n.subckt pa_gate a\n.ends\n")
+    assert sweep.netlists(tmp_path) == ("pa_rf extracted (the project's netlist), pa_bias extracted, "
+                                        "pa_gate schematic")
