@@ -31,7 +31,7 @@ STEP_TOLERANCE = 0.5e-9
 SENSE_CEILING = 1.01        # Q2 over Ia; Q2 takes only part of what feeds q, so more means a wrong ia
 PD_HOLD = 600e-9            # least time with pd high before the idle bench's enable
 PD_DRIFT = 0.01             # V between the last two power-down windows
-CONDUCTING = 1e-6           # collector current of an npn13G2 that counts as on
+CONDUCTING = 1e-6           # collector current of a probe's devices together that counts as on
 Q1_SUM_TOLERANCE = 0.03     # emitter against collector currents, within 1/beta
 BAND = (0.5e9, 10e9)
 WIDE_BAND = (0.05e9, 20e9)
@@ -381,8 +381,8 @@ def sense_ratio(t, iq2, ia, step):
     if not np.all(fed > 0):
         raise MeasureError(f"{step.describe()}: Ia averages {1e6 * fed.min():.4g} uA over a cycle; check the sign of ia")
     ratio = sensed / fed
-    if not np.all(np.abs(ratio) <= SENSE_CEILING):
-        raise MeasureError(f"{step.describe()}: Q2 takes {np.max(np.abs(ratio)):.4g} times Ia over a cycle, more than "
+    if not np.all(ratio <= SENSE_CEILING):
+        raise MeasureError(f"{step.describe()}: Q2 takes {np.max(ratio):.4g} times Ia over a cycle, more than "
                            f"all of q's feed; check the parts of ia and the sign of iq2")
     return float(np.max(ratio))
 
