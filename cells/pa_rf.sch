@@ -23,15 +23,23 @@ T {11.2u x 11.2u, 1/5 of a unit's,
 so Q2 sees Q1's base drive} 440 500 0 0 0.25 0.25 {}
 T {Nx=1, 1/40 of Q1,
 collector on q} 700 680 0 0 0.25 0.25 {}
-T {ten 150u/0.45u units of five 30 um fingers, 1.5 mm in all,
-so Vgs rises about 0.4 V to the P1dB peak; few wide fingers
-keep the extracted core quick to simulate} 280 940 0 0 0.25 0.25 {}
+T {eight 128u/0.45u units of sixteen 8 um fingers, 1.02 mm in all,
+one over each Q1 unit; narrower than 1.5 mm so that the drain-source
+coupling and the pole at x shrink with the gate capacitance, wide enough
+that Vgs rises only about 0.4 V to the P1dB current peak; sixteen fingers
+keep each source strip near 0.4 mA at P1dB}
+T {Rg1 to Rg8 are 12.5u x 0.5u (about 16 ohm, 2 ohm in all):
+loss at x through Cgs above 4 GHz, where M1's drain-source coupling
+turns its transconductance into negative drain conductance; more
+raises S12 in band through Cgd} 280 940 0 0 0.25 0.25 {}
 T {M1's gate is bypassed to vdd in pa_gate,
 because a bypass to vss returns through the
 ground inductance and makes the cascode unstable} 2700 920 0 0 0.25 0.25 {}
-T {about 1 kohm with 2 pF lowers S22
-enough for K above 1 and costs
-about 0.3 dB of gain} 400 1460 0 0 0.25 0.25 {}
+T {Rst and Cst, about 0.93 kohm with 2 pF, hold K above 1 near 2 GHz;
+2u wide for the drain's RF current}
+T {Rd and Cd, about 98 ohm with 0.2 pF, load the drain above
+4 GHz and cost about 0.4 dB at 2.44 GHz; 6u wide for about
+4 mA rms at P1dB} 400 1460 0 0 0.25 0.25 {}
 N 150 -70 150 0 {lab=b1}
 N 150 0 240 0 {lab=b1}
 N 240 -70 240 0 {lab=b1}
@@ -86,16 +94,6 @@ N 400 670 400 700 {lab=bs}
 N 400 700 540 700 {lab=bs}
 N 580 700 620 700 {lab=vss}
 N 620 700 620 730 {lab=vss}
-N 320 1100 410 1100 {lab=vss}
-N 570 1100 660 1100 {lab=vss}
-N 820 1100 910 1100 {lab=vss}
-N 1070 1100 1160 1100 {lab=vss}
-N 1320 1100 1410 1100 {lab=vss}
-N 1570 1100 1660 1100 {lab=vss}
-N 1820 1100 1910 1100 {lab=vss}
-N 2070 1100 2160 1100 {lab=vss}
-N 2320 1100 2410 1100 {lab=vss}
-N 2570 1100 2660 1100 {lab=vss}
 N 300 1500 300 1520 {lab=st}
 N 300 1520 300 1540 {lab=st}
 C {ipin.sym} -200 -440 0 0 {name=p1 lab=rfin sim_pinnumber=1}
@@ -394,147 +392,223 @@ C {lab_pin.sym} 580 730 3 0 {name=l49 lab=es}
 C {lab_pin.sym} 620 730 0 1 {name=lq2sub lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1100 0 0 {name=M1a
 l=0.45u
-w=150u
-ng=5
+w=128u
+ng=16
 m=1
-as=42p ad=42p ps=33u pd=33u
+as=26.72p ad=24.32p ps=22.68u pd=6.08u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {lab_pin.sym} 320 1070 1 0 {name=l50 lab=rfout}
-C {lab_pin.sym} 280 1100 0 0 {name=l51 lab=cg}
-C {lab_pin.sym} 320 1130 3 0 {name=l52 lab=x}
-C {lab_pin.sym} 410 1100 0 1 {name=l53 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 550 1100 0 0 {name=M1b
+C {lab_pin.sym} 320 1070 1 0 {name=lm1ad lab=rfout}
+C {lab_pin.sym} 280 1100 0 0 {name=lm1ag lab=g1}
+C {lab_pin.sym} 320 1130 3 0 {name=lm1as lab=x}
+C {lab_pin.sym} 410 1100 0 1 {name=lm1ab lab=vss}
+N 320 1100 410 1100 {lab=vss}
+C {sg13g2_pr/rppd.sym} 220 1200 0 0 {name=Rg1
+w=12.5u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=16
+}
+C {lab_pin.sym} 220 1170 0 1 {name=lrg1t lab=g1}
+C {lab_pin.sym} 220 1230 0 1 {name=lrg1b lab=cg}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1100 0 0 {name=M1b
 l=0.45u
-w=150u
-ng=5
+w=128u
+ng=16
 m=1
-as=42p ad=42p ps=33u pd=33u
+as=26.72p ad=24.32p ps=22.68u pd=6.08u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {lab_pin.sym} 570 1070 1 0 {name=l54 lab=rfout}
-C {lab_pin.sym} 530 1100 0 0 {name=l55 lab=cg}
-C {lab_pin.sym} 570 1130 3 0 {name=l56 lab=x}
-C {lab_pin.sym} 660 1100 0 1 {name=l57 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1100 0 0 {name=M1c
+C {lab_pin.sym} 620 1070 1 0 {name=lm1bd lab=rfout}
+C {lab_pin.sym} 580 1100 0 0 {name=lm1bg lab=g2}
+C {lab_pin.sym} 620 1130 3 0 {name=lm1bs lab=x}
+C {lab_pin.sym} 710 1100 0 1 {name=lm1bb lab=vss}
+N 620 1100 710 1100 {lab=vss}
+C {sg13g2_pr/rppd.sym} 520 1200 0 0 {name=Rg2
+w=12.5u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=16
+}
+C {lab_pin.sym} 520 1170 0 1 {name=lrg2t lab=g2}
+C {lab_pin.sym} 520 1230 0 1 {name=lrg2b lab=cg}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1100 0 0 {name=M1c
 l=0.45u
-w=150u
-ng=5
+w=128u
+ng=16
 m=1
-as=42p ad=42p ps=33u pd=33u
+as=26.72p ad=24.32p ps=22.68u pd=6.08u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {lab_pin.sym} 820 1070 1 0 {name=l58 lab=rfout}
-C {lab_pin.sym} 780 1100 0 0 {name=l59 lab=cg}
-C {lab_pin.sym} 820 1130 3 0 {name=l60 lab=x}
-C {lab_pin.sym} 910 1100 0 1 {name=l61 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1050 1100 0 0 {name=M1d
+C {lab_pin.sym} 920 1070 1 0 {name=lm1cd lab=rfout}
+C {lab_pin.sym} 880 1100 0 0 {name=lm1cg lab=g3}
+C {lab_pin.sym} 920 1130 3 0 {name=lm1cs lab=x}
+C {lab_pin.sym} 1010 1100 0 1 {name=lm1cb lab=vss}
+N 920 1100 1010 1100 {lab=vss}
+C {sg13g2_pr/rppd.sym} 820 1200 0 0 {name=Rg3
+w=12.5u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=16
+}
+C {lab_pin.sym} 820 1170 0 1 {name=lrg3t lab=g3}
+C {lab_pin.sym} 820 1230 0 1 {name=lrg3b lab=cg}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1100 0 0 {name=M1d
 l=0.45u
-w=150u
-ng=5
+w=128u
+ng=16
 m=1
-as=42p ad=42p ps=33u pd=33u
+as=26.72p ad=24.32p ps=22.68u pd=6.08u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {lab_pin.sym} 1070 1070 1 0 {name=l62 lab=rfout}
-C {lab_pin.sym} 1030 1100 0 0 {name=l63 lab=cg}
-C {lab_pin.sym} 1070 1130 3 0 {name=l64 lab=x}
-C {lab_pin.sym} 1160 1100 0 1 {name=l65 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1100 0 0 {name=M1e
+C {lab_pin.sym} 1220 1070 1 0 {name=lm1dd lab=rfout}
+C {lab_pin.sym} 1180 1100 0 0 {name=lm1dg lab=g4}
+C {lab_pin.sym} 1220 1130 3 0 {name=lm1ds lab=x}
+C {lab_pin.sym} 1310 1100 0 1 {name=lm1db lab=vss}
+N 1220 1100 1310 1100 {lab=vss}
+C {sg13g2_pr/rppd.sym} 1120 1200 0 0 {name=Rg4
+w=12.5u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=16
+}
+C {lab_pin.sym} 1120 1170 0 1 {name=lrg4t lab=g4}
+C {lab_pin.sym} 1120 1230 0 1 {name=lrg4b lab=cg}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1100 0 0 {name=M1e
 l=0.45u
-w=150u
-ng=5
+w=128u
+ng=16
 m=1
-as=42p ad=42p ps=33u pd=33u
+as=26.72p ad=24.32p ps=22.68u pd=6.08u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {lab_pin.sym} 1320 1070 1 0 {name=l66 lab=rfout}
-C {lab_pin.sym} 1280 1100 0 0 {name=l67 lab=cg}
-C {lab_pin.sym} 1320 1130 3 0 {name=l68 lab=x}
-C {lab_pin.sym} 1410 1100 0 1 {name=l69 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1550 1100 0 0 {name=M1f
+C {lab_pin.sym} 1520 1070 1 0 {name=lm1ed lab=rfout}
+C {lab_pin.sym} 1480 1100 0 0 {name=lm1eg lab=g5}
+C {lab_pin.sym} 1520 1130 3 0 {name=lm1es lab=x}
+C {lab_pin.sym} 1610 1100 0 1 {name=lm1eb lab=vss}
+N 1520 1100 1610 1100 {lab=vss}
+C {sg13g2_pr/rppd.sym} 1420 1200 0 0 {name=Rg5
+w=12.5u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=16
+}
+C {lab_pin.sym} 1420 1170 0 1 {name=lrg5t lab=g5}
+C {lab_pin.sym} 1420 1230 0 1 {name=lrg5b lab=cg}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1100 0 0 {name=M1f
 l=0.45u
-w=150u
-ng=5
+w=128u
+ng=16
 m=1
-as=42p ad=42p ps=33u pd=33u
+as=26.72p ad=24.32p ps=22.68u pd=6.08u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {lab_pin.sym} 1570 1070 1 0 {name=l70 lab=rfout}
-C {lab_pin.sym} 1530 1100 0 0 {name=l71 lab=cg}
-C {lab_pin.sym} 1570 1130 3 0 {name=l72 lab=x}
-C {lab_pin.sym} 1660 1100 0 1 {name=l73 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1100 0 0 {name=M1g
+C {lab_pin.sym} 1820 1070 1 0 {name=lm1fd lab=rfout}
+C {lab_pin.sym} 1780 1100 0 0 {name=lm1fg lab=g6}
+C {lab_pin.sym} 1820 1130 3 0 {name=lm1fs lab=x}
+C {lab_pin.sym} 1910 1100 0 1 {name=lm1fb lab=vss}
+N 1820 1100 1910 1100 {lab=vss}
+C {sg13g2_pr/rppd.sym} 1720 1200 0 0 {name=Rg6
+w=12.5u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=16
+}
+C {lab_pin.sym} 1720 1170 0 1 {name=lrg6t lab=g6}
+C {lab_pin.sym} 1720 1230 0 1 {name=lrg6b lab=cg}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1100 0 0 {name=M1g
 l=0.45u
-w=150u
-ng=5
+w=128u
+ng=16
 m=1
-as=42p ad=42p ps=33u pd=33u
+as=26.72p ad=24.32p ps=22.68u pd=6.08u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {lab_pin.sym} 1820 1070 1 0 {name=l74 lab=rfout}
-C {lab_pin.sym} 1780 1100 0 0 {name=l75 lab=cg}
-C {lab_pin.sym} 1820 1130 3 0 {name=l76 lab=x}
-C {lab_pin.sym} 1910 1100 0 1 {name=l77 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2050 1100 0 0 {name=M1h
+C {lab_pin.sym} 2120 1070 1 0 {name=lm1gd lab=rfout}
+C {lab_pin.sym} 2080 1100 0 0 {name=lm1gg lab=g7}
+C {lab_pin.sym} 2120 1130 3 0 {name=lm1gs lab=x}
+C {lab_pin.sym} 2210 1100 0 1 {name=lm1gb lab=vss}
+N 2120 1100 2210 1100 {lab=vss}
+C {sg13g2_pr/rppd.sym} 2020 1200 0 0 {name=Rg7
+w=12.5u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=16
+}
+C {lab_pin.sym} 2020 1170 0 1 {name=lrg7t lab=g7}
+C {lab_pin.sym} 2020 1230 0 1 {name=lrg7b lab=cg}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1100 0 0 {name=M1h
 l=0.45u
-w=150u
-ng=5
+w=128u
+ng=16
 m=1
-as=42p ad=42p ps=33u pd=33u
+as=26.72p ad=24.32p ps=22.68u pd=6.08u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {lab_pin.sym} 2070 1070 1 0 {name=l78 lab=rfout}
-C {lab_pin.sym} 2030 1100 0 0 {name=l79 lab=cg}
-C {lab_pin.sym} 2070 1130 3 0 {name=l80 lab=x}
-C {lab_pin.sym} 2160 1100 0 1 {name=l81 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1100 0 0 {name=M1i
-l=0.45u
-w=150u
-ng=5
-m=1
-as=42p ad=42p ps=33u pd=33u
-model=sg13_hv_nmos
+C {lab_pin.sym} 2420 1070 1 0 {name=lm1hd lab=rfout}
+C {lab_pin.sym} 2380 1100 0 0 {name=lm1hg lab=g8}
+C {lab_pin.sym} 2420 1130 3 0 {name=lm1hs lab=x}
+C {lab_pin.sym} 2510 1100 0 1 {name=lm1hb lab=vss}
+N 2420 1100 2510 1100 {lab=vss}
+C {sg13g2_pr/rppd.sym} 2320 1200 0 0 {name=Rg8
+w=12.5u
+l=0.5u
+model=rppd
+body=vss
 spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-}
-C {lab_pin.sym} 2320 1070 1 0 {name=l82 lab=rfout}
-C {lab_pin.sym} 2280 1100 0 0 {name=l83 lab=cg}
-C {lab_pin.sym} 2320 1130 3 0 {name=l84 lab=x}
-C {lab_pin.sym} 2410 1100 0 1 {name=l85 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2550 1100 0 0 {name=M1j
-l=0.45u
-w=150u
-ng=5
+b=0
 m=1
-as=42p ad=42p ps=33u pd=33u
-model=sg13_hv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+value=16
 }
-C {lab_pin.sym} 2570 1070 1 0 {name=l86 lab=rfout}
-C {lab_pin.sym} 2530 1100 0 0 {name=l87 lab=cg}
-C {lab_pin.sym} 2570 1130 3 0 {name=l88 lab=x}
-C {lab_pin.sym} 2660 1100 0 1 {name=l89 lab=vss}
+C {lab_pin.sym} 2320 1170 0 1 {name=lrg8t lab=g8}
+C {lab_pin.sym} 2320 1230 0 1 {name=lrg8b lab=cg}
 C {sg13g2_pr/rppd.sym} 300 1470 0 0 {name=Rst
-w=1u
-l=3.3u
+w=2u
+l=6.9u
 model=rppd
 body=vss
 spiceprefix=X
@@ -552,7 +626,7 @@ spiceprefix=X
 C {lab_pin.sym} 300 1440 1 0 {name=l94 lab=rfout}
 C {lab_pin.sym} 300 1520 0 0 {name=l95 lab=st}
 C {lab_pin.sym} 300 1600 3 0 {name=l96 lab=vss}
-C {sg13g2_pr/rppd.sym} 320 90 0 0 {name=Re1
+C {sg13g2_pr/rppd.sym} 260 90 0 0 {name=Re1a
 w=2.7u
 l=0.5u
 model=rppd
@@ -562,9 +636,9 @@ b=0
 m=1
 value=70
 }
-C {lab_pin.sym} 320 60 0 1 {name=lre1t lab=e1}
-C {lab_pin.sym} 320 120 3 0 {name=lre1b lab=vss}
-C {sg13g2_pr/rppd.sym} 620 90 0 0 {name=Re2
+C {lab_pin.sym} 260 60 0 1 {name=lre1at lab=e1}
+C {lab_pin.sym} 260 120 0 1 {name=lre1ab lab=em1}
+C {sg13g2_pr/rppd.sym} 300 90 0 0 {name=Re1b
 w=2.7u
 l=0.5u
 model=rppd
@@ -574,9 +648,9 @@ b=0
 m=1
 value=70
 }
-C {lab_pin.sym} 620 60 0 1 {name=lre2t lab=e2}
-C {lab_pin.sym} 620 120 3 0 {name=lre2b lab=vss}
-C {sg13g2_pr/rppd.sym} 920 90 0 0 {name=Re3
+C {lab_pin.sym} 300 60 0 1 {name=lre1bt lab=e1}
+C {lab_pin.sym} 300 120 0 1 {name=lre1bb lab=em1}
+C {sg13g2_pr/rppd.sym} 260 190 0 0 {name=Re1c
 w=2.7u
 l=0.5u
 model=rppd
@@ -586,9 +660,9 @@ b=0
 m=1
 value=70
 }
-C {lab_pin.sym} 920 60 0 1 {name=lre3t lab=e3}
-C {lab_pin.sym} 920 120 3 0 {name=lre3b lab=vss}
-C {sg13g2_pr/rppd.sym} 1220 90 0 0 {name=Re4
+C {lab_pin.sym} 260 160 0 1 {name=lre1ct lab=em1}
+C {lab_pin.sym} 260 220 0 1 {name=lre1cb lab=vss}
+C {sg13g2_pr/rppd.sym} 300 190 0 0 {name=Re1d
 w=2.7u
 l=0.5u
 model=rppd
@@ -598,9 +672,9 @@ b=0
 m=1
 value=70
 }
-C {lab_pin.sym} 1220 60 0 1 {name=lre4t lab=e4}
-C {lab_pin.sym} 1220 120 3 0 {name=lre4b lab=vss}
-C {sg13g2_pr/rppd.sym} 1520 90 0 0 {name=Re5
+C {lab_pin.sym} 300 160 0 1 {name=lre1dt lab=em1}
+C {lab_pin.sym} 300 220 0 1 {name=lre1db lab=vss}
+C {sg13g2_pr/rppd.sym} 560 90 0 0 {name=Re2a
 w=2.7u
 l=0.5u
 model=rppd
@@ -610,9 +684,9 @@ b=0
 m=1
 value=70
 }
-C {lab_pin.sym} 1520 60 0 1 {name=lre5t lab=e5}
-C {lab_pin.sym} 1520 120 3 0 {name=lre5b lab=vss}
-C {sg13g2_pr/rppd.sym} 1820 90 0 0 {name=Re6
+C {lab_pin.sym} 560 60 0 1 {name=lre2at lab=e2}
+C {lab_pin.sym} 560 120 0 1 {name=lre2ab lab=em2}
+C {sg13g2_pr/rppd.sym} 600 90 0 0 {name=Re2b
 w=2.7u
 l=0.5u
 model=rppd
@@ -622,9 +696,9 @@ b=0
 m=1
 value=70
 }
-C {lab_pin.sym} 1820 60 0 1 {name=lre6t lab=e6}
-C {lab_pin.sym} 1820 120 3 0 {name=lre6b lab=vss}
-C {sg13g2_pr/rppd.sym} 2120 90 0 0 {name=Re7
+C {lab_pin.sym} 600 60 0 1 {name=lre2bt lab=e2}
+C {lab_pin.sym} 600 120 0 1 {name=lre2bb lab=em2}
+C {sg13g2_pr/rppd.sym} 560 190 0 0 {name=Re2c
 w=2.7u
 l=0.5u
 model=rppd
@@ -634,9 +708,9 @@ b=0
 m=1
 value=70
 }
-C {lab_pin.sym} 2120 60 0 1 {name=lre7t lab=e7}
-C {lab_pin.sym} 2120 120 3 0 {name=lre7b lab=vss}
-C {sg13g2_pr/rppd.sym} 2420 90 0 0 {name=Re8
+C {lab_pin.sym} 560 160 0 1 {name=lre2ct lab=em2}
+C {lab_pin.sym} 560 220 0 1 {name=lre2cb lab=vss}
+C {sg13g2_pr/rppd.sym} 600 190 0 0 {name=Re2d
 w=2.7u
 l=0.5u
 model=rppd
@@ -646,9 +720,299 @@ b=0
 m=1
 value=70
 }
-C {lab_pin.sym} 2420 60 0 1 {name=lre8t lab=e8}
-C {lab_pin.sym} 2420 120 3 0 {name=lre8b lab=vss}
-T {Re1 to Re8 are 2.7u x 0.5u (about 70 ohm); the DC drop
+C {lab_pin.sym} 600 160 0 1 {name=lre2dt lab=em2}
+C {lab_pin.sym} 600 220 0 1 {name=lre2db lab=vss}
+C {sg13g2_pr/rppd.sym} 860 90 0 0 {name=Re3a
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 860 60 0 1 {name=lre3at lab=e3}
+C {lab_pin.sym} 860 120 0 1 {name=lre3ab lab=em3}
+C {sg13g2_pr/rppd.sym} 900 90 0 0 {name=Re3b
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 900 60 0 1 {name=lre3bt lab=e3}
+C {lab_pin.sym} 900 120 0 1 {name=lre3bb lab=em3}
+C {sg13g2_pr/rppd.sym} 860 190 0 0 {name=Re3c
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 860 160 0 1 {name=lre3ct lab=em3}
+C {lab_pin.sym} 860 220 0 1 {name=lre3cb lab=vss}
+C {sg13g2_pr/rppd.sym} 900 190 0 0 {name=Re3d
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 900 160 0 1 {name=lre3dt lab=em3}
+C {lab_pin.sym} 900 220 0 1 {name=lre3db lab=vss}
+C {sg13g2_pr/rppd.sym} 1160 90 0 0 {name=Re4a
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 1160 60 0 1 {name=lre4at lab=e4}
+C {lab_pin.sym} 1160 120 0 1 {name=lre4ab lab=em4}
+C {sg13g2_pr/rppd.sym} 1200 90 0 0 {name=Re4b
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 1200 60 0 1 {name=lre4bt lab=e4}
+C {lab_pin.sym} 1200 120 0 1 {name=lre4bb lab=em4}
+C {sg13g2_pr/rppd.sym} 1160 190 0 0 {name=Re4c
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 1160 160 0 1 {name=lre4ct lab=em4}
+C {lab_pin.sym} 1160 220 0 1 {name=lre4cb lab=vss}
+C {sg13g2_pr/rppd.sym} 1200 190 0 0 {name=Re4d
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 1200 160 0 1 {name=lre4dt lab=em4}
+C {lab_pin.sym} 1200 220 0 1 {name=lre4db lab=vss}
+C {sg13g2_pr/rppd.sym} 1460 90 0 0 {name=Re5a
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 1460 60 0 1 {name=lre5at lab=e5}
+C {lab_pin.sym} 1460 120 0 1 {name=lre5ab lab=em5}
+C {sg13g2_pr/rppd.sym} 1500 90 0 0 {name=Re5b
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 1500 60 0 1 {name=lre5bt lab=e5}
+C {lab_pin.sym} 1500 120 0 1 {name=lre5bb lab=em5}
+C {sg13g2_pr/rppd.sym} 1460 190 0 0 {name=Re5c
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 1460 160 0 1 {name=lre5ct lab=em5}
+C {lab_pin.sym} 1460 220 0 1 {name=lre5cb lab=vss}
+C {sg13g2_pr/rppd.sym} 1500 190 0 0 {name=Re5d
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 1500 160 0 1 {name=lre5dt lab=em5}
+C {lab_pin.sym} 1500 220 0 1 {name=lre5db lab=vss}
+C {sg13g2_pr/rppd.sym} 1760 90 0 0 {name=Re6a
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 1760 60 0 1 {name=lre6at lab=e6}
+C {lab_pin.sym} 1760 120 0 1 {name=lre6ab lab=em6}
+C {sg13g2_pr/rppd.sym} 1800 90 0 0 {name=Re6b
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 1800 60 0 1 {name=lre6bt lab=e6}
+C {lab_pin.sym} 1800 120 0 1 {name=lre6bb lab=em6}
+C {sg13g2_pr/rppd.sym} 1760 190 0 0 {name=Re6c
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 1760 160 0 1 {name=lre6ct lab=em6}
+C {lab_pin.sym} 1760 220 0 1 {name=lre6cb lab=vss}
+C {sg13g2_pr/rppd.sym} 1800 190 0 0 {name=Re6d
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 1800 160 0 1 {name=lre6dt lab=em6}
+C {lab_pin.sym} 1800 220 0 1 {name=lre6db lab=vss}
+C {sg13g2_pr/rppd.sym} 2060 90 0 0 {name=Re7a
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 2060 60 0 1 {name=lre7at lab=e7}
+C {lab_pin.sym} 2060 120 0 1 {name=lre7ab lab=em7}
+C {sg13g2_pr/rppd.sym} 2100 90 0 0 {name=Re7b
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 2100 60 0 1 {name=lre7bt lab=e7}
+C {lab_pin.sym} 2100 120 0 1 {name=lre7bb lab=em7}
+C {sg13g2_pr/rppd.sym} 2060 190 0 0 {name=Re7c
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 2060 160 0 1 {name=lre7ct lab=em7}
+C {lab_pin.sym} 2060 220 0 1 {name=lre7cb lab=vss}
+C {sg13g2_pr/rppd.sym} 2100 190 0 0 {name=Re7d
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 2100 160 0 1 {name=lre7dt lab=em7}
+C {lab_pin.sym} 2100 220 0 1 {name=lre7db lab=vss}
+C {sg13g2_pr/rppd.sym} 2360 90 0 0 {name=Re8a
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 2360 60 0 1 {name=lre8at lab=e8}
+C {lab_pin.sym} 2360 120 0 1 {name=lre8ab lab=em8}
+C {sg13g2_pr/rppd.sym} 2400 90 0 0 {name=Re8b
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 2400 60 0 1 {name=lre8bt lab=e8}
+C {lab_pin.sym} 2400 120 0 1 {name=lre8bb lab=em8}
+C {sg13g2_pr/rppd.sym} 2360 190 0 0 {name=Re8c
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 2360 160 0 1 {name=lre8ct lab=em8}
+C {lab_pin.sym} 2360 220 0 1 {name=lre8cb lab=vss}
+C {sg13g2_pr/rppd.sym} 2400 190 0 0 {name=Re8d
+w=2.7u
+l=0.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=70
+}
+C {lab_pin.sym} 2400 160 0 1 {name=lre8dt lab=em8}
+C {lab_pin.sym} 2400 220 0 1 {name=lre8db lab=vss}
+T {each Q1 unit's 70 ohm is four 2.7u x 0.5u units, two side by
+side in each of two rows, so a head's contacts carry half of
+the unit's current at P1dB; the DC drop
 Ic Re holds the rectified current under drive in check,
 so the fast corners compress before the drain peak
 reaches the stress limits} 100 150 0 0 0.25 0.25 {}
@@ -873,3 +1237,37 @@ value=70
 }
 C {lab_pin.sym} 3980 430 0 1 {name=lred2a6t lab=ep}
 C {lab_pin.sym} 3980 490 0 1 {name=lred2a6b lab=vss}
+C {sg13g2_pr/rppd.sym} 700 1470 0 0 {name=Rd
+w=6u
+l=2u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=98
+}
+C {sg13g2_pr/cap_cmim.sym} 700 1570 0 0 {name=Cd
+model=cap_cmim
+w=11.5u
+l=11.5u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 700 1440 1 0 {name=lrdt lab=rfout}
+C {lab_pin.sym} 700 1520 0 0 {name=lrdb lab=sd}
+N 700 1500 700 1520 {lab=sd}
+N 700 1520 700 1540 {lab=sd}
+C {lab_pin.sym} 700 1600 3 0 {name=lcdb lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4400 300 0 0 {name=Qdummya
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 4420 270 1 0 {name=ldum1 lab=vss}
+C {lab_pin.sym} 4380 300 0 0 {name=ldum2 lab=vss}
+C {lab_pin.sym} 4420 330 3 0 {name=ldum3 lab=vss}
+C {lab_pin.sym} 4510 300 0 1 {name=ldum4 lab=vss}
+N 4420 300 4510 300 {lab=vss}
+T {dummy beside Q2, opposite Qd2a, with dummy
+ballast, so Q2 sits at Q1's centroid} 4300 400 0 0 0.25 0.25 {}
