@@ -5,8 +5,8 @@
 .param qcap=50              ; capacitor Q at f0, loss as a series resistance
 .param rsource=50           ; RF source impedance
 .param rload=50
-.param linseries=9.2n       ; series input match, resonates the drawn core's input at rfin
-.param lchoke=3.54n         ; shunt arm of the output L-section, with the drain capacitance
+.param linseries=8.6n       ; series input match, resonates the drawn core's input at rfin
+.param lchoke=3.2n          ; shunt arm of the output L-section, with the drain capacitance
 .param rchoke=0.2           ; DC resistance of the choke
 .param cblock=1.559p        ; series arm, so the drain sees about 85 ohm
 .param lground=0.15n        ; each of the three bond wires of the vss pin

@@ -28,7 +28,7 @@ one over each Q1 unit; narrower than 1.5 mm so that the drain-source
 coupling and the pole at x shrink with the gate capacitance, wide enough
 that Vgs rises only about 0.4 V to the P1dB current peak; sixteen fingers
 keep each source strip near 0.4 mA at P1dB}
-T {Rg1 to Rg8 are 12.5u x 0.5u (about 16 ohm, 2 ohm in all):
+T {Rg1 to Rg8 are 8u x 0.5u (about 25 ohm, 3.1 ohm in all):
 loss at x through Cgs above 4 GHz, where M1's drain-source coupling
 turns its transconductance into negative drain conductance; more
 raises S12 in band through Cgd} 280 940 0 0 0.25 0.25 {}
@@ -406,14 +406,14 @@ C {lab_pin.sym} 320 1130 3 0 {name=lm1as lab=x}
 C {lab_pin.sym} 410 1100 0 1 {name=lm1ab lab=vss}
 N 320 1100 410 1100 {lab=vss}
 C {sg13g2_pr/rppd.sym} 220 1200 0 0 {name=Rg1
-w=12.5u
+w=8u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=16
+value=25
 }
 C {lab_pin.sym} 220 1170 0 1 {name=lrg1t lab=g1}
 C {lab_pin.sym} 220 1230 0 1 {name=lrg1b lab=cg}
@@ -433,14 +433,14 @@ C {lab_pin.sym} 620 1130 3 0 {name=lm1bs lab=x}
 C {lab_pin.sym} 710 1100 0 1 {name=lm1bb lab=vss}
 N 620 1100 710 1100 {lab=vss}
 C {sg13g2_pr/rppd.sym} 520 1200 0 0 {name=Rg2
-w=12.5u
+w=8u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=16
+value=25
 }
 C {lab_pin.sym} 520 1170 0 1 {name=lrg2t lab=g2}
 C {lab_pin.sym} 520 1230 0 1 {name=lrg2b lab=cg}
@@ -460,14 +460,14 @@ C {lab_pin.sym} 920 1130 3 0 {name=lm1cs lab=x}
 C {lab_pin.sym} 1010 1100 0 1 {name=lm1cb lab=vss}
 N 920 1100 1010 1100 {lab=vss}
 C {sg13g2_pr/rppd.sym} 820 1200 0 0 {name=Rg3
-w=12.5u
+w=8u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=16
+value=25
 }
 C {lab_pin.sym} 820 1170 0 1 {name=lrg3t lab=g3}
 C {lab_pin.sym} 820 1230 0 1 {name=lrg3b lab=cg}
@@ -487,14 +487,14 @@ C {lab_pin.sym} 1220 1130 3 0 {name=lm1ds lab=x}
 C {lab_pin.sym} 1310 1100 0 1 {name=lm1db lab=vss}
 N 1220 1100 1310 1100 {lab=vss}
 C {sg13g2_pr/rppd.sym} 1120 1200 0 0 {name=Rg4
-w=12.5u
+w=8u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=16
+value=25
 }
 C {lab_pin.sym} 1120 1170 0 1 {name=lrg4t lab=g4}
 C {lab_pin.sym} 1120 1230 0 1 {name=lrg4b lab=cg}
@@ -514,14 +514,14 @@ C {lab_pin.sym} 1520 1130 3 0 {name=lm1es lab=x}
 C {lab_pin.sym} 1610 1100 0 1 {name=lm1eb lab=vss}
 N 1520 1100 1610 1100 {lab=vss}
 C {sg13g2_pr/rppd.sym} 1420 1200 0 0 {name=Rg5
-w=12.5u
+w=8u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=16
+value=25
 }
 C {lab_pin.sym} 1420 1170 0 1 {name=lrg5t lab=g5}
 C {lab_pin.sym} 1420 1230 0 1 {name=lrg5b lab=cg}
@@ -541,14 +541,14 @@ C {lab_pin.sym} 1820 1130 3 0 {name=lm1fs lab=x}
 C {lab_pin.sym} 1910 1100 0 1 {name=lm1fb lab=vss}
 N 1820 1100 1910 1100 {lab=vss}
 C {sg13g2_pr/rppd.sym} 1720 1200 0 0 {name=Rg6
-w=12.5u
+w=8u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=16
+value=25
 }
 C {lab_pin.sym} 1720 1170 0 1 {name=lrg6t lab=g6}
 C {lab_pin.sym} 1720 1230 0 1 {name=lrg6b lab=cg}
@@ -568,14 +568,14 @@ C {lab_pin.sym} 2120 1130 3 0 {name=lm1gs lab=x}
 C {lab_pin.sym} 2210 1100 0 1 {name=lm1gb lab=vss}
 N 2120 1100 2210 1100 {lab=vss}
 C {sg13g2_pr/rppd.sym} 2020 1200 0 0 {name=Rg7
-w=12.5u
+w=8u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=16
+value=25
 }
 C {lab_pin.sym} 2020 1170 0 1 {name=lrg7t lab=g7}
 C {lab_pin.sym} 2020 1230 0 1 {name=lrg7b lab=cg}
@@ -595,14 +595,14 @@ C {lab_pin.sym} 2420 1130 3 0 {name=lm1hs lab=x}
 C {lab_pin.sym} 2510 1100 0 1 {name=lm1hb lab=vss}
 N 2420 1100 2510 1100 {lab=vss}
 C {sg13g2_pr/rppd.sym} 2320 1200 0 0 {name=Rg8
-w=12.5u
+w=8u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=16
+value=25
 }
 C {lab_pin.sym} 2320 1170 0 1 {name=lrg8t lab=g8}
 C {lab_pin.sym} 2320 1230 0 1 {name=lrg8b lab=cg}

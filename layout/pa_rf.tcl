@@ -20,7 +20,7 @@ set sense {Q2 q}              ;# sense devices and their collectors, in the midd
 set replicas 1                ;# Qd2 units left of the sense devices, collectors on m; as many dummies right of them
 set m1width 128               ;# um of gate in each M1 unit, one unit over each Q1 unit
 set finger 8                  ;# um a finger
-set rg {12.5 0.5}             ;# gate resistor of each M1 unit, w and l
+set rg {8 0.5}                ;# gate resistor of each M1 unit, w and l
 set rst {2 6.9}
 set rd {6 2}
 set cd 11.5
