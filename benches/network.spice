@@ -8,7 +8,7 @@
 .param linseries=8.6n       ; series input match, resonates the drawn core's input at rfin
 .param lchoke=3.2n          ; shunt arm of the output L-section, with the drain capacitance
 .param rchoke=0.2           ; DC resistance of the choke
-.param cblock=1.559p        ; series arm, so the drain sees about 85 ohm
+.param cblock=1.45p         ; series arm, so the drain sees about 93 ohm
 .param lground=0.15n        ; each of the three bond wires of the vss pin
 .param rground=0.05         ; series resistance of each vss bond wire
 .param kground=0.4          ; coupling of neighbouring vss bond wires

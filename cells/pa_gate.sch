@@ -12,10 +12,11 @@ about 0.35 kohm on, small beside Rtop} 290 -360 0 1 0.25 0.25 {}
 T {25 uA at 2.5 V with Rbot, and
 Rbot/(Rtop+Rbot) = 0.31 keeps the
 supply slope just under 0.3 V/V} 330 -270 0 1 0.25 0.25 {}
-T {M1 over 100 at equal finger width,
-so 25 uA gives M1's Vgs at 2.5 mA} 290 -150 0 1 0.25 0.25 {}
-T {about 55 mV, trims Q1's
-idle Vce near 1.0 V at tt} 330 -50 0 1 0.25 0.25 {}
+T {one finger of M1's width, M1 over 128,
+so 25 uA gives M1's Vgs at 3.2 mA} 290 -150 0 1 0.25 0.25 {}
+T {about 0.21 V, sets Q1's idle Vce near
+1.15 V at tt, so that Q1 keeps out of its
+knee up to P1dB drive at ss_hot} 330 -50 0 1 0.25 0.25 {}
 T {hv nmos diode, 8u/1u at 25 uA: its Vgs
 hardly moves with temperature and follows
 the nmos corner, so Q1 keeps its Vce at the
@@ -115,10 +116,10 @@ value=23k
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 380 -130 0 0 {name=Mrep
 l=0.45u
-w=15u
-ng=3
+w=6u
+ng=1
 m=1
-as=3.4p ad=2.55p ps=22.7u pd=17.4u
+as=2.04p ad=2.04p ps=12.68u pd=12.68u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -126,13 +127,13 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {lab_pin.sym} 460 -130 0 1 {name=l5 lab=vss}
 C {sg13g2_pr/rppd.sym} 400 -40 0 0 {name=Rbot
 w=1u
-l=8u
+l=32u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=2.2k
+value=8.4k
 }
 C {lab_wire.sym} 470 -85 0 0 {name=l6 lab=rep}
 C {sg13g2_pr/cap_cpara.sym} 520 -55 0 0 {name=Cwire_rep

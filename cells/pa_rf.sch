@@ -23,11 +23,12 @@ T {11.2u x 11.2u, 1/5 of a unit's,
 so Q2 sees Q1's base drive} 440 500 0 0 0.25 0.25 {}
 T {Nx=1, 1/40 of Q1,
 collector on q} 700 680 0 0 0.25 0.25 {}
-T {eight 128u/0.45u units of sixteen 8 um fingers, 1.02 mm in all,
+T {eight 96u/0.45u units of sixteen 6 um fingers, 0.77 mm in all,
 one over each Q1 unit; narrower than 1.5 mm so that the drain-source
-coupling and the pole at x shrink with the gate capacitance, wide enough
-that Vgs rises only about 0.4 V to the P1dB current peak; sixteen fingers
-keep each source strip near 0.4 mA at P1dB}
+coupling and the pole at x shrink with the gate capacitance, which buys
+gain at ss_hot; Vgs then rises about 0.45 V to the P1dB current peak,
+which the divider's Rbot pays for; sixteen fingers keep each source
+strip near 0.4 mA at P1dB}
 T {Rg1 to Rg8 are 8u x 0.5u (about 25 ohm, 3.1 ohm in all):
 loss at x through Cgs above 4 GHz, where M1's drain-source coupling
 turns its transconductance into negative drain conductance; more
@@ -392,10 +393,10 @@ C {lab_pin.sym} 580 730 3 0 {name=l49 lab=es}
 C {lab_pin.sym} 620 730 0 1 {name=lq2sub lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1100 0 0 {name=M1a
 l=0.45u
-w=128u
+w=96u
 ng=16
 m=1
-as=26.72p ad=24.32p ps=22.68u pd=6.08u
+as=20.04p ad=18.24p ps=18.68u pd=6.08u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -419,10 +420,10 @@ C {lab_pin.sym} 220 1170 0 1 {name=lrg1t lab=g1}
 C {lab_pin.sym} 220 1230 0 1 {name=lrg1b lab=cg}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1100 0 0 {name=M1b
 l=0.45u
-w=128u
+w=96u
 ng=16
 m=1
-as=26.72p ad=24.32p ps=22.68u pd=6.08u
+as=20.04p ad=18.24p ps=18.68u pd=6.08u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -446,10 +447,10 @@ C {lab_pin.sym} 520 1170 0 1 {name=lrg2t lab=g2}
 C {lab_pin.sym} 520 1230 0 1 {name=lrg2b lab=cg}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1100 0 0 {name=M1c
 l=0.45u
-w=128u
+w=96u
 ng=16
 m=1
-as=26.72p ad=24.32p ps=22.68u pd=6.08u
+as=20.04p ad=18.24p ps=18.68u pd=6.08u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -473,10 +474,10 @@ C {lab_pin.sym} 820 1170 0 1 {name=lrg3t lab=g3}
 C {lab_pin.sym} 820 1230 0 1 {name=lrg3b lab=cg}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1100 0 0 {name=M1d
 l=0.45u
-w=128u
+w=96u
 ng=16
 m=1
-as=26.72p ad=24.32p ps=22.68u pd=6.08u
+as=20.04p ad=18.24p ps=18.68u pd=6.08u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -500,10 +501,10 @@ C {lab_pin.sym} 1120 1170 0 1 {name=lrg4t lab=g4}
 C {lab_pin.sym} 1120 1230 0 1 {name=lrg4b lab=cg}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1100 0 0 {name=M1e
 l=0.45u
-w=128u
+w=96u
 ng=16
 m=1
-as=26.72p ad=24.32p ps=22.68u pd=6.08u
+as=20.04p ad=18.24p ps=18.68u pd=6.08u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -527,10 +528,10 @@ C {lab_pin.sym} 1420 1170 0 1 {name=lrg5t lab=g5}
 C {lab_pin.sym} 1420 1230 0 1 {name=lrg5b lab=cg}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1100 0 0 {name=M1f
 l=0.45u
-w=128u
+w=96u
 ng=16
 m=1
-as=26.72p ad=24.32p ps=22.68u pd=6.08u
+as=20.04p ad=18.24p ps=18.68u pd=6.08u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -554,10 +555,10 @@ C {lab_pin.sym} 1720 1170 0 1 {name=lrg6t lab=g6}
 C {lab_pin.sym} 1720 1230 0 1 {name=lrg6b lab=cg}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1100 0 0 {name=M1g
 l=0.45u
-w=128u
+w=96u
 ng=16
 m=1
-as=26.72p ad=24.32p ps=22.68u pd=6.08u
+as=20.04p ad=18.24p ps=18.68u pd=6.08u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -581,10 +582,10 @@ C {lab_pin.sym} 2020 1170 0 1 {name=lrg7t lab=g7}
 C {lab_pin.sym} 2020 1230 0 1 {name=lrg7b lab=cg}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1100 0 0 {name=M1h
 l=0.45u
-w=128u
+w=96u
 ng=16
 m=1
-as=26.72p ad=24.32p ps=22.68u pd=6.08u
+as=20.04p ad=18.24p ps=18.68u pd=6.08u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

@@ -18,8 +18,8 @@ set kinds [list \
 set q1count 8
 set sense {Q2 q}              ;# sense devices and their collectors, in the middle of the Q1 row
 set replicas 1                ;# Qd2 units left of the sense devices, collectors on m; as many dummies right of them
-set m1width 128               ;# um of gate in each M1 unit, one unit over each Q1 unit
-set finger 8                  ;# um a finger
+set m1width 96                ;# um of gate in each M1 unit, one unit over each Q1 unit
+set finger 6                  ;# um a finger
 set rg {8 0.5}                ;# gate resistor of each M1 unit, w and l
 set rst {2 6.9}
 set rd {6 2}
