@@ -14,9 +14,9 @@ Rbot/(Rtop+Rbot) = 0.31 keeps the
 supply slope just under 0.3 V/V} 330 -270 0 1 0.25 0.25 {}
 T {one finger of M1's width, M1 over 128,
 so 25 uA gives M1's Vgs at 3.2 mA} 290 -150 0 1 0.25 0.25 {}
-T {about 0.21 V, sets Q1's idle Vce near
-1.15 V at tt, so that Q1 keeps out of its
-knee up to P1dB drive at ss_hot} 330 -50 0 1 0.25 0.25 {}
+T {about 0.21 V, lifts Q1's idle Vce to pay
+for the narrower M1's larger Vgs swing;
+vce_peak at ff_cold, 2.75 V, bounds it} 330 -50 0 1 0.25 0.25 {}
 T {hv nmos diode, 8u/1u at 25 uA: its Vgs
 hardly moves with temperature and follows
 the nmos corner, so Q1 keeps its Vce at the

@@ -26,8 +26,8 @@ collector on q} 700 680 0 0 0.25 0.25 {}
 T {eight 96u/0.45u units of sixteen 6 um fingers, 0.77 mm in all,
 one over each Q1 unit; narrower than 1.5 mm so that the drain-source
 coupling and the pole at x shrink with the gate capacitance, which buys
-gain at ss_hot; Vgs then rises about 0.45 V to the P1dB current peak,
-which the divider's Rbot pays for; sixteen fingers keep each source
+gain at ss_hot; Vgs then rises 0.43 to 0.52 V to the P1dB current peak,
+which the divider's Rbot pays for in part; sixteen fingers keep each source
 strip near 0.4 mA at P1dB}
 T {Rg1 to Rg8 are 8u x 0.5u (about 25 ohm, 3.1 ohm in all):
 loss at x through Cgs above 4 GHz, where M1's drain-source coupling
@@ -39,8 +39,8 @@ ground inductance and makes the cascode unstable} 2700 920 0 0 0.25 0.25 {}
 T {Rst and Cst, about 0.93 kohm with 2 pF, hold K above 1 near 2 GHz;
 2u wide for the drain's RF current}
 T {Rd and Cd, about 98 ohm with 0.2 pF, load the drain above
-4 GHz and cost about 0.4 dB at 2.44 GHz; 6u wide for about
-4 mA rms at P1dB} 400 1460 0 0 0.25 0.25 {}
+4 GHz, without which K falls to 0.02 at 6.5 GHz, and cost about
+0.7 dB at 2.44 GHz; 6u wide for about 4 mA rms at P1dB} 400 1460 0 0 0.25 0.25 {}
 N 150 -70 150 0 {lab=b1}
 N 150 0 240 0 {lab=b1}
 N 240 -70 240 0 {lab=b1}
