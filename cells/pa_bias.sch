@@ -18,20 +18,20 @@ drain, where its drop
 leaves the mirror ratio} 1340 -180 0 0 0.25 0.25 {}
 T {pmos diode, 6u/1u,
 25 uA a unit} 1640 -180 0 0 0.25 0.25 {}
-T {six units, 150 uA into z} 240 320 0 0 0.25 0.25 {}
-T {ten units, 250 uA into q,
-five times Q2's idle current} 1790 320 0 0 0.25 0.25 {}
-T {Qd1 on Qd2, two Nx=1 each at 50 uA
-an emitter, Q1's density at idle} 240 820 0 0 0.25 0.25 {}
+T {four units, 100 uA into z} 240 320 0 0 0.25 0.25 {}
+T {six units, 150 uA into q,
+about three times Q2's idle current} 1790 320 0 0 0.25 0.25 {}
+T {Qd1 on Qd2, two Nx=1 at about 40 uA
+each, near Q1's density at idle} 240 820 0 0 0.25 0.25 {}
 T {Q4 matches Qd1 at the same
 current, so vb copies Qd2} 1640 820 0 0 0.25 0.25 {}
 T {diode load holds Q4 near
-0.75 V collector to emitter} 2090 820 0 0 0.25 0.25 {}
-T {100 uA bleed, a copy
-of the stack current} 2340 820 0 0 0.25 0.25 {}
-T {Q3d is five Nx=1 with R4 and Q3 is one
-with R5 = 5 R4, so Q3 diverts (Ia - I2)/5
-from z} 240 1440 0 0 0.25 0.25 {}
+0.5 to 1.1 V collector to emitter} 2090 820 0 0 0.25 0.25 {}
+T {50 uA bleed, two
+reference units} 2340 820 0 0 0.25 0.25 {}
+T {Q3d is four Nx=1 about Q3, so that Q3 sits
+at their centroid; R5 = 5 R4 sets the ratio,
+so Q3 diverts about (Ia - I2)/5 from z} 240 1440 0 0 0.25 0.25 {}
 T {0.5u x 4u,
 about 2.2 kohm} 1290 1440 0 0 0.25 0.25 {}
 T {five R4 units
@@ -81,7 +81,6 @@ N 320 1600 410 1600 {lab=vss}
 N 520 1600 610 1600 {lab=vss}
 N 720 1600 810 1600 {lab=vss}
 N 920 1600 1010 1600 {lab=vss}
-N 1120 1600 1210 1600 {lab=vss}
 N 1620 1600 1710 1600 {lab=vss}
 N 2120 1600 2210 1600 {lab=vss}
 N 2470 1600 2560 1600 {lab=vss}
@@ -386,7 +385,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {lab_pin.sym} 2170 970 1 0 {name=l129 lab=vdd}
+C {lab_pin.sym} 2170 970 1 0 {name=l129 lab=n4}
 C {lab_pin.sym} 2130 1000 0 0 {name=l130 lab=c4}
 C {lab_pin.sym} 2170 1030 3 0 {name=l131 lab=c4}
 C {lab_pin.sym} 2260 1000 0 1 {name=l132 lab=vdd}
@@ -456,15 +455,6 @@ C {lab_pin.sym} 920 1570 1 0 {name=l161 lab=q}
 C {lab_pin.sym} 880 1600 0 0 {name=l162 lab=q}
 C {lab_pin.sym} 920 1630 3 0 {name=l163 lab=e3d}
 C {lab_pin.sym} 1010 1600 0 1 {name=l164 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1100 1600 0 0 {name=Q3de
-model=npn13G2
-spiceprefix=X
-Nx=1
-}
-C {lab_pin.sym} 1120 1570 1 0 {name=l165 lab=q}
-C {lab_pin.sym} 1080 1600 0 0 {name=l166 lab=q}
-C {lab_pin.sym} 1120 1630 3 0 {name=l167 lab=e3d}
-C {lab_pin.sym} 1210 1600 0 1 {name=l168 lab=vss}
 C {sg13g2_pr/rppd.sym} 1350 1600 0 0 {name=R4
 w=0.5u
 l=4u
@@ -637,3 +627,125 @@ that leaks back through the ballast; 1.3 ns with Q4} 850 2450 0 0 0.25 0.25 {}
 T {36u x 36u (about 2 pF) keeps Q2's RF
 current out of Q3d; under 1 ns at q} 1100 2680 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -200 0 0 {name=p9 lab=m sim_pinnumber=9}
+T {FOLLOWER COLLECTOR FEED} 100 3000 0 0 0.4 0.4 {}
+T {six 10u/0.45u units on pg, in series with Pc4: Q4's collector is fed only
+once the mirror is on, and at first no faster than Cc4 and Q4 can take it,
+so Q4 never conducts above 1.5 V at the enable; in use they drop little} 240 3080 0 0 0.25 0.25 {}
+T {holds c4 at vss at power-down,
+while Pe4 is off} 2340 3080 0 0 0.25 0.25 {}
+T {26u x 26u (about 1 pF) slows c4's rise
+at the enable until Q4 has lifted vb} 2690 3080 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 3250 0 0 {name=Pe4a
+l=0.45u
+w=10u
+ng=1
+m=1
+as=3.4p ad=3.4p ps=20.68u pd=20.68u
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 320 3220 1 0 {name=lpe4as lab=vdd}
+C {lab_pin.sym} 280 3250 0 0 {name=lpe4ag lab=pg}
+C {lab_pin.sym} 320 3280 3 0 {name=lpe4ad lab=n4}
+C {lab_pin.sym} 410 3250 0 1 {name=lpe4ab lab=vdd}
+N 320 3250 410 3250 {lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 550 3250 0 0 {name=Pe4b
+l=0.45u
+w=10u
+ng=1
+m=1
+as=3.4p ad=3.4p ps=20.68u pd=20.68u
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 570 3220 1 0 {name=lpe4bs lab=vdd}
+C {lab_pin.sym} 530 3250 0 0 {name=lpe4bg lab=pg}
+C {lab_pin.sym} 570 3280 3 0 {name=lpe4bd lab=n4}
+C {lab_pin.sym} 660 3250 0 1 {name=lpe4bb lab=vdd}
+N 570 3250 660 3250 {lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 3250 0 0 {name=Pe4c
+l=0.45u
+w=10u
+ng=1
+m=1
+as=3.4p ad=3.4p ps=20.68u pd=20.68u
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 820 3220 1 0 {name=lpe4cs lab=vdd}
+C {lab_pin.sym} 780 3250 0 0 {name=lpe4cg lab=pg}
+C {lab_pin.sym} 820 3280 3 0 {name=lpe4cd lab=n4}
+C {lab_pin.sym} 910 3250 0 1 {name=lpe4cb lab=vdd}
+N 820 3250 910 3250 {lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1050 3250 0 0 {name=Pe4d
+l=0.45u
+w=10u
+ng=1
+m=1
+as=3.4p ad=3.4p ps=20.68u pd=20.68u
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 1070 3220 1 0 {name=lpe4ds lab=vdd}
+C {lab_pin.sym} 1030 3250 0 0 {name=lpe4dg lab=pg}
+C {lab_pin.sym} 1070 3280 3 0 {name=lpe4dd lab=n4}
+C {lab_pin.sym} 1160 3250 0 1 {name=lpe4db lab=vdd}
+N 1070 3250 1160 3250 {lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 3250 0 0 {name=Pe4e
+l=0.45u
+w=10u
+ng=1
+m=1
+as=3.4p ad=3.4p ps=20.68u pd=20.68u
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 1320 3220 1 0 {name=lpe4es lab=vdd}
+C {lab_pin.sym} 1280 3250 0 0 {name=lpe4eg lab=pg}
+C {lab_pin.sym} 1320 3280 3 0 {name=lpe4ed lab=n4}
+C {lab_pin.sym} 1410 3250 0 1 {name=lpe4eb lab=vdd}
+N 1320 3250 1410 3250 {lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1550 3250 0 0 {name=Pe4f
+l=0.45u
+w=10u
+ng=1
+m=1
+as=3.4p ad=3.4p ps=20.68u pd=20.68u
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 1570 3220 1 0 {name=lpe4fs lab=vdd}
+C {lab_pin.sym} 1530 3250 0 0 {name=lpe4fg lab=pg}
+C {lab_pin.sym} 1570 3280 3 0 {name=lpe4fd lab=n4}
+C {lab_pin.sym} 1660 3250 0 1 {name=lpe4fb lab=vdd}
+N 1570 3250 1660 3250 {lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 3250 0 0 {name=Mc4
+l=0.45u
+w=2u
+ng=1
+m=1
+as=0.68p ad=0.68p ps=4.68u pd=4.68u
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 2420 3220 1 0 {name=lmc4d lab=c4}
+C {lab_pin.sym} 2380 3250 0 0 {name=lmc4g lab=pd}
+C {lab_pin.sym} 2420 3280 3 0 {name=lmc4s lab=vss}
+C {lab_pin.sym} 2510 3250 0 1 {name=lmc4b lab=vss}
+N 2420 3250 2510 3250 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2750 3250 0 0 {name=Cc4
+model=cap_cmim
+w=26u
+l=26u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2750 3220 0 1 {name=lcc4t lab=c4}
+C {lab_pin.sym} 2750 3280 3 0 {name=lcc4b lab=vss}

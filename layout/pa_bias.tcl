@@ -5,7 +5,7 @@ set tmp $build/pa_bias.tmp
 file mkdir $tmp
 
 # UNIT COUNTS
-array set count {Mr 2 Mt 2 Mb 2 Pd 2 Pz 4 Pa 6 Qd1 2 Q4 2 Q3d 5 Q3 1 R5 5 R4 1}
+array set count {Mr 2 Mt 2 Mb 2 Pd 2 Pz 4 Pa 6 Pe4 6 Qd1 2 Q4 2 Q3d 4 Q3 1 R5 5 R4 1}
 
 # DRAWING
 proc um {value} { return [format %.3fum $value] }
@@ -59,16 +59,22 @@ proc centroid {groups} {
 # TRACKS AND SPINE
 # Horizontal tracks are Metal2, pins reach them on Metal1 (or Metal3 from an emitter), and a net with tracks
 # in several channels joins them on its own Metal3 spine at the left edge.
+# vb and m carry the follower's and the stack's current to pa_rf, where a drop would shift Q1's bias, so their
+# tracks are wide. A channel returns the height where the next row may start.
 set pitch 0.7
+array set wide {vb 1.5 m 1.5}
 proc channel {y names} {
-    global track net lo hi pitch
+    global track net lo hi pitch wide width
     foreach name $names {
+        set width($name) [expr {[info exists wide($name)] ? $wide($name) : 0.3}]
+        set y [expr {$y + ($width($name) - 0.3) / 2.0}]
         set track($name) $y
         set net($name) [lindex [split $name .] 0]
         set lo($name) 1e9
         set hi($name) -1e9
-        set y [expr {$y + $pitch}]
+        set y [expr {$y + $pitch + ($width($name) - 0.3) / 2.0}]
     }
+    return $y
 }
 
 proc reach {name x} {
@@ -116,14 +122,11 @@ set ygate 2.7
 channel $ygate {pd cg pdb.n iref.n}
 set yn 6.0
 set ylow 11.2
-channel $ylow {c3.b z.n pg.b nt iref.b vb e3 e3d m q.b z.b}
-set yq 19.6
-set ya 21.0
-channel $ya {c3.a q.a c4.a z.a q.p z.p c4.p pg.p}
-set yp 26.6
-set ypg 37.9
-channel $ypg {pg.g pdb.p}
-set yvdd 39.3
+set yq [expr {[channel $ylow {c3.b z.n pg.b nt iref.b c4.b vb e3 e3d m q.b z.b}] + 0.7}]
+set ya [expr {$yq + 1.4}]
+set yp [channel $ya {c3.a q.a c4.a z.a q.p z.p c4.p n4.p pg.p}]
+set ypg [expr {$yp + 11.3}]
+set yvdd [channel $ypg {pg.g pdb.p}]
 
 # MOS units: s and d strips and gate pad, with the gate contact on the outer side of the row
 proc strip {x l k} { return [expr {$x + $k * ($l + 0.38) + 0.15}] }
@@ -141,9 +144,9 @@ proc gate {x l y side} {
 exec env TMPDIR=$tmp PYTHONDONTWRITEBYTECODE=1 $python layout/devices.py $build/pa_bias_devices.gds \
     pa_bias_nmirror:nmosHV:w=4u:l=2u:ng=1 pa_bias_n4:nmosHV:w=4u:l=0.45u:ng=1 \
     pa_bias_n2:nmosHV:w=2u:l=0.45u:ng=1 pa_bias_nbleed:nmosHV:w=0.4u:l=2u:ng=1 \
-    pa_bias_pmirror:pmosHV:w=6u:l=1u:ng=1 pa_bias_p2:pmosHV:w=2u:l=0.45u:ng=1 \
+    pa_bias_pmirror:pmosHV:w=6u:l=1u:ng=1 pa_bias_p2:pmosHV:w=2u:l=0.45u:ng=1 pa_bias_pe4:pmosHV:w=10u:l=0.45u:ng=1 \
     pa_bias_pc4:pmosHV:w=20u:l=0.45u:ng=2 pa_bias_r:rppd:w=0.5u:l=4u:b=0 \
-    pa_bias_cvb:cmim:w=58u:l=58u pa_bias_cq:cmim:w=36u:l=36u
+    pa_bias_cvb:cmim:w=58u:l=58u pa_bias_cq:cmim:w=36u:l=36u pa_bias_cc4:cmim:w=26u:l=26u
 gds readonly true
 gds read $build/pa_bias_devices.gds
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
@@ -175,6 +178,7 @@ foreach {name source drain gate w} {
     pa_bias_n4 c3.b z.n cg 4
     pa_bias_n2 vss z.n pd 2
     pa_bias_n2 vss vb pd 2
+    pa_bias_n2 vss c4.b pd 2
 } {
     set x0 [expr {$x + 0.27}]
     place $name $x0 $yn
@@ -237,24 +241,47 @@ if {$end eq "bottom"} {
 }
 
 # NPN ROW
-# Qd1 with Q4, and Q3d with Q3, each group about its own centre. Collectors go up to channel a, bases down
-# to channel b, emitters down on Metal3.
+# Qd1 with Q4, and Q3d with Q3, each group about its own centre between dummies. Collectors go up to channel a,
+# bases down to channel b, emitters down on Metal3. A dummy's pins are tied to its ring.
 array set pins {Qd1 {z.a z.b m} Q4 {c4.a z.b vb} Q3d {q.a q.b e3d} Q3 {c3.a q.b e3}}
 set x $left
-foreach unit [concat [centroid [list Qd1 $count(Qd1) Q4 $count(Q4)]] gap [centroid [list Q3d $count(Q3d) Q3 $count(Q3)]]] {
-    if {$unit eq "gap"} {
-        set x [expr {$x + 1.0}]
-        continue
-    }
+foreach unit [concat dummy [centroid [list Qd1 $count(Qd1) Q4 $count(Q4)]] dummy \
+        [centroid [list Q3d $count(Q3d) Q3 $count(Q3)]] dummy] {
     set xc [expr {$x + 3.35}]
     place npn13G2 $xc $yq
-    lassign $pins($unit) collector base emitter
-    tap $collector $xc [expr {$yq + 1.13}]
-    tap $base $xc [expr {$yq - 1.14}]
-    drop $emitter $xc $yq
+    if {$unit eq "dummy"} {
+        foreach {y1 y2} {1.01 1.25 -0.1 0.1 -1.26 -1.02} {
+            rect m1 [expr {$xc + 0.3}] [expr {$yq + $y1}] [expr {$xc + 2.8}] [expr {$yq + $y2}]
+        }
+    } else {
+        lassign $pins($unit) collector base emitter
+        tap $collector $xc [expr {$yq + 1.13}]
+        tap $base $xc [expr {$yq - 1.14}]
+        drop $emitter $xc $yq
+    }
     set x [expr {$x + 6.7}]
 }
 set right [expr {max($right, $x)}]
+
+# Each ring is contacted along both sides. Neighbouring sides share one Metal1 strip, which drops on Metal3 to
+# the vss bar over the rail.
+set ybar 1.0
+for {set xb $left} {$xb < $x + 0.1} {set xb [expr {$xb + 6.7}]} {
+    set sides {}
+    if {$xb > $left + 0.1} { lappend sides [expr {$xb - 0.45}] }
+    if {$xb < $x - 0.1} { lappend sides [expr {$xb + 0.45}] }
+    set x1 [expr {[lindex $sides 0] - 0.18}]
+    set x2 [expr {[lindex $sides end] + 0.18}]
+    set xm [expr {($x1 + $x2) / 2.0}]
+    rect m1 $x1 [expr {$yq - 3.06}] $x2 [expr {$yq + 3.51}]
+    foreach xs $sides {
+        lappend cuts [list psc [expr {$xs - 0.15}] [expr {$yq - 2.98}] [expr {$xs + 0.15}] [expr {$yq + 3.43}]]
+    }
+    pad m2 $xm $yq
+    cut via1 $xm $yq
+    cut via2 $xm $yq
+    rect m3 [expr {$xm - 0.15}] $ybar [expr {$xm + 0.15}] [expr {$yq + 0.15}]
+}
 
 # PMOS ROW
 # The mirror from pg sits between two dummies, then Poff and the diode Pc4. Gates go up to the gate channel,
@@ -286,6 +313,17 @@ tap pg.p [strip $x0 0.45 1] [expr {$yp + 2}] 0.16
 tap pdb.p $xg $yg
 set x [expr {$x + 2.37}]
 
+# Pe4 feeds Pc4's sources on n4
+for {set i 0} {$i < $count(Pe4)} {incr i} {
+    set x0 [expr {$x + 0.62}]
+    place pa_bias_pe4 $x0 $yp
+    lassign [gate $x0 0.45 [expr {$yp + 10}] 1] xg yg
+    rail $yp [strip $x0 0.45 0] $yrail
+    tap n4.p [strip $x0 0.45 1] [expr {$yp + 10}] 0.16
+    tap pg.g $xg $yg
+    set x [expr {$x + 2.37}]
+}
+
 # Pc4's two gates meet on a poly bar above the channel, contacted over the drain
 set x0 [expr {$x + 0.62}]
 set ytop [expr {$yp + 10}]
@@ -293,8 +331,8 @@ place pa_bias_pc4 $x0 $yp
 rect poly [expr {$x0 + 0.34}] [expr {$ytop + 0.18}] [expr {$x0 + 1.62}] [expr {$ytop + 0.78}]
 cut pc [strip $x0 0.45 1] [expr {$ytop + 0.48}]
 tap c4.p [strip $x0 0.45 1] [expr {$ytop + 0.48}] 0.16
-rail $yp [strip $x0 0.45 0] $yrail
-rail $yp [strip $x0 0.45 2] $yrail
+tap n4.p [strip $x0 0.45 0] [expr {$yp + 10}] 0.16
+tap n4.p [strip $x0 0.45 2] [expr {$yp + 10}] 0.16
 set x [expr {$x + 1.96 + 1.24}]
 set right [expr {max($right, $x)}]
 rect nwell $left [expr {$yp - 0.62}] $x [expr {$yvdd + 2.0}]
@@ -311,18 +349,22 @@ place pa_bias_ntap [expr {$left + 0.4}] [expr {$yvdd + 0.5}]
 rect m1 $left $yvdd $x [expr {$yvdd + 2.0}]
 
 # CAPS
-# Both bottom plates are vss and reach the rail through via stacks. Each top plate leaves on TopMetal1 beside
-# its cap and comes down to Metal4: Cvb to the vb spine, Cq to the q track of channel a.
+# Every bottom plate is vss and reaches the rail through via stacks. Each top plate leaves on TopMetal1 beside
+# its cap and comes down to Metal4: Cvb to the vb spine, Cq to the q track of channel a, and Cc4, left of the
+# spines, to the c4 spine.
 set xcap 3.5
 set ycap 2.6
 set xq [expr {max($xcap + 58 + 1.5, $right - 36)}]
+set xc4 -28.5
 place pa_bias_cvb $xcap $ycap
 place pa_bias_cq $xq $ycap
-rect m5 [expr {$xcap - 0.6}] 0.2 [expr {$xq + 36.6}] [expr {$ycap - 0.4}]
+place pa_bias_cc4 $xc4 $ycap
+rect m5 [expr {$xc4 - 0.6}] 0.2 [expr {$xq + 36.6}] [expr {$ycap - 0.4}]
 for {set xs [expr {$left + 2}]} {$xs < $right - 1} {set xs [expr {$xs + 6}]} {
     foreach layer {m2 m3 m4} { pad $layer $xs 1.0 }
     foreach layer {via1 via2 via3 via4} { cut $layer $xs 1.0 }
 }
+rect m3 $left [expr {$ybar - 0.4}] $right [expr {$ybar + 0.4}]
 
 set y $track(vb)
 rect m6 -0.6 [expr {$y - 1.0}] [expr {$xcap + 1.0}] [expr {$y + 1.0}]
@@ -331,6 +373,14 @@ cut via5 0.2 $y 0.62
 cut via4 1.6 $y
 rect m4 1.4 [expr {$y - 0.3}] [expr {$spinex(vb) + 0.2}] [expr {$y + 0.3}]
 cut via3 $spinex(vb) $y
+
+set y $track(c4.a)
+rect m6 [expr {$xc4 + 25}] [expr {$y - 1.0}] 1.2 [expr {$y + 1.0}]
+rect m5 -0.6 [expr {$y - 0.6}] 2.2 [expr {$y + 0.6}]
+cut via5 0.2 $y 0.62
+cut via4 1.6 $y
+rect m4 1.4 [expr {$y - 0.3}] [expr {$spinex(c4) + 0.2}] [expr {$y + 0.3}]
+cut via3 $spinex(c4) $y
 
 set y $track(q.p)
 set xe [expr {$xq + 36}]
@@ -349,7 +399,8 @@ reach q.p $xr
 foreach name {pd cg m vb} { reach $name 0.3 }
 foreach name [array names track] {
     if {[info exists spinex($net($name))]} { reach $name $spinex($net($name)) }
-    rect m2 [expr {$lo($name) - 0.15}] [expr {$track($name) - 0.15}] [expr {$hi($name) + 0.15}] [expr {$track($name) + 0.15}]
+    set h [expr {$width($name) / 2.0}]
+    rect m2 [expr {$lo($name) - 0.15}] [expr {$track($name) - $h}] [expr {$hi($name) + 0.15}] [expr {$track($name) + $h}]
 }
 foreach name $spine {
     set ys {}
