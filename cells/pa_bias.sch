@@ -29,7 +29,7 @@ T {diode load holds Q4 near
 0.5 to 1.1 V collector to emitter} 2090 820 0 0 0.25 0.25 {}
 T {50 uA bleed, two
 reference units} 2340 820 0 0 0.25 0.25 {}
-T {Q3d is four Nx=1 about Q3, so that Q3 sits
+T {Q3d is six Nx=1 about Q3, so that Q3 sits
 at their centroid; R5 = 5 R4 sets the ratio,
 so Q3 diverts about (Ia - I2)/5 from z} 240 1440 0 0 0.25 0.25 {}
 T {0.5u x 4u,
@@ -451,6 +451,26 @@ model=npn13G2
 spiceprefix=X
 Nx=1
 }
+C {sg13g2_pr/npn13G2.sym} 300 1800 0 0 {name=Q3de
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 320 1770 1 0 {name=lq3dec lab=q}
+C {lab_pin.sym} 280 1800 0 0 {name=lq3deb lab=q}
+C {lab_pin.sym} 320 1830 3 0 {name=lq3dee lab=e3d}
+C {lab_pin.sym} 410 1800 0 1 {name=lq3des lab=vss}
+N 320 1800 410 1800 {lab=vss}
+C {sg13g2_pr/npn13G2.sym} 500 1800 0 0 {name=Q3df
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 520 1770 1 0 {name=lq3dfc lab=q}
+C {lab_pin.sym} 480 1800 0 0 {name=lq3dfb lab=q}
+C {lab_pin.sym} 520 1830 3 0 {name=lq3dfe lab=e3d}
+C {lab_pin.sym} 610 1800 0 1 {name=lq3dfs lab=vss}
+N 520 1800 610 1800 {lab=vss}
 C {lab_pin.sym} 920 1570 1 0 {name=l161 lab=q}
 C {lab_pin.sym} 880 1600 0 0 {name=l162 lab=q}
 C {lab_pin.sym} 920 1630 3 0 {name=l163 lab=e3d}

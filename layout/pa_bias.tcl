@@ -5,7 +5,7 @@ set tmp $build/pa_bias.tmp
 file mkdir $tmp
 
 # UNIT COUNTS
-array set count {Mr 2 Mt 2 Mb 2 Pd 2 Pz 4 Pa 6 Pe4 6 Qd1 2 Q4 2 Q3d 4 Q3 1 R5 5 R4 1}
+array set count {Mr 2 Mt 2 Mb 2 Pd 2 Pz 4 Pa 6 Pe4 6 Qd1 2 Q4 2 Q3d 6 Q3 1 R5 5 R4 1}
 
 # DRAWING
 proc um {value} { return [format %.3fum $value] }
