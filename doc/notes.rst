@@ -391,3 +391,42 @@ back as it settles, in proportion to the change of rectified current: its fit ca
 because the overshoot grows with compression while the rectified current grows most at low drive, so we dropped it.
 The model still meets its agreement row at P1dB drive (0.023 dB or less), and the IM3 stretch row is reported
 from the model as the specification asks, beside the transistor figures.
+
+Stabilising the drawn cascode
+-----------------------------
+
+The review of the drawn core traced the negative K to M1's cascode term: M1's source follows its drain through
+the drain-source capacitance while x is capacitive, which gives the drain a negative conductance of
+-w^2 Cds Cx gm / (gm^2 + w^2 Ct^2). Three things changed together, and no one of them was enough alone.
+
+- vss leaves on three pads with coupled bond wires (0.15 nH and 0.05 ohm each, k = 0.4 between neighbours). With
+  nothing else changed, K at tt went from -0.34 to 0.21 near 5.7 GHz and S21 from 16.39 to 16.89 dB (sparam,
+  extracted core of commit 5bc4817 with the new bench).
+- M1 is eight units, one over each Q1 unit, each with its own rppd gate resistor (25 ohm a unit, 3.1 ohm in all)
+  fed from a cg bus on Metal3 to Metal5 that is driven from its middle. The gate resistors put a real part on x
+  through M1's Cgs.
+- A drain damping network (Rd about 98 ohm with Cd 0.2 pF) beside the stabiliser Rst and Cst takes what is left.
+
+The runs below are sparam on copies of the extracted netlist with ideal trial elements, or on the drawn core where
+a commit is named, K taken from 50 MHz to 20 GHz with lossless networks.
+
+- A gate resistor alone (3 to 5 ohm, old layout) raised K to 0.5 to 0.56, but S12 rose about 2.5 dB in band and
+  opened a mu dip near 2.2 GHz.
+- A narrower M1 alone (0.9 mm) left K near 0.2 and only moved the dip up in frequency, because Cds and the
+  capacitance at x shrink together.
+- Redrawn strips: one 16-finger unit drawn in Magic gave 11 to 14.5 fF of drain-source coupling for 187.5 um of
+  gate. The kit cell's own 0.16 um Metal1 strips set a floor near 0.06 fF/um, so the layout alone cannot halve
+  Cds. The redrawn core extracts 77.7 fF from rfout to x at 1.02 mm, against 106 fF at 1.5 mm before.
+- With Rd and Cd removed K fell to 0.02 at tt; with Rst raised to 1.33 kohm ff_cold fell to K 0.91; 4.2 to 5 ohm of
+  gate resistance with a smaller Cd left ff_cold at 0.79 to 0.82; one RC in place of Rst and Rd detuned the match
+  and cost about 3 dB of S21.
+- Commit fec2f26 (M1 at 1.02 mm, 2 ohm of gate resistance, Rd and Cd) reached K 1.053 with S21 14.20 dB at
+  ss_hot. Commit d56637f (25 ohm a gate) reached K 1.088, but the tone gain at ss_hot fell to 13.85 dB and P1dB
+  at ss_hot to 7.09 dBm.
+- Commit 1cbdb0c narrowed M1 to 0.77 mm (96 um units of 6 um fingers), lifted Q1's idle Vce through a larger Rbot
+  and set the series cap for about 93 ohm at the drain. K is 1.11 at ff_cold (6.8 GHz) and 1.41 to 1.58 at the
+  other corners, mu 1.0006 in band, and S21 14.67 dB at ss_hot. With pre_layout=1 on every extracted MOS, K is
+  1.44 (ss_hot) and 1.38 (ff_cold), and S21 moves 0.54 and 0.41 dB between the two netlists, where it moved 1.4 to
+  1.6 dB before. Its P1dB at ss_hot fell to 7.58 dBm, because the narrower M1's Vgs swing on the current peaks
+  (0.44 to 0.52 V) brings Q1 to its knee earlier (least Vce 0.13 to 0.14 V), and a higher cg is bounded by the
+  peak Vce at ff_cold and 2.75 V (1.389 V).
