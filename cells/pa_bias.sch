@@ -653,8 +653,8 @@ once the mirror is on, and at first no faster than Cc4 and Q4 can take it,
 so Q4 never conducts above 1.5 V at the enable; in use they drop little} 240 3080 0 0 0.25 0.25 {}
 T {holds c4 at vss at power-down,
 while Pe4 is off} 2340 3080 0 0 0.25 0.25 {}
-T {26u x 26u (about 1 pF) slows c4's rise
-at the enable until Q4 has lifted vb} 2690 3080 0 0 0.25 0.25 {}
+T {26u x 26u (about 1 pF) across Q4 holds its
+collector near vb at the enable, while Pe4 charges it} 2690 3080 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 3250 0 0 {name=Pe4a
 l=0.45u
 w=10u
@@ -768,4 +768,4 @@ m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 2750 3220 0 1 {name=lcc4t lab=c4}
-C {lab_pin.sym} 2750 3280 3 0 {name=lcc4b lab=vss}
+C {lab_pin.sym} 2750 3280 3 0 {name=lcc4b lab=vb}

@@ -391,3 +391,47 @@ back as it settles, in proportion to the change of rectified current: its fit ca
 because the overshoot grows with compression while the rectified current grows most at low drive, so we dropped it.
 The model still meets its agreement row at P1dB drive (0.023 dB or less), and the IM3 stretch row is reported
 from the model as the specification asks, beside the transistor figures.
+
+Q4 conducted above 1.5 V at the enable
+--------------------------------------
+
+With pd high, z and vb sit at vss and Q4's collector floated up through the diode Pc4 to 2.40 to 2.60 V at
+2.75 V. At the enable, z rose before anything pulled the collector down, so Q4 conducted at 2.46 V for about
+0.3 ns (ff_cold, extracted core, our own copy of the deck with pd high for 600 ns). Q4's collector is now fed
+through Pe4, whose gates are on pg, so the feed starts only with the mirror and at most at a few hundred
+microamperes. Mc4 holds c4 at vss while pd is high, and Cc4 (1 pF) slows c4's rise at the enable until Q4 has
+lifted vb. The figures below come from the same copies of the deck on the extracted core:
+
+- Pe4 as four units with Mc4 and no Cc4: c4 still rose ahead of z and Q4 conducted at 2.13 V for 0.4 ns (ff_cold).
+- Pe4 as four units on pd instead of pg, with 2 pF at c4: 1.65 V for 0.29 ns (ff_cold), because the switch on pd
+  gives c4 milliamperes before z rises.
+- Pe4 as four units on pg with 1 pF: met, but the drop across Pe4 cost Q4 0.09 V of headroom at the P1dB step
+  at ss_hot (0.37 against 0.45 V) and 0.19 V at 0 dBm.
+- Pe4 as eight units: met, but the operating point of the p1db bench failed to converge at ss_hot.
+
+Six units with 1 pF keep every npn13G2 below 1.5 V while it conducts at every corner and at tt at 2.75 V (highest
+1.23 V, Q4 at its steady point at ff_hot), and Q4 near 0 V with pd high. The enable settles in 117 to 131 ns in
+these copies, as before.
+
+The bias loop saturates below P1dB (open)
+-----------------------------------------
+
+Q2 carries its share of Q1's rectified current, so at P1dB drive it runs at four to six times its idle current,
+while Ia is fixed at 150 uA. With Q2 at 1/40 of Q1 (the sense_ratio row), Ia must exceed 1.25 times Q2's current
+at the P1dB step for Q2 to stay at 0.8 of Ia. The figures come from copies of the p1db deck on the extracted core
+(commit 175bff4), with Q2's collector current read from the device:
+
+- Cs cut from 11.2 um to 7.9, 5.6, 4.0 and 2.6 um a side: at ss_hot Q2 still reached Ia at -10, -10, -9 and
+  -7 dBm. Q2's input capacitance is about 4 fF with its ballast, so Cs must come down to a few fF to matter, where
+  the wiring sets it. P1dB moved by less than 0.03 dB.
+- Cs at 4.0 um with Ia at 200 uA (eight Pa units) and R5 = 7 R4: Q2 reached Ia at -6 dBm at ss_hot, two steps
+  below the P1dB step, for 0.125 mW more quiescent power.
+- Ia at 600 uA (a scratch copy, to read Q2's unclamped current): at ff_cold Q2 carried 86 uA at idle and 543 uA
+  at the P1dB step with Cs at 11.2 um, 315 uA with Cs at 2.6 um. Ia would have to be 680 or 395 uA, while the
+  mismatch samples of the quiescent power leave room for about 80 uA.
+
+P1dB moved by less than 0.05 dB in every one of these runs, so the loop's state at P1dB matters little to it,
+and the supply current returns within 2 % in about 165 ns after the drive stops. Q2's collector current over Ia
+stays at 1.0 from -10 dBm up at ss_hot, and the row stays open. Meeting it within the power budget needs Q2 to
+sense much less of the rectified current than Q1 carries, for example through a capacitive divider at Q2's base,
+which is a change to pa_rf's sense site.

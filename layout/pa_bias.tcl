@@ -349,9 +349,9 @@ place pa_bias_ntap [expr {$left + 0.4}] [expr {$yvdd + 0.5}]
 rect m1 $left $yvdd $x [expr {$yvdd + 2.0}]
 
 # CAPS
-# Every bottom plate is vss and reaches the rail through via stacks. Each top plate leaves on TopMetal1 beside
-# its cap and comes down to Metal4: Cvb to the vb spine, Cq to the q track of channel a, and Cc4, left of the
-# spines, to the c4 spine.
+# The bottom plates of Cvb and Cq are vss and reach the rail through via stacks. Each top plate leaves on
+# TopMetal1 beside its cap and comes down to Metal4: Cvb to the vb spine, Cq to the q track of channel a, and Cc4,
+# left of the spines, to the c4 spine. Cc4's bottom plate meets vb's Metal5 beside it.
 set xcap 3.5
 set ycap 2.6
 set xq [expr {max($xcap + 58 + 1.5, $right - 36)}]
@@ -359,7 +359,7 @@ set xc4 -28.5
 place pa_bias_cvb $xcap $ycap
 place pa_bias_cq $xq $ycap
 place pa_bias_cc4 $xc4 $ycap
-rect m5 [expr {$xc4 - 0.6}] 0.2 [expr {$xq + 36.6}] [expr {$ycap - 0.4}]
+rect m5 [expr {$xcap - 0.6}] 0.2 [expr {$xq + 36.6}] [expr {$ycap - 0.4}]
 for {set xs [expr {$left + 2}]} {$xs < $right - 1} {set xs [expr {$xs + 6}]} {
     foreach layer {m2 m3 m4} { pad $layer $xs 1.0 }
     foreach layer {via1 via2 via3 via4} { cut $layer $xs 1.0 }
@@ -368,7 +368,7 @@ rect m3 $left [expr {$ybar - 0.4}] $right [expr {$ybar + 0.4}]
 
 set y $track(vb)
 rect m6 -0.6 [expr {$y - 1.0}] [expr {$xcap + 1.0}] [expr {$y + 1.0}]
-rect m5 -0.6 [expr {$y - 0.6}] 2.2 [expr {$y + 0.6}]
+rect m5 [expr {$xc4 + 26}] [expr {$y - 0.6}] 2.2 [expr {$y + 0.6}]
 cut via5 0.2 $y 0.62
 cut via4 1.6 $y
 rect m4 1.4 [expr {$y - 0.3}] [expr {$spinex(vb) + 0.2}] [expr {$y + 0.3}]
