@@ -410,8 +410,11 @@ lifted vb. The figures below come from the same copies of the deck on the extrac
 - Pe4 as eight units: met, but the operating point of the p1db bench failed to converge at ss_hot.
 
 Six units with 1 pF keep every npn13G2 below 1.5 V while it conducts at every corner and at tt at 2.75 V (highest
-1.23 V, Q4 at its steady point at ff_hot), and Q4 near 0 V with pd high. The enable settles in 117 to 131 ns in
-these copies, as before.
+1.23 V, Q4 at its steady point at ff_hot), and Q4 near 0 V with pd high. With Cc4 returned to vss, the p1db run at
+tt and 2.75 V stopped with 'timestep too small' in Q1 at the 0 dBm step, the deep-drive failure below. Returned to
+vdd or to vb it ran through, and Cc4 now sits across Q4 (collector to vb), which also holds Q4's collector near vb
+at the enable. The settle bench gives 121 to 254 ns over the corners, and Q4 keeps 0.40 V at the P1dB step at
+ss_hot (0.45 V before).
 
 The bias loop saturates below P1dB (open)
 -----------------------------------------
