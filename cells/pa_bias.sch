@@ -26,7 +26,7 @@ each, near Q1's density at idle} 240 820 0 0 0.25 0.25 {}
 T {Q4 matches Qd1 at the same
 current, so vb copies Qd2} 1640 820 0 0 0.25 0.25 {}
 T {diode load holds Q4 near
-0.5 to 1.1 V collector to emitter} 2090 820 0 0 0.25 0.25 {}
+0.5 to 1.2 V collector to emitter} 2090 820 0 0 0.25 0.25 {}
 T {50 uA bleed, two
 reference units} 2340 820 0 0 0.25 0.25 {}
 T {Q3d is six Nx=1 about Q3, so that Q3 sits
