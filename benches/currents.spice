@@ -55,7 +55,7 @@ let ic_qd2a = @q.xdut.xrf.xqd2a.qnpn13g2[ic]
 * PA_BIAS
 let ic_qd1 = 2*@q.xoqd1.qnpn13g2[ic]
 let ic_q4 = 2*@q.xoq4.qnpn13g2[ic]
-let ic_q3d = 5*@q.xoq3d.qnpn13g2[ic]
+let ic_q3d = 6*@q.xoq3d.qnpn13g2[ic]
 let ic_q3 = @q.xdut.xbias.xq3.qnpn13g2[ic]
 set currents = ( ic_q1a ic_q1b ic_q1c ic_q1d ic_q1e ic_q1f ic_q1g ic_q1h ic_q2 ic_qd2a ic_qd1 ic_q4 ic_q3d ic_q3 )
 .endc

@@ -28,7 +28,7 @@ brf generator 0 v = v(envelope)*sin(2*pi*f0*time)
 .save v(envelope) v(source) i(visrc) v(load) v(supply) i(vicc) i(viref)
 
 * Q2 AGAINST IA
-* Ia is what the pmos mirror feeds into q: Q2's collector, Q3d's five units (collector and base, which R4 carries
+* Ia is what the pmos mirror feeds into q: Q2's collector, Q3d's six units (collector and base, which R4 carries
 * as their emitter current) and Q3's base. Q3d's units are renumbered after extraction, so R4's current is read from
 * an observer, a copy of R4 driven from e3d against vss. It leaves out only Q3d's substrate current and the charge
 * of q's capacitance, which averages out over a settled step (0.03 % in a bench of one device).
