@@ -25,14 +25,14 @@ eoe3d oe3d 0 xdut.xbias.e3d vss 1
 * OBSERVERS
 * Q1's base nets lose their names in the extraction, so each Q1 unit is read at its own emitter ballast, which gives
 * its emitter current (the collector's within 1/beta).
-xore1 oe1 0 0 rppd w=2.7u l=0.5u b=0
-xore2 oe2 0 0 rppd w=2.7u l=0.5u b=0
-xore3 oe3 0 0 rppd w=2.7u l=0.5u b=0
-xore4 oe4 0 0 rppd w=2.7u l=0.5u b=0
-xore5 oe5 0 0 rppd w=2.7u l=0.5u b=0
-xore6 oe6 0 0 rppd w=2.7u l=0.5u b=0
-xore7 oe7 0 0 rppd w=2.7u l=0.5u b=0
-xore8 oe8 0 0 rppd w=2.7u l=0.5u b=0
+xore1 oe1 0 0 rppd w=3.25u l=0.5u b=0
+xore2 oe2 0 0 rppd w=3.25u l=0.5u b=0
+xore3 oe3 0 0 rppd w=3.25u l=0.5u b=0
+xore4 oe4 0 0 rppd w=3.25u l=0.5u b=0
+xore5 oe5 0 0 rppd w=3.25u l=0.5u b=0
+xore6 oe6 0 0 rppd w=3.25u l=0.5u b=0
+xore7 oe7 0 0 rppd w=3.25u l=0.5u b=0
+xore8 oe8 0 0 rppd w=3.25u l=0.5u b=0
 xoqd1 oz oz om 0 npn13G2 Nx=1
 xoq4 oc4 oz ovb 0 npn13G2 Nx=1
 xoq3d oq oq oe3d 0 npn13G2 Nx=1

@@ -14,9 +14,10 @@ Rbot/(Rtop+Rbot) = 0.31 keeps the
 supply slope just under 0.3 V/V} 330 -270 0 1 0.25 0.25 {}
 T {one finger of M1's width, M1 over 128,
 so 25 uA gives M1's Vgs at 3.2 mA} 290 -150 0 1 0.25 0.25 {}
-T {about 0.21 V, lifts Q1's idle Vce to pay
+T {about 0.24 V, lifts Q1's idle Vce to pay
 for the narrower M1's larger Vgs swing;
-vce_peak at ff_cold, 2.75 V, bounds it} 330 -50 0 1 0.25 0.25 {}
+the drain peak at ff_cold, 2.75 V, shared
+by vce_peak and vds_peak, bounds it} 330 -50 0 1 0.25 0.25 {}
 T {hv nmos diode, 8u/1u at 25 uA: its Vgs
 hardly moves with temperature and follows
 the nmos corner, so Q1 keeps its Vce at the
@@ -127,13 +128,13 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {lab_pin.sym} 460 -130 0 1 {name=l5 lab=vss}
 C {sg13g2_pr/rppd.sym} 400 -40 0 0 {name=Rbot
 w=1u
-l=32u
+l=36u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=8.4k
+value=9.4k
 }
 C {lab_wire.sym} 470 -85 0 0 {name=l6 lab=rep}
 C {sg13g2_pr/cap_cpara.sym} 520 -55 0 0 {name=Cwire_rep

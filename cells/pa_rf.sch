@@ -38,9 +38,10 @@ because a bypass to vss returns through the
 ground inductance and makes the cascode unstable} 2700 920 0 0 0.25 0.25 {}
 T {Rst and Cst, about 0.93 kohm with 2 pF, hold K above 1 near 2 GHz;
 2u wide for the drain's RF current}
-T {Rd and Cd, about 98 ohm with 0.2 pF, load the drain above
-4 GHz, without which K falls to 0.02 at 6.5 GHz, and cost about
-0.7 dB at 2.44 GHz; 6u wide for about 4 mA rms at P1dB} 400 1460 0 0 0.25 0.25 {}
+T {Rd and Cd, about 98 ohm with 0.22 pF, load the drain above
+4 GHz, without which K falls to 0.02 at 6.5 GHz; 0.22 pF and
+not 0.2 keeps K at ff_cold above 1.1 with the 58 ohm emitter
+ballast; 6u wide for about 4 mA rms at P1dB} 400 1460 0 0 0.25 0.25 {}
 N 150 -70 150 0 {lab=b1}
 N 150 0 240 0 {lab=b1}
 N 240 -70 240 0 {lab=b1}
@@ -628,395 +629,395 @@ C {lab_pin.sym} 300 1440 1 0 {name=l94 lab=rfout}
 C {lab_pin.sym} 300 1520 0 0 {name=l95 lab=st}
 C {lab_pin.sym} 300 1600 3 0 {name=l96 lab=vss}
 C {sg13g2_pr/rppd.sym} 260 90 0 0 {name=Re1a
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 260 60 0 1 {name=lre1at lab=e1}
 C {lab_pin.sym} 260 120 0 1 {name=lre1ab lab=em1}
 C {sg13g2_pr/rppd.sym} 300 90 0 0 {name=Re1b
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 300 60 0 1 {name=lre1bt lab=e1}
 C {lab_pin.sym} 300 120 0 1 {name=lre1bb lab=em1}
 C {sg13g2_pr/rppd.sym} 260 190 0 0 {name=Re1c
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 260 160 0 1 {name=lre1ct lab=em1}
 C {lab_pin.sym} 260 220 0 1 {name=lre1cb lab=vss}
 C {sg13g2_pr/rppd.sym} 300 190 0 0 {name=Re1d
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 300 160 0 1 {name=lre1dt lab=em1}
 C {lab_pin.sym} 300 220 0 1 {name=lre1db lab=vss}
 C {sg13g2_pr/rppd.sym} 560 90 0 0 {name=Re2a
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 560 60 0 1 {name=lre2at lab=e2}
 C {lab_pin.sym} 560 120 0 1 {name=lre2ab lab=em2}
 C {sg13g2_pr/rppd.sym} 600 90 0 0 {name=Re2b
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 600 60 0 1 {name=lre2bt lab=e2}
 C {lab_pin.sym} 600 120 0 1 {name=lre2bb lab=em2}
 C {sg13g2_pr/rppd.sym} 560 190 0 0 {name=Re2c
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 560 160 0 1 {name=lre2ct lab=em2}
 C {lab_pin.sym} 560 220 0 1 {name=lre2cb lab=vss}
 C {sg13g2_pr/rppd.sym} 600 190 0 0 {name=Re2d
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 600 160 0 1 {name=lre2dt lab=em2}
 C {lab_pin.sym} 600 220 0 1 {name=lre2db lab=vss}
 C {sg13g2_pr/rppd.sym} 860 90 0 0 {name=Re3a
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 860 60 0 1 {name=lre3at lab=e3}
 C {lab_pin.sym} 860 120 0 1 {name=lre3ab lab=em3}
 C {sg13g2_pr/rppd.sym} 900 90 0 0 {name=Re3b
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 900 60 0 1 {name=lre3bt lab=e3}
 C {lab_pin.sym} 900 120 0 1 {name=lre3bb lab=em3}
 C {sg13g2_pr/rppd.sym} 860 190 0 0 {name=Re3c
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 860 160 0 1 {name=lre3ct lab=em3}
 C {lab_pin.sym} 860 220 0 1 {name=lre3cb lab=vss}
 C {sg13g2_pr/rppd.sym} 900 190 0 0 {name=Re3d
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 900 160 0 1 {name=lre3dt lab=em3}
 C {lab_pin.sym} 900 220 0 1 {name=lre3db lab=vss}
 C {sg13g2_pr/rppd.sym} 1160 90 0 0 {name=Re4a
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 1160 60 0 1 {name=lre4at lab=e4}
 C {lab_pin.sym} 1160 120 0 1 {name=lre4ab lab=em4}
 C {sg13g2_pr/rppd.sym} 1200 90 0 0 {name=Re4b
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 1200 60 0 1 {name=lre4bt lab=e4}
 C {lab_pin.sym} 1200 120 0 1 {name=lre4bb lab=em4}
 C {sg13g2_pr/rppd.sym} 1160 190 0 0 {name=Re4c
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 1160 160 0 1 {name=lre4ct lab=em4}
 C {lab_pin.sym} 1160 220 0 1 {name=lre4cb lab=vss}
 C {sg13g2_pr/rppd.sym} 1200 190 0 0 {name=Re4d
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 1200 160 0 1 {name=lre4dt lab=em4}
 C {lab_pin.sym} 1200 220 0 1 {name=lre4db lab=vss}
 C {sg13g2_pr/rppd.sym} 1460 90 0 0 {name=Re5a
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 1460 60 0 1 {name=lre5at lab=e5}
 C {lab_pin.sym} 1460 120 0 1 {name=lre5ab lab=em5}
 C {sg13g2_pr/rppd.sym} 1500 90 0 0 {name=Re5b
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 1500 60 0 1 {name=lre5bt lab=e5}
 C {lab_pin.sym} 1500 120 0 1 {name=lre5bb lab=em5}
 C {sg13g2_pr/rppd.sym} 1460 190 0 0 {name=Re5c
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 1460 160 0 1 {name=lre5ct lab=em5}
 C {lab_pin.sym} 1460 220 0 1 {name=lre5cb lab=vss}
 C {sg13g2_pr/rppd.sym} 1500 190 0 0 {name=Re5d
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 1500 160 0 1 {name=lre5dt lab=em5}
 C {lab_pin.sym} 1500 220 0 1 {name=lre5db lab=vss}
 C {sg13g2_pr/rppd.sym} 1760 90 0 0 {name=Re6a
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 1760 60 0 1 {name=lre6at lab=e6}
 C {lab_pin.sym} 1760 120 0 1 {name=lre6ab lab=em6}
 C {sg13g2_pr/rppd.sym} 1800 90 0 0 {name=Re6b
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 1800 60 0 1 {name=lre6bt lab=e6}
 C {lab_pin.sym} 1800 120 0 1 {name=lre6bb lab=em6}
 C {sg13g2_pr/rppd.sym} 1760 190 0 0 {name=Re6c
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 1760 160 0 1 {name=lre6ct lab=em6}
 C {lab_pin.sym} 1760 220 0 1 {name=lre6cb lab=vss}
 C {sg13g2_pr/rppd.sym} 1800 190 0 0 {name=Re6d
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 1800 160 0 1 {name=lre6dt lab=em6}
 C {lab_pin.sym} 1800 220 0 1 {name=lre6db lab=vss}
 C {sg13g2_pr/rppd.sym} 2060 90 0 0 {name=Re7a
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 2060 60 0 1 {name=lre7at lab=e7}
 C {lab_pin.sym} 2060 120 0 1 {name=lre7ab lab=em7}
 C {sg13g2_pr/rppd.sym} 2100 90 0 0 {name=Re7b
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 2100 60 0 1 {name=lre7bt lab=e7}
 C {lab_pin.sym} 2100 120 0 1 {name=lre7bb lab=em7}
 C {sg13g2_pr/rppd.sym} 2060 190 0 0 {name=Re7c
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 2060 160 0 1 {name=lre7ct lab=em7}
 C {lab_pin.sym} 2060 220 0 1 {name=lre7cb lab=vss}
 C {sg13g2_pr/rppd.sym} 2100 190 0 0 {name=Re7d
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 2100 160 0 1 {name=lre7dt lab=em7}
 C {lab_pin.sym} 2100 220 0 1 {name=lre7db lab=vss}
 C {sg13g2_pr/rppd.sym} 2360 90 0 0 {name=Re8a
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 2360 60 0 1 {name=lre8at lab=e8}
 C {lab_pin.sym} 2360 120 0 1 {name=lre8ab lab=em8}
 C {sg13g2_pr/rppd.sym} 2400 90 0 0 {name=Re8b
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 2400 60 0 1 {name=lre8bt lab=e8}
 C {lab_pin.sym} 2400 120 0 1 {name=lre8bb lab=em8}
 C {sg13g2_pr/rppd.sym} 2360 190 0 0 {name=Re8c
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 2360 160 0 1 {name=lre8ct lab=em8}
 C {lab_pin.sym} 2360 220 0 1 {name=lre8cb lab=vss}
 C {sg13g2_pr/rppd.sym} 2400 190 0 0 {name=Re8d
-w=2.7u
+w=3.25u
 l=0.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=70
+value=58
 }
 C {lab_pin.sym} 2400 160 0 1 {name=lre8dt lab=em8}
 C {lab_pin.sym} 2400 220 0 1 {name=lre8db lab=vss}
-T {each Q1 unit's 70 ohm is four 2.7u x 0.5u units, two side by
+T {each Q1 unit's 58 ohm is four 3.25u x 0.5u units, two side by
 side in each of two rows, so a head's contacts carry half of
 the unit's current at P1dB; the DC drop
-Ic Re holds the rectified current under drive in check,
-so the fast corners compress before the drain peak
-reaches the stress limits} 100 150 0 0 0.25 0.25 {}
+Ic Re holds the rectified current under drive in check.
+At 70 ohm the peak drop of 0.35 V put Q1 at its knee
+below 8 dBm at ss_hot; Cd pays for the lost damping} 100 150 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 720 760 0 0 {name=Res1
 w=2.7u
 l=0.5u
@@ -1161,11 +1162,12 @@ C {lab_pin.sym} 3150 510 0 0 {name=lr113 lab=rd2a4}
 C {lab_pin.sym} 3150 570 3 0 {name=lr114 lab=bd2a}
 C {lab_pin.sym} 3350 270 1 0 {name=lr115 lab=m}
 C {lab_pin.sym} 4160 590 0 1 {name=lred2b5b lab=vss}
-T {two Re units in series, three side by side (47 ohm),
-where Qd2's current would take two and a half in series;
+T {three Re units side by side (23 ohm), where Qd2's
+current would take two in series to copy Q1's 58 ohm;
 Qd2 runs at twice Q1's density, so Vt ln 2 sets most of
 Q1's Ic Re and the idle current rises with temperature
-to hold the gain at the hot corners} 3800 260 0 0 0.25 0.25 {}
+to hold the gain at the hot corners. The short ballast
+keeps Q1's idle current where it was at 70 ohm} 3800 260 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 3800 360 0 0 {name=Red2a1
 w=2.7u
 l=0.5u
@@ -1177,7 +1179,7 @@ m=1
 value=70
 }
 C {lab_pin.sym} 3800 330 0 1 {name=lred2a1t lab=ed2a}
-C {lab_pin.sym} 3800 390 0 1 {name=lred2a1b lab=ep}
+C {lab_pin.sym} 3800 390 0 1 {name=lred2a1b lab=vss}
 C {sg13g2_pr/rppd.sym} 3890 360 0 0 {name=Red2a2
 w=2.7u
 l=0.5u
@@ -1189,7 +1191,7 @@ m=1
 value=70
 }
 C {lab_pin.sym} 3890 330 0 1 {name=lred2a2t lab=ed2a}
-C {lab_pin.sym} 3890 390 0 1 {name=lred2a2b lab=ep}
+C {lab_pin.sym} 3890 390 0 1 {name=lred2a2b lab=vss}
 C {sg13g2_pr/rppd.sym} 3980 360 0 0 {name=Red2a3
 w=2.7u
 l=0.5u
@@ -1201,43 +1203,7 @@ m=1
 value=70
 }
 C {lab_pin.sym} 3980 330 0 1 {name=lred2a3t lab=ed2a}
-C {lab_pin.sym} 3980 390 0 1 {name=lred2a3b lab=ep}
-C {sg13g2_pr/rppd.sym} 3800 460 0 0 {name=Red2a4
-w=2.7u
-l=0.5u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=70
-}
-C {lab_pin.sym} 3800 430 0 1 {name=lred2a4t lab=ep}
-C {lab_pin.sym} 3800 490 0 1 {name=lred2a4b lab=vss}
-C {sg13g2_pr/rppd.sym} 3890 460 0 0 {name=Red2a5
-w=2.7u
-l=0.5u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=70
-}
-C {lab_pin.sym} 3890 430 0 1 {name=lred2a5t lab=ep}
-C {lab_pin.sym} 3890 490 0 1 {name=lred2a5b lab=vss}
-C {sg13g2_pr/rppd.sym} 3980 460 0 0 {name=Red2a6
-w=2.7u
-l=0.5u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=70
-}
-C {lab_pin.sym} 3980 430 0 1 {name=lred2a6t lab=ep}
-C {lab_pin.sym} 3980 490 0 1 {name=lred2a6b lab=vss}
+C {lab_pin.sym} 3980 390 0 1 {name=lred2a3b lab=vss}
 C {sg13g2_pr/rppd.sym} 700 1470 0 0 {name=Rd
 w=6u
 l=2u
@@ -1250,8 +1216,8 @@ value=98
 }
 C {sg13g2_pr/cap_cmim.sym} 700 1570 0 0 {name=Cd
 model=cap_cmim
-w=11.5u
-l=11.5u
+w=12u
+l=12u
 m=1
 spiceprefix=X
 }

@@ -10,11 +10,12 @@ file mkdir $tmp
 # are odd, so that they end at the base on top.
 set rbw 0.5
 set rew 2.7
+set req 3.25                  ;# Q1's Re units, wider for 58 ohm a unit
 set rel 0.5
 set kinds [list \
-    q1      [list 5 1 40 2 2 $rew] \
+    q1      [list 5 1 40 2 2 $req] \
     sense   [list 1 5 40 5 1 $rew] \
-    replica [list 1 5 20 2 3 $rew]]
+    replica [list 1 5 20 1 3 $rew]]
 set q1count 8
 set sense {Q2 q}              ;# sense devices and their collectors, in the middle of the Q1 row
 set replicas 1                ;# Qd2 units left of the sense devices, collectors on m; as many dummies right of them
@@ -23,7 +24,7 @@ set finger 6                  ;# um a finger
 set rg {8 0.5}                ;# gate resistor of each M1 unit, w and l
 set rst {2 6.9}
 set rd {6 2}
-set cd 11.5
+set cd 12
 set cunit 25                  ;# Q1's coupling caps, square, um a side
 set csense 11.2
 set cst 36
