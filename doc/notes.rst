@@ -151,9 +151,8 @@ the absolute value of Re, so the res corners move it as well.
 Gain budget at ss_hot
 ---------------------
 
-S21 at ss_hot is 14.3 dB with the stated Q (sparam bench on the schematic of commit 4b917a1, before the coupling
-caps were flipped, with the 14.2 nH input match of that commit). Each line below is the S21 gained when one cause is removed in a copy of that run,
-with the bias point unchanged:
+S21 at ss_hot is 15.05 dB with the stated Q (sparam bench on the extracted core of commit 4d08370). Each line below
+is the S21 gained when one cause is removed in a copy of that run, with the bias point unchanged:
 
 .. list-table::
    :header-rows: 1
@@ -162,31 +161,63 @@ with the bias point unchanged:
      - S21 gained
      - How it was removed
    * - Base ballast shunting the input
-     - 1.35 dB
+     - 0.42 dB
      - 10 uH in series with every Rb
    * - Input inductor at Q 15
-     - 1.08 dB
+     - 0.95 dB
      - its loss resistor opened
    * - Emitter ballast at RF
-     - 0.97 dB
-     - 1 nF across every Re
+     - 1.67 dB
+     - 1 nF across every Q1 unit's Re
    * - Output choke at Q 15 and block cap at Q 50
-     - 0.79 dB
+     - 0.93 dB
      - their loss resistors opened or shorted
-   * - Stabiliser Rst and Cst
-     - 0.55 dB
-     - Rst opened (K then falls to 0.84 at ss_hot, so it stays)
-   * - M1's capacitance at x
-     - 0.3 dB
-     - eight M1 units instead of ten (estimate; an ideal cascode did not keep the bias point)
+   * - Rst and Cst
+     - 0.58 dB
+     - Rst removed (K then falls to 0.90 near 1.3 GHz)
+   * - Rd and Cd
+     - 0.50 dB
+     - Rd removed (K then falls to 0.25 near 7 GHz)
+   * - M1's gate resistors
+     - 0.07 dB
+     - Rg1 to Rg8 shorted (K then falls to 0.51 near 11 GHz)
    * - Temperature
-     - 2.4 dB
+     - 1.93 dB
      - ss_cold against ss_hot, with 7 % less idle current at ss_cold
 
-The maximum available gain with these losses is 16.3 dB, so the load line and the input match leave 2.0 dB. The
-aim of 15 dB on the schematic at ss_hot is not reached (14.3 to 14.5 dB in the variants that met the power limit),
-and stays open. The quiescent power bounds what the idle current can buy: every 0.1 mA of Q1 costs 0.25 mW, and the
-8-sample mismatch row leaves about 0.7 mW above the nominal figure.
+A resistor is removed by deleting its instance. Lengthening it instead adds the rppd body's substrate capacitance
+at rfout, which detuned the output and read Rst's share as a 2.4 dB loss.
+
+Output P1dB at ss_hot after the stabilised redraw
+--------------------------------------------------
+
+With M1 at 0.77 mm, Rst, Rd and Cd and three vss pads, the extracted core met K at every corner but gave 7.56 dBm
+at ss_hot (p1db bench, commit 19a69fc). The supply current stopped rising near 11 mA and the output near 8.2 dBm,
+whatever the bias did: with Ia doubled in a copy, the saturated output stayed at 8.21 dBm. The drain's trough was
+the limit. At the step of P1dB drive Q1's collector fell to 0.43 V while its emitter rose to 0.35 V on 70 ohm of
+ballast, so Q1 sat at 0.13 V and M1 at 0.5 V.
+
+We tried, in shortened p1db runs on copies of the extracted netlist (ss_hot, 2.25 V):
+
+- More idle Vce through Rbot. 48 um and 64 um gave +0.027 and +0.050 V and 7.80 and 8.00 dBm, but at 2.75 V the
+  same change raised ff_cold's idle Vce by 0.061 and 0.11 V, against 0.06 V of room under 1.45 V of vce_peak. The
+  divider's supply slope is 0.42 V/V, and neither a wider or narrower Md (1u/4u to 32u/1u) nor a wider Mrep moved
+  the split between ss_hot at 2.25 V and ff_cold at 2.75 V by more than 15 mV.
+- A higher load line. About 115 ohm at the drain gave 7.76 dBm and 0.5 dB more gain, and about 105 ohm put
+  ff_cold's vds_peak at 3.28 V.
+- A wider M1 (108 um units) gave 7.81 dBm and K 1.088 at ff_cold.
+- Less emitter ballast. With 52 ohm a unit ss_hot reached 8.49 dBm and S21 rose by 1 dB, but K at ff_cold fell
+  to 0.90 near 6.8 GHz. Cd of 0.22 pF instead of 0.2 pF brings it back above 1.1, and 0.3 pF cost 0.5 dB of
+  P1dB in Rd.
+
+Q1's ballast is now 58 ohm a unit (3.25u units), Cd 0.22 pF and Rbot 36 um. Qd2's ballast is one row of three
+units, so Q1 idles within 2.5 % of its former current. On the extracted core ss_hot gives 8.16 dBm (PAE 25.1 %,
+current ratio 4.27), the tone gain at ss_hot is 14.56 dB and K is at least 1.13 at every corner. ff_cold compresses
+later too, at 13.58 dBm, with vce_peak 1.424 V and vds_peak 3.294 V, within the 3.3 V limit by 6 mV (open). Its
+drain peak above Q1's emitter is 4.71 V, so no split of cg holds both peaks with more margin. ff_cold's input P1dB
+(-4.23 dBm) lies close to the -4 dBm step, and the peaks are taken over the first step at or beyond it, so they
+jump by about 0.05 V if it moves past that step: with about 85 ohm at the drain and Rbot at 38 um the input P1dB
+moved to -3.99 dBm and vds_peak read 3.306 V.
 
 Quiescent power after the mirror fix
 ------------------------------------
