@@ -86,6 +86,9 @@ let check = 0
 let charge[0] = 0
 let inphase[0] = 0
 let quadrature[0] = 0
+let charge_sum = 0
+let inphase_sum = 0
+let quadrature_sum = 0
 let mark[0] = 0
 let last = 0
 let tnext = quarter
@@ -107,9 +110,14 @@ while 1
   let cseg = v(load)[first,last]*cos(2*pi*f0*tseg)
   let sseg = v(load)[first,last]*sin(2*pi*f0*tseg)
   let check = check + 1
-  let charge[check] = charge[check-1] + mean(0.5*(iseg[1,span] + iseg[0,span-1])*dt)*span
-  let inphase[check] = inphase[check-1] + mean(0.5*(cseg[1,span] + cseg[0,span-1])*dt)*span
-  let quadrature[check] = quadrature[check-1] + mean(0.5*(sseg[1,span] + sseg[0,span-1])*dt)*span
+  * The running sums are kept in scalars. An indexed vector read inside a long right-hand side here failed now
+  * and then with a garbled vector name in ngspice 45, which stopped the measurement.
+  let charge_sum = charge_sum + mean(0.5*(iseg[1,span] + iseg[0,span-1])*dt)*span
+  let inphase_sum = inphase_sum + mean(0.5*(cseg[1,span] + cseg[0,span-1])*dt)*span
+  let quadrature_sum = quadrature_sum + mean(0.5*(sseg[1,span] + sseg[0,span-1])*dt)*span
+  let charge[check] = charge_sum
+  let inphase[check] = inphase_sum
+  let quadrature[check] = quadrature_sum
   let mark[check] = time[last]
 
   let settled = 0
@@ -153,6 +161,9 @@ while 1
     end
     alter venvelope dc = $&drive
     let check = 0
+    let charge_sum = 0
+    let inphase_sum = 0
+    let quadrature_sum = 0
     let mark[0] = time[last]
   end
 

@@ -159,6 +159,24 @@ def copied(copies, node):
     return sources[0]
 
 
+def square_ballast(netlist, net, settings):
+    """Whether the rppd units from net to vss are n rows of n parallel units of the given size, so that the whole
+    ballast has the resistance of one unit."""
+    units = [(name, nodes) for name, model, nodes, found in netlist if model == "rppd"
+             and all(found.get(key) == settings.get(key) for key in ("w", "l", "b"))]
+    rows, node, used = [], net, set()
+    while node != "vss" and len(rows) <= len(units):
+        row = [(name, nodes) for name, nodes in units if name not in used and node in nodes[:2]]
+        ends = {nodes[1] if nodes[0] == node else nodes[0] for _, nodes in row}
+        if not row or len(ends) != 1:
+            return False
+        rows.append(len(row))
+        used.update(name for name, _ in row)
+        node = ends.pop()
+    others = [name for name, model, nodes, _ in netlist if model == "rppd" and name not in used and net in nodes[:2]]
+    return node == "vss" and not others and all(count == len(rows) for count in rows)
+
+
 def check_current(definition, group, instance, copies, observers, netlist):
     """Why a current definition does not read the devices of one group, or None."""
     device = re.fullmatch(r"@q\.xdut\.(\w+)\.(\w+)\.qnpn13g2\[ic\]", definition)
@@ -180,13 +198,10 @@ def check_current(definition, group, instance, copies, observers, netlist):
                     f"{' '.join(wanted)}, where the group is {names}")
     elif ballast:
         node, net = copies[ballast.group(1)]
-        resistors = [(name, nodes, settings) for name, model, nodes, settings in netlist
-                     if model == "rppd" and net in nodes[:2]]
         model, nodes, settings = next(observer for observer in observers.values() if observer[1][0] == node)
-        same = [name for name, found, found_settings in resistors if sorted(found[:2]) == sorted([net, "vss"])
-                and all(found_settings.get(key) == settings.get(key) for key in ("w", "l", "b"))]
-        if len(group) != 1 or group[0][1][2] != net or len(resistors) != 1 or len(same) != 1:
-            return f"ballast observer on {net} does not match the one rppd from {net} to vss under {names}"
+        if len(group) != 1 or group[0][1][2] != net or not square_ballast(netlist, net, settings):
+            return (f"ballast observer on {net} does not match the ballast from {net} to vss under {names}, "
+                    f"which must be n rows of n parallel rppd units of the observer's size")
     else:
         return f"{definition} is no device probe, unit observer or ballast observer"
     return None
