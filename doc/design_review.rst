@@ -4,10 +4,10 @@ Design review
 The plan of the driver was reviewed before any circuit existed, by reviewers who saw only the specification and
 the plan and worked concrete cases through it by hand. The table keeps each finding with the fix that the
 architecture took and the test or run that now covers it. A second review of the plan added the cases listed
-under R4, and a review of the first landing added DR8 to DR18. "Not run yet" means exactly that: the run is planned
-and its result is not in the project. Figures marked "extracted" come from the whole signoff run of commit e5ff5e7
-with pa_rf and pa_bias extracted (capacitance only) and pa_gate as schematic; the sweeps name their own runs in
-doc/sweeps.rst.
+under R4, a review of the first landing added DR8 to DR18, and a review of the drawn core added DR19 to DR26. "Not run yet" means exactly that: the run is planned
+and its result is not in the project. Figures marked "extracted" in the rows up to R5.1 come from the whole signoff run of
+commit e5ff5e7 with pa_rf and pa_bias extracted (capacitance only) and pa_gate as schematic; the sweeps name their
+own runs in doc/sweeps.rst.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +174,63 @@ doc/sweeps.rst.
      - The extracted core is potentially unstable: K -0.36 and mu 0.88 at ff_cold near 7 GHz, where the schematic
        gives 1.46 or more. Found when the layout keys were added.
      - blocker
-     - Not fixed. The layout rework (caps flipped, M1 regrouped, narrow rfout bus) moved K from -0.44 to -0.34 at tt;
+     - Fixed under DR19. Before that, the layout rework (caps flipped, M1 regrouped, narrow rfout bus) moved K from -0.44 to -0.34 at tt;
        damping that reaches K above 1 costs 1.45 to 1.54 dB (four attempts, with damping at x, at the bases and at
        the drain in the fourth). Causes and attempts are in the design notes.
-     - sparam at every corner on the extracted core; the four stability rows are on the pending list.
+     - sparam at every corner on the extracted core (DR19).
+   * - DR19
+     - The drawn cascode was potentially unstable (K -0.36 to -0.25, mu 0.88 to 0.92 at every corner), because M1's
+       source followed its drain through about 200 fF of drain-source coupling while x was capacitive.
+     - blocker
+     - vss on three pads with coupled bond wires in every bench, M1 narrowed to eight 96 um units (0.77 mm), one
+       over each Q1 unit, each with its own rppd gate resistor, and drain damping (Rd and Cd) beside Rst and Cst.
+       The attempts are in the design notes.
+     - sparam at every corner in CI, rows k_min, mu_min, k_min_wide and mu_min_wide (figures in the README).
+   * - DR20
+     - The extraction drops most of M1's gate fringe (pre_layout=0), and with pre_layout=1 S21 fell 1.4 to 1.6 dB.
+     - major
+     - None in the tool. The design must be stable on both netlists, and the narrower M1 moves S21 less.
+     - ``make prelayout`` reruns sparam at every corner with pre_layout=1 on every extracted MOS and records K, mu
+       and S21 in doc/sweeps.rst.
+   * - DR21
+     - Wiring resistance that no run contains: the cg bar was 18.6 ohm end to end and moved the tone gain and K.
+     - major
+     - The gate resistance is now drawn as eight rppd units, fed from a cg bus driven from its middle, and every
+       current-carrying net is wide or fed from the middle.
+     - The wiring-resistance table of doc/layout.rst, and the gate resistors in the schematic and the extraction
+       (LVS).
+   * - DR22
+     - Metal and vias above the kit's current limits (x bus carrying 9.4 mA sideways, narrow source and drain
+       strips, small rfout and vss pins, six cuts on each ballast head).
+     - major
+     - One M1 unit over each Q1 unit, rfout on TopMetal1 with its pin across the bus end, the vss pin across the
+       band end, more cuts on every ballast head.
+     - The current-path table of doc/layout.rst, from the p1db run at ff_cold. Two paths keep little margin (M1's
+       inner source strips and Rst's via rows).
+   * - DR23
+     - No npn13G2 ring was contacted, and M1's drain sat 2.9 um from the npn row with no guard.
+     - major
+     - Every npn13G2 ring in pa_rf and pa_bias is contacted to vss with Metal1, and a contacted p-tap ring
+       surrounds M1 with a side between M1 and the npn row.
+     - DRC and LVS in signoff/pa_rf.toml and signoff/pa_bias.toml; the layout PNGs show the rings.
+   * - DR24
+     - Q2 and Qd2 sat off Q1's centroid, pa_bias's npn rows had no dummies, and Q3 was 4.0 um off Q3d's centroid.
+     - major
+     - Q2 sits at Q1's centroid between Qd2a and a dummy npn with dummy ballast; dummies close pa_bias's rows and
+       Q3 sits at the centroid of six Q3d units.
+     - sense_ratio in signoff/pa_rf.toml and pq_mismatch in signoff/pa.toml at every corner.
+   * - DR25
+     - The adaptive bias hits its rail 5 dB below P1dB: Q2 takes all of Ia and saturates.
+     - major
+     - Not fixed. Five attempts (Cs, Ia, a capacitive divider at Q2's base) are in the design notes. The divider
+       that holds Q2 under 0.8 of Ia at every corner costs 0.2 dB of P1dB at ss_hot, which the locked row does not
+       have to spare.
+     - p1db prints q2_ia_ratio, q2_vce_min_v and recover_ns, held by the own rows sense_headroom, sense_vce and
+       recover at every corner. The first two are on the pending list.
+   * - DR26
+     - Q4 stood at 2.4 to 2.6 V in power-down and conducted above 1.5 V at the enable edge.
+     - major
+     - Q4's collector is fed through Pe4, gated by pg, held at vss by Mc4 while pd is high, and Cc4 holds it near vb
+       at the enable.
+     - The idle bench holds pd high 700 ns, prints every npn13G2's Vce in power-down (vce_pd_max_v) and the highest
+       Vce of a conducting npn13G2 through the enable, held by the own row vce_enable at every corner.

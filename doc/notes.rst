@@ -508,3 +508,14 @@ and the supply current returns within 2 % in about 165 ns after the drive stops.
 stays at 1.0 from -10 dBm up at ss_hot, and the row stays open. Meeting it within the power budget needs Q2 to
 sense much less of the rectified current than Q1 carries, for example through a capacitive divider at Q2's base,
 which is a change to pa_rf's sense site.
+
+We then tried that divider, Cs cut to 5.6 um with a cmim from Q2's base to vss (copies of the p1db deck and the
+drawn divider, extracted core of commit 1e781ff, where P1dB at ss_hot was 7.56 dBm). With a 16.8 um shunt, Q2
+stayed at 0.35 to 0.44 of Ia at every corner with a least Vce of 0.78 V or more, and sense_ratio stayed at 39.98
+to 40.60. P1dB at ss_hot fell to 7.36 dBm, and each halving of the divider ratio cost about 0.07 dB there (8 um:
+-0.08 dB, 11.2 um: -0.15 dB), while ff_cold moved by 0.03 to 0.04 dB. The earlier finding that P1dB does not follow
+the loop held only because every earlier variant still sat on the rail at ss_hot. On the design of commit 4d08370
+(8.16 dBm at ss_hot) an 8 um shunt gave 8.08 dBm at ss_hot, but Q2 still reached 0.92, 1.00 and 0.94 of Ia at tt,
+ff_cold and ff_hot, and the tone gain at ss_hot fell from 14.56 to 14.19 dB because the divider loads rfin. The
+shunt that the row needs would take op1db at ss_hot under the locked 8 dBm, so the sense site stays as it was and
+both rows stay open.

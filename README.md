@@ -2,13 +2,14 @@
 
 pa_driver is the transmit driver of a wearable radio chip. It takes a 2.44 GHz signal from a 50 ohm source and drives a
 50 ohm load, from a 2.25 to 2.75 V supply over -20 to 85 C. The signal path is one common-emitter npn13G2 stage (Q1,
-eight Nx=5 units, each with 70 ohm of emitter ballast) under a common-gate sg13_hv_nmos cascode (M1, 1.5 mm). An
+eight Nx=5 units, each with 58 ohm of emitter ballast) under a common-gate sg13_hv_nmos cascode (M1, 0.77 mm, one
+96 um unit over each Q1 unit with its own gate resistor). An
 adaptive current-mirror bias senses Q1's collector current through a 1/40 replica (Q2) and raises Q1's base drive as
 the RF drive grows, so the driver idles at about 2.3 mA in Q1 and draws more only when it delivers power. The stack
 replica Qd2 runs at twice Q1's current density, so part of Q1's idle current is proportional to absolute temperature
 and holds the gain at the hot corners. The cascode gate divider is referred to an hv nmos diode. The matching
 networks, the output choke and the package are lumped elements of the testbench, each with a stated Q: the drain
-sees about 85 ohm through a high-pass L-section, the vdd pin has a 0.15 nH bond wire and vss leaves on three coupled bond wires.
+sees about 93 ohm through a high-pass L-section, the vdd pin has a 0.15 nH bond wire and vss leaves on three coupled bond wires.
 
 ```
               vdd                                        vdd

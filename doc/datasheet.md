@@ -1,8 +1,8 @@
 # pa_driver datasheet
 
 pa_driver is a 2.44 GHz transmit driver for a wearable radio on IHP SG13G2. One common-emitter npn13G2 stage (Q1,
-eight Nx=5 units with emitter ballast) sits under a common-gate sg13_hv_nmos cascode (M1, 1.5 mm), and drives a
-50 ohm load through an off-chip high-pass L-section that presents about 85 ohm to the drain. An adaptive
+eight Nx=5 units with emitter ballast) sits under a common-gate sg13_hv_nmos cascode (M1, 0.77 mm), and drives a
+50 ohm load through an off-chip high-pass L-section that presents about 93 ohm to the drain. An adaptive
 current-mirror bias senses Q1's current in a 1/40 replica (Q2) and raises Q1's base drive with the RF drive, so the
 driver idles at about 7 mW and draws more current only while it delivers power. The IP has no logic: pd drives one
 inverter in pa_gate.
@@ -20,8 +20,8 @@ at every corner for system simulation.
 
 | Pin | Direction | Description |
 |---|---|---|
-| rfin | input | RF input, DC-blocked inside. Matched to 50 ohm by a 9.2 nH series inductor on the board |
-| rfout | output | Drain of M1. Fed from the supply through a 3.54 nH choke, and coupled to the load through 1.56 pF |
+| rfin | input | RF input, DC-blocked inside. Matched to 50 ohm by an 8.6 nH series inductor on the board |
+| rfout | output | Drain of M1. Fed from the supply through a 3.2 nH choke, and coupled to the load through 1.45 pF |
 | vdd | supply | 2.25 to 2.75 V. Carries RF current, because the cascode gate bypass and the decoupling return to it |
 | vss | ground | Three pads side by side, each bonded to the board ground (0.15 nH and 0.05 ohm a wire, neighbouring wires coupled with k = 0.4) |
 | iref | input | 50 uA reference current, sunk into the pin from a source on vdd |
