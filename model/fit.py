@@ -239,10 +239,13 @@ def fit(drive, ports):
 
     # supply pin share of the forward current
     share = (ipin - y["y32"] * swing - (y["y32"] + y["y33"]) * vpin) / vin / y21
+    lowest_knee = 0.5 * float(envelope[1])
 
     def share_residual(q):
         small, large, knee = complex(q[0], q[1]), complex(q[2], q[3]), q[4]
-        if knee <= 0:
+        # A knee below the staircase's second step leaves the small-drive share unconstrained, and at ff_cold the
+        # fit ran there and put a share of 1000 on the vdd pin at no drive.
+        if not lowest_knee <= knee <= p["amax"]:
             return np.full(2 * len(share), np.inf)
         error = supply_share(envelope, small, large, knee, p["amax"]) - share
         return np.concatenate((error.real, error.imag))

@@ -38,40 +38,45 @@ bench, a reset test in Icarus and the OpenROAD flow) do not apply to it.
 
 ## Results
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the conditions, every row at every corner
-with schematic, extracted and model columns, and the curves (gain and PAE, supply current and AM-PM against output
-power, K and mu against frequency, quiescent power over 300 mismatch samples). The summary below takes its extracted
-figures from the whole `signoff run signoff/pa.toml` of commit e5ff5e7, with pa_rf and pa_bias extracted
-(capacitance only) and pa_gate as schematic; `make datasheet-extracted` on commit 7b55b5b gave the same figures. The
-schematic figures come from `signoff sim signoff/pa.toml BENCH --schematic` for each bench on commit fe26def (idle on
-e58784b), with the same bench networks. The input match (9.2 nH) is tuned for the drawn core's input, so the
-schematic, which lacks the base wiring, sits off it and shows less gain. The two model rows come from `make
-datasheet-model`, whose transistors are the extracted core. The limits are the specification's. Rows not met are on
-signoff/pending.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the conditions and the curves. The summary
+below comes from the whole `make signoff` run of commit c810587 (every configuration in signoff/), with pa_rf and
+pa_bias extracted (capacitance only) and pa_gate as schematic, and the model rows at ff_cold and tt from
+`signoff sim signoff/pa.toml model` on the commit that bounds the fit's supply-pin knee (the whole run's model bench
+stopped at ff_cold on that fit). The schematic columns were not rerun on this core. The limits are the
+specification's. Rows not met are on signoff/pending.
 
-| Row | Limit | Schematic, worst corner | Extracted, tt | Extracted, worst corner | Status (extracted) |
-|---|---|---|---|---|---|
-| Gain of a -20 dBm tone (function, function_tt) | at least 14 dB | 12.47 dB ss_hot | 16.16 dB | 14.03 dB ss_hot | met |
-| Small-signal gain S21 (gain) | at least 14 dB | 12.96 dB ss_hot | 16.39 dB | 14.38 dB ss_hot | met |
-| Rollett K, 0.5 to 10 GHz, lossless networks | above 1 | 1.46 ff_cold | -0.34 | -0.36 ff_cold | missed, pending |
-| mu, 0.5 to 10 GHz, lossless networks | above 1 | 1.0007 ss_cold | 0.896 | 0.877 ff_cold | missed, pending |
-| K and mu, 50 MHz to 20 GHz (own rows) | above 1 | 1.46 and 1.000005 | -0.34 and 0.896 | -0.36 and 0.877 ff_cold | missed, pending |
-| Output P1dB (op1db) | at least 8 dBm | 7.43 dBm ss_hot | 10.94 dBm | 8.34 dBm ss_hot | met |
-| PAE at P1dB | at least 15 % | 21.9 % ss_hot | 33.4 % | 27.1 % ss_hot | met |
-| Supply current at P1dB over idle | at least 3 | 4.22 ss_hot | 5.24 | 4.15 ss_hot | met |
-| Peak npn13G2 Vce at 2.75 V (vce_peak, vce_peak_fast) | at most 1.5 V | 1.25 V ff_cold | 1.22 V | 1.25 V ff_cold | met |
-| Peak sg13_hv Vds at 2.75 V (vds_peak, vds_peak_fast) | at most 3.3 V | 3.30 V ff_cold | 3.02 V | 3.25 V ff_cold | met |
-| Quiescent power (pq) | at most 8 mW | 6.98 mW | 6.98 mW | | met |
-| Quiescent power, 8 mismatch samples | at most 8 mW | 7.64 mW highest | | 7.78 mW highest | met |
-| Bias settled after pd falls (settle) | at most 1000 ns | 258 ns ss_cold | 164 ns | 256 ns ss_cold | met |
-| Bias loop gain, broken at q (loop_gain, own row) | at most 0.8 | 0.20 ff_hot | 0.17 | 0.20 ff_hot | met |
-| Q1 idle current over 2.25 to 2.75 V (idle_supply, own row) | at most 10 % | 4.2 % ss_cold | 3.8 % | 4.2 % ss_cold | met |
-| Model against transistors, output power at P1dB drive (model_error) | at most 0.5 dB | | 0.014 dB | 0.023 dB ss_cold | met |
-| Two-tone IM3 at 2 dBm a tone, from the model (im3, stretch) | at most -25 dBc | | -25.2 dBc | -23.7 dBc ff_cold | missed at ff_cold and ff_hot, stretch; the transistors give -22.5 to -24.6 dBc (`make twotone`) |
+| Row | Limit | Extracted, tt | Extracted, worst corner | Status |
+|---|---|---|---|---|
+| Gain of a -20 dBm tone (function, function_tt) | at least 14 dB | 17.16 dB | 14.56 dB ss_hot | met |
+| Small-signal gain S21 (gain) | at least 14 dB | 17.49 dB | 15.05 dB ss_hot | met |
+| Rollett K, 0.5 to 10 GHz, lossless networks (k_min) | above 1 | 1.63 | 1.13 ff_cold | met |
+| mu, 0.5 to 10 GHz, lossless networks (mu_min) | above 1 | 1.00057 | 1.00055 ss_cold | met |
+| K and mu, 50 MHz to 20 GHz (own rows k_min_wide, mu_min_wide) | above 1 | 1.57 and 1.000004 | 1.13 ff_cold and 1.000004 | met |
+| Output P1dB (op1db) | at least 8 dBm | 11.23 dBm | 8.16 dBm ss_hot | met |
+| PAE at P1dB | at least 15 % | 33.0 % | 25.0 % ss_hot | met |
+| Supply current at P1dB over idle | at least 3 | 5.59 | 4.27 ss_hot | met |
+| Peak npn13G2 Vce at 2.75 V (vce_peak, vce_peak_fast) | at most 1.5 V | 1.38 V | 1.42 V ff_cold | met |
+| Peak sg13_hv Vds at 2.75 V (vds_peak, vds_peak_fast) | at most 3.3 V | 3.01 V | 3.29 V ff_cold | met |
+| Quiescent power (pq) | at most 8 mW | 7.16 mW | | met |
+| Quiescent power, 8 mismatch samples | at most 8 mW | 7.20 mW highest | | met |
+| Bias settled after pd falls (settle) | at most 1000 ns | 108 ns | 246 ns ss_cold | met |
+| Bias loop gain, broken at q (loop_gain, own row) | at most 0.8 | 0.16 | 0.19 ff_hot | met |
+| Q1 idle current over 2.25 to 2.75 V (idle_supply, own row) | at most 10 % | 4.2 % | 4.6 % ff_cold | met |
+| Q2's current over Ia at the P1dB step (sense_headroom, own row) | at most 0.8 | 1.00 | 1.00 at every corner | missed, pending |
+| Q2's least Vce at the P1dB step (sense_vce, own row) | at least 0.3 V | 0.055 V | 0.038 V ff_cold | missed, pending |
+| Supply current back within 2 % after the drive (recover, own row) | at most 1000 ns | 150 ns | 170 ns ss_cold | met |
+| Highest Vce of a conducting npn13G2 through the enable (vce_enable, own row) | at most 1.5 V | 1.05 V | 1.23 V ff_hot | met |
+| Model against transistors, output power at P1dB drive (model_error) | at most 0.5 dB | MODEL_TT | MODEL_WORST | met |
+| Two-tone IM3 at 2 dBm a tone, from the model (im3, stretch) | at most -25 dBc | IM3_TT | IM3_WORST | IM3_STATUS |
 
-The drawn core's own configurations, signoff/pa_rf.toml and signoff/pa_bias.toml, end in SIGNOFF PASS: zero DRC
-errors, an LVS match, Q1's idle current over Q2's within 36 to 44 and pa_bias's idle current within 10 % of its
-design value at every corner, and the layout fault (one Q1 unit's emitter left off vss) caught by LVS.
+The drawn core's own configurations, signoff/pa_rf.toml and signoff/pa_bias.toml, end in SIGNOFF PASS in the same
+run: zero DRC errors, an LVS match, Q1's idle current over Q2's within 36 to 44 and pa_bias's idle current within
+10 % of its design value at every corner, and their faults caught.
+
+The margins that the redraw aimed at are not all reached. P1dB at ss_hot is 8.16 dBm against an aim of 8.5 dBm,
+and the drain peak at ff_cold leaves 7 mV under the 3.3 V row where 50 mV was aimed at. The design notes give the
+attempts ("Output P1dB at ss_hot after the stabilised redraw"). With pre_layout=1 on every extracted MOS, `make
+prelayout` records K, mu and S21 in doc/sweeps.rst.
 
 ## Planted faults
 
@@ -79,21 +84,20 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 into a failing one. The two circuit slips are made in the schematic and the layout script alike, so LVS still
 matches and the row itself must find them.
 
-| Fault | Slip | Caught by | Clean | With the fault |
-|---|---|---|---|---|
-| pa_rf_q1a_emitter | the vss tie of Q1a's emitter ballast left out of the layout | lvs:pa_rf (signoff/pa_rf.toml) | match | mismatch |
-| pa_rf_q2_unit_size | Q2 drawn at a Q1 unit's size (Nx=5) | spec:pq_mismatch (signoff/pa.toml) | 7.78 mW highest of 8 | 8.66 mW highest of 8, 5 samples above 8 mW |
-| pa_rf_q2_ballast_parallel | Q2's five emitter ballast units drawn in parallel | spec:sense_ratio (signoff/pa_rf.toml) | 39.99 to 40.74 | 21.08 to 27.98 |
+| Fault | Slip | Caught by | With the fault (whole run of commit c810587) |
+|---|---|---|---|
+| pa_rf_q1a_emitter | the vss tie of Q1a's emitter ballast left out of the layout | lvs:pa_rf (signoff/pa_rf.toml) | mismatch |
+| pa_rf_q2_unit_size | Q2 drawn at a Q1 unit's size (Nx=5) | spec:pq_mismatch (signoff/pa.toml) | 8.27 mW highest of 8 samples, one above 8 mW (clean: 7.20 mW) |
+| pa_rf_q2_ballast_parallel | Q2's five emitter ballast units drawn in parallel | spec:sense_ratio (signoff/pa_rf.toml) | 23.3 to 29.6 at every corner |
 
 Q2 drawn at a Q1 unit's size moves a figure of the model: Q1's idle current, which the model carries as iq, rises
-from 2.35 to 2.76 mA at tt (idle bench, extracted core). The model bench itself stopped on the faulted copy at the
-0 dBm step with 'timestep too small' in Qd2a, so it gives no fit there. The figures come from `signoff sim` runs on
-patched copies at tt (pq, idle, model) and at every corner (sense_ratio).
+from 2.35 to 2.76 mA at tt (idle bench on a patched copy of the extracted core before the redraw of pa_rf; not rerun
+on this core).
 
-The extracted core is potentially unstable near 5 to 7 GHz, where the schematic is not; the design notes give the
-causes found so far and the attempts. Q1's least Vce at P1dB drive is 0.12 to 0.15 V, below the 0.3 V aimed at,
-and the slow corners reach 8.3 to 9.8 dBm, below the 10 dBm aimed at. The sweeps outside CI (deep drive, up and
-down drive, mismatch over 300 samples, the crossings of the ranges) are recorded in doc/sweeps.rst.
+Q1's least Vce at P1dB drive is 0.13 to 0.15 V, below the 0.3 V aimed at, and the slow corners reach 8.2 to 9.8 dBm,
+below the 10 dBm aimed at. The sweeps outside CI (deep drive, up and down drive, mismatch over 300 samples, the
+crossings of the ranges) are recorded in doc/sweeps.rst, each with the commit it ran on; apart from `make
+prelayout`, they were not rerun on the redrawn core.
 
 ## Behavioural model
 
