@@ -519,3 +519,22 @@ the loop held only because every earlier variant still sat on the rail at ss_hot
 ff_cold and ff_hot, and the tone gain at ss_hot fell from 14.56 to 14.19 dB because the divider loads rfin. The
 shunt that the row needs would take op1db at ss_hot under the locked 8 dBm, so the sense site stays as it was and
 both rows stay open.
+
+The model's supply-pin share ran away at ff_cold
+------------------------------------------------
+
+On the redrawn core the model bench stopped at ff_cold (whole sign-off run of commit c810587): the fitted model drew
+-4.5 mA from vdd with no RF. The fit of the vdd pin's share of the forward current had moved its knee to 1 mV, far
+below the staircase's second step, where nothing constrains the small-drive share, and put a share of about 1000
+there, which the model applied to the residual input of the no-RF step. The knee is now held between half the
+second step's envelope and the largest envelope. The model bench then gave 0.010 dB of error and -25.4 dBc of IM3
+at ff_cold and the same figures as before at tt (``signoff sim signoff/pa.toml model``, commit e22fb15).
+
+p1db's running sums failed now and then
+---------------------------------------
+
+In several p1db runs of the redrawn core ngspice reported ``RHS "ch... + mean(...)" invalid`` with a garbled vector
+name on the line that adds a window to the running charge, so the step checks read nothing and signoff dropped the
+run. The same deck ran clean on other tries. The running sums are now kept in scalars and only copied into the
+indexed vectors, and the eight p1db runs of the whole sign-off run of commit c810587 gave no such error. We did not
+find the cause inside ngspice.

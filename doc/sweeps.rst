@@ -2016,7 +2016,7 @@ Stability with pre_layout=1 on the extracted MOS
 
 The sparam bench at every corner on the drawn core's extraction with pre_layout=1 on every MOS (sweeps/pa_prelayout.toml), where the sign-off's netlist has pre_layout=0. The kit's model then keeps each finger's outer gate fringe and overlap, which the extraction leaves mostly out, so the true gate capacitance lies between the two netlists. The design must be stable on both.
 
-``make prelayout`` ran ``signoff sim sweeps/pa_prelayout.toml sparam --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 1 --out build/sweeps/prelayout`` on commit 5751312, starting 2026-12-22 23:57 UTC, with pa_rf extracted (the project's netlist), pa_bias extracted (the project's netlist), pa_gate schematic. It took 0.8 minutes and signoff exited with 1.
+``make prelayout`` ran ``signoff sim sweeps/pa_prelayout.toml sparam --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5 --out build/sweeps/prelayout`` on commit 839c35e with uncommitted changes, starting 2026-12-23 03:38 UTC, with pa_rf extracted (the project's netlist), pa_bias extracted (the project's netlist), pa_gate schematic. It took 0.4 minutes and signoff exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -2031,50 +2031,50 @@ The sparam bench at every corner on the drawn core's extraction with pre_layout=
      - Result
    * - ff_cold
      - 0.2
-     - 16.97
-     - 0.9676
-     - 0.9913
-     - 0.9676
-     - 0.9913
+     - 18.69
+     - 1.343
+     - 1.001
+     - 1.343
+     - 1
      - ran
    * - ff_hot
-     - 0.2
-     - 15.9
-     - 1.076
+     - 0.3
+     - 17.42
+     - 1.582
      - 1.001
-     - 1.076
+     - 1.401
      - 1
      - ran
    * - ss_cold
-     - 0.3
-     - 15.06
-     - 0.9205
-     - 0.9802
-     - 0.9205
-     - 0.9802
+     - 0.2
+     - 16.47
+     - 1.482
+     - 1.001
+     - 1.442
+     - 1
      - ran
    * - ss_hot
-     - 0.4
-     - 13.31
-     - 1.12
+     - 0.3
+     - 14.5
+     - 1.945
      - 1.001
-     - 1.12
+     - 1.429
      - 1
      - ran
    * - tt
-     - 0.3
-     - 15.56
-     - 0.9815
-     - 0.9955
-     - 0.9815
-     - 0.9955
+     - 0.2
+     - 17.01
+     - 1.513
+     - 1.001
+     - 1.423
+     - 1
      - ran
 
 Rows as signoff judged them:
 
-- gain, missed on the schematic: 13.3137 dB (at least 14) at ss_hot; 5 values from 13.314 to 16.974, 1 outside
-- k_min, missed on the schematic: 0.9204665 (at least 1) at ss_cold; 5 values from 0.92047 to 1.1199, 3 outside
-- mu_min, missed on the schematic: 0.9801725 (at least 1) at ss_cold; 5 values from 0.98017 to 1.0007, 3 outside
+- gain, met on the schematic: 14.5011 dB (at least 14) at ss_hot; 5 values from 14.501 to 18.692
+- k_min, met on the schematic: 1.342796 (at least 1) at ff_cold; 5 values from 1.3428 to 1.9449
+- mu_min, met on the schematic: 1.000532 (at least 1) at ss_cold; 5 values from 1.0005 to 1.0006
 
 Datasheet runs of the model bench
 ---------------------------------

@@ -41,8 +41,8 @@ bench, a reset test in Icarus and the OpenROAD flow) do not apply to it.
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the conditions and the curves. The summary
 below comes from the whole `make signoff` run of commit c810587 (every configuration in signoff/), with pa_rf and
 pa_bias extracted (capacitance only) and pa_gate as schematic, and the model rows at ff_cold and tt from
-`signoff sim signoff/pa.toml model` on the commit that bounds the fit's supply-pin knee (the whole run's model bench
-stopped at ff_cold on that fit). The schematic columns were not rerun on this core. The limits are the
+`signoff sim signoff/pa.toml model` on commit e22fb15, which bounds the fit's supply-pin knee (the whole run's
+model bench stopped at ff_cold without it). The schematic columns were not rerun on this core. The limits are the
 specification's. Rows not met are on signoff/pending.
 
 | Row | Limit | Extracted, tt | Extracted, worst corner | Status |
@@ -66,8 +66,8 @@ specification's. Rows not met are on signoff/pending.
 | Q2's least Vce at the P1dB step (sense_vce, own row) | at least 0.3 V | 0.055 V | 0.038 V ff_cold | missed, pending |
 | Supply current back within 2 % after the drive (recover, own row) | at most 1000 ns | 150 ns | 170 ns ss_cold | met |
 | Highest Vce of a conducting npn13G2 through the enable (vce_enable, own row) | at most 1.5 V | 1.05 V | 1.23 V ff_hot | met |
-| Model against transistors, output power at P1dB drive (model_error) | at most 0.5 dB | MODEL_TT | MODEL_WORST | met |
-| Two-tone IM3 at 2 dBm a tone, from the model (im3, stretch) | at most -25 dBc | IM3_TT | IM3_WORST | IM3_STATUS |
+| Model against transistors, output power at P1dB drive (model_error) | at most 0.5 dB | 0.015 dB | 0.023 dB ss_cold | met |
+| Two-tone IM3 at 2 dBm a tone, from the model (im3, stretch) | at most -25 dBc | -26.6 dBc | -25.4 dBc ff_cold | met at every corner (stretch) |
 
 The drawn core's own configurations, signoff/pa_rf.toml and signoff/pa_bias.toml, end in SIGNOFF PASS in the same
 run: zero DRC errors, an LVS match, Q1's idle current over Q2's within 36 to 44 and pa_bias's idle current within

@@ -49,6 +49,11 @@ corners; the runs below hold every row at every corner. Rows K and mu miss on th
 pending list (see Open items). Note that the quiescent power, bounded at the typical corner, reaches 8.8 mW at
 ff_hot, where the supply is 2.75 V.
 
+The table and the curves below were written from the datasheet runs of the core before the redraw of pa_rf
+(M1 at 1.5 mm, one vss bond wire), whose commits they name, and were not regenerated for the redrawn core. The
+README's results table gives the redrawn core's figures at every corner from the whole sign-off run of commit
+c810587.
+
 <!-- results by corner: written by plots/table.py from the runs it names; do not edit by hand -->
 Each value is the worst at that corner over its samples and supply points. The extracted netlists are pa_rf and pa_bias extracted by Magic (capacitance only) with pa_gate as schematic, and the schematic netlists are the three xschem cells. The runs hold every row at every corner, so a value marked * lies outside the row's own corners and is not judged against its limit.
 
