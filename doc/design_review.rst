@@ -191,7 +191,8 @@ own runs in doc/sweeps.rst.
      - major
      - None in the tool. The design must be stable on both netlists, and the narrower M1 moves S21 less.
      - ``make prelayout`` reruns sparam at every corner with pre_layout=1 on every extracted MOS and records K, mu
-       and S21 in doc/sweeps.rst.
+       and S21 in doc/sweeps.rst. On the redrawn core K is 1.34 (ff_cold) to 1.58 over 50 MHz to 20 GHz and S21
+       moves 0.43 to 0.55 dB between the two netlists, against the 0.5 dB aimed at (run of commit 839c35e).
    * - DR21
      - Wiring resistance that no run contains: the cg bar was 18.6 ohm end to end and moved the tone gain and K.
      - major

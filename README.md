@@ -76,7 +76,8 @@ run: zero DRC errors, an LVS match, Q1's idle current over Q2's within 36 to 44 
 The margins that the redraw aimed at are not all reached. P1dB at ss_hot is 8.16 dBm against an aim of 8.5 dBm,
 and the drain peak at ff_cold leaves 7 mV under the 3.3 V row where 50 mV was aimed at. The design notes give the
 attempts ("Output P1dB at ss_hot after the stabilised redraw"). With pre_layout=1 on every extracted MOS, `make
-prelayout` records K, mu and S21 in doc/sweeps.rst.
+prelayout` gives K of 1.34 or more at every corner, and S21 moves 0.43 to 0.55 dB from the sign-off's netlist
+(doc/sweeps.rst).
 
 ## Planted faults
 
