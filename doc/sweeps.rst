@@ -461,7 +461,7 @@ Quiescent power over mismatch
 
 The idle bench at tt over fixed-seed mismatch samples.
 
-``make mismatch`` ran ``signoff sim sweeps/pa_sweeps.toml idle --corner tt -j 3 --out build/sweeps/mismatch --samples 300`` on commit 3729735, starting 2026-12-22 20:27 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 22.1 minutes and signoff exited with 1.
+``make mismatch`` ran ``signoff sim sweeps/pa_sweeps.toml idle --corner tt -j 2 --out build/sweeps/mismatch --samples 100`` on commit bb01a18, starting 2026-12-23 03:43 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 27.9 minutes and signoff exited with 1.
 
 .. list-table::
    :header-rows: 1
@@ -472,23 +472,24 @@ The idle bench at tt over fixed-seed mismatch samples.
      - Highest
      - Tail
    * - Quiescent power pq_mw
-     - 6.965 mW
-     - 0.4542 mW
-     - 8.155 mW (tt_sample_299)
-     - 5 over 8 mW
+     - 7.175 mW
+     - 0.5714 mW
+     - 8.654 mW (tt_sample_49)
+     - 9 over 8 mW
    * - Q1 idle current iq1_ma
-     - 2.342 mA
-     - 0.1812 mA
-     - 2.814 mA
+     - 2.434 mA
+     - 0.2274 mA
+     - 3.019 mA
      - 
 
-300 of 300 samples gave a figure. The nominal tt run gave 6.981 mW. One sample took 0.22 minutes on average.
+100 of 100 samples gave a figure. The nominal tt run gave 7.155 mW. One sample took 0.55 minutes on average.
 
 Rows as signoff judged them:
 
-- pq, met on the schematic: 6.98096 mW (at most 8) at tt
-- pq_mismatch, missed on the schematic: 8.15475 mW (at most 8) at tt sample 299; 300 values from 5.7659 to 8.1547, 5 outside
-- idle_supply, met on the schematic: 3.82106 % (at most 10) at tt
+- pq, met on the schematic: 7.15543 mW (at most 8) at tt
+- pq_mismatch, missed on the schematic: 8.65384 mW (at most 8) at tt sample 49; 100 values from 6.1057 to 8.6538, 9 outside
+- idle_supply, met on the schematic: 4.24795 % (at most 10) at tt
+- vce_enable, met on the schematic: 1.05136 V (at most 1.5) at tt
 
 Crossings of the ranges
 -----------------------

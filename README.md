@@ -131,7 +131,7 @@ make datasheet-extracted datasheet-schematic datasheet-model   # the datasheet's
 make plots    # the datasheet's curves in doc/plots and its table, from those runs and make mismatch
 ```
 
-`.ci/run` installs the Python packages, runs `make` and `make test`, and prints signoff/pending. The last clean-clone run of `.ci/run` on commit 87e91ee, 2026-12-22 took 11.3 minutes on 8 cores and ended green, with SIGNOFF OPEN for pa (the four stability rows on the pending list) and SIGNOFF PASS for pa_rf and pa_bias.
+`.ci/run` installs the Python packages, runs `make` and `make test`, and prints signoff/pending. The last clean-clone run of `.ci/run` on commit e22fb15, 2026-12-23, with an empty HOME, took 27.6 minutes on 8 cores while a 100-sample mismatch sweep shared the machine, and ended green, with SIGNOFF OPEN for pa (the two loop-range rows on the pending list) and SIGNOFF PASS for pa_rf and pa_bias.
 
 ## Ports
 
