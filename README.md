@@ -97,8 +97,10 @@ on this core).
 
 Q1's least Vce at P1dB drive is 0.13 to 0.15 V, below the 0.3 V aimed at, and the slow corners reach 8.2 to 9.8 dBm,
 below the 10 dBm aimed at. The sweeps outside CI (deep drive, up and down drive, mismatch over 300 samples, the
-crossings of the ranges) are recorded in doc/sweeps.rst, each with the commit it ran on; apart from `make
-prelayout`, they were not rerun on the redrawn core.
+crossings of the ranges) are recorded in doc/sweeps.rst, each with the commit it ran on. On the redrawn core only `make
+prelayout` and `make mismatch` with 100 samples were rerun: the quiescent power has a mean of 7.18 mW, a sigma of
+0.57 mW and 9 of 100 samples above 8 mW (the row holds at the typical corner without mismatch, 7.16 mW, and its
+8 fixed-seed samples reach 7.20 mW). The other sweeps were not rerun.
 
 ## Behavioural model
 
