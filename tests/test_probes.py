@@ -164,7 +164,7 @@ def square_ballast(netlist, net, settings):
     ballast has the resistance of one unit."""
     units = [(name, nodes) for name, model, nodes, found in netlist if model == "rppd"
              and all(found.get(key) == settings.get(key) for key in ("w", "l", "b"))]
-    rows, node, used = [], net, set()
+    rows, node, used, middle = [], net, set(), set()
     while node != "vss" and len(rows) <= len(units):
         row = [(name, nodes) for name, nodes in units if name not in used and node in nodes[:2]]
         ends = {nodes[1] if nodes[0] == node else nodes[0] for _, nodes in row}
@@ -173,7 +173,12 @@ def square_ballast(netlist, net, settings):
         rows.append(len(row))
         used.update(name for name, _ in row)
         node = ends.pop()
-    others = [name for name, model, nodes, _ in netlist if model == "rppd" and name not in used and net in nodes[:2]]
+        middle.add(node)
+    middle.discard("vss")
+
+    # Any other path for DC from the net or a node between rows would carry current past the observer.
+    others = [name for name, model, nodes, _ in netlist if name not in used and (
+        (model == "rppd" and net in nodes[:2]) or (model != "cap_cmim" and middle & set(nodes)))]
     return node == "vss" and not others and all(count == len(rows) for count in rows)
 
 
@@ -259,6 +264,25 @@ def test_unit_stem():
     assert unit_stem("pa10", [f"pa{index}" for index in range(1, 11)]) == "pa"
     assert unit_stem("poff", ["pd1", "pd2", "poff"]) == "poff"
     assert unit_stem("q1a", ["q1a"]) == "q1a"
+
+
+def test_square_ballast():
+    unit = {"w": "2.7u", "l": "0.5u", "b": "0"}
+    two_by_two = [("xr1", "rppd", ["e", "n", "vss"], unit), ("xr2", "rppd", ["e", "n", "vss"], unit),
+                  ("xr3", "rppd", ["n", "vss", "vss"], unit), ("xr4", "rppd", ["vss", "n", "vss"], unit)]
+    assert square_ballast(two_by_two, "e", unit)
+    assert square_ballast(two_by_two + [("xc1", "cap_cmim", ["n", "vss"], {})], "e", unit)
+    assert square_ballast([("xr1", "rppd", ["e", "vss", "vss"], unit)], "e", unit)
+
+    # wrong shapes: rows of unequal count, a row of another size, a stray resistor or device on the middle node
+    assert not square_ballast(two_by_two[:3], "e", unit)
+    assert not square_ballast(two_by_two[1:], "e", unit)
+    assert not square_ballast(two_by_two[:3] + [("xr4", "rppd", ["n", "vss", "vss"], {**unit, "w": "5.4u"})],
+                              "e", unit)
+    assert not square_ballast(two_by_two + [("xr5", "rppd", ["n", "x", "vss"], {**unit, "l": "4u"})], "e", unit)
+    assert not square_ballast(two_by_two + [("xm1", "sg13_hv_nmos", ["n", "g", "vss", "vss"], {})], "e", unit)
+    assert not square_ballast(two_by_two + [("xr5", "rppd", ["e", "y", "vss"], {**unit, "l": "4u"})], "e", unit)
+    assert not square_ballast(two_by_two, "f", unit)
 
 
 def test_flat_netlist():
