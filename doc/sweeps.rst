@@ -1283,7 +1283,7 @@ Datasheet runs on the schematic
 
 Every bench of signoff/pa.toml at every corner, with its own mismatch samples, on the schematics. The datasheet's schematic column is read from this run. The five corners replace each row's own, as in the extracted run.
 
-``make datasheet-schematic`` ran ``signoff sim signoff/pa.toml p1db tone sparam idle settle loopgain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic -j 3 --out build/sweeps/datasheet-schematic`` on commit c6c40d0, starting 2026-12-22 20:49 UTC, with pa_rf schematic, pa_bias schematic, pa_gate schematic. It took 13.3 minutes and signoff exited with 1.
+``make datasheet-schematic`` ran ``signoff sim signoff/pa.toml p1db tone sparam idle settle loopgain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic -j 3 --out build/sweeps/datasheet-schematic`` on commit 1ce5617, starting 2026-12-23 04:42 UTC, with pa_rf schematic, pa_bias schematic, pa_gate schematic. It took 13.9 minutes and signoff exited with 1.
 
 Bench p1db:
 
@@ -1301,126 +1301,159 @@ Bench p1db:
      - drain_peak_v
      - q1_vce_min_v
      - m1_vgs_swing_v
+     - q2_ia_ratio
+     - q2_vce_min_v
+     - recover_ns
      - Result
    * - ff_cold
      - 2.2
-     - 12.54
-     - -1.811
-     - 31.77
-     - 7.228
-     - 1.25 (q1a)
-     - 3.296 (m1)
-     - 4.485
-     - 0.1329
-     - 0.356
+     - 12.4
+     - -4.118
+     - 32.67
+     - 6.647
+     - 1.409 (q1a)
+     - 3.117 (m1)
+     - 4.467
+     - 0.1888
+     - 0.5232
+     - 1
+     - 0.04535
+     - 111.4
      - ran
    * - ff_cold_vdd_2.75
-     - 2.3
-     - 12.54
-     - -1.811
-     - 31.77
-     - 7.228
-     - 1.25 (q1a)
-     - 3.296 (m1)
-     - 4.485
-     - 0.1329
-     - 0.356
+     - 2.2
+     - 12.4
+     - -4.118
+     - 32.67
+     - 6.647
+     - 1.409 (q1a)
+     - 3.117 (m1)
+     - 4.467
+     - 0.1888
+     - 0.5232
+     - 1
+     - 0.04535
+     - 111.4
      - ran
    * - ff_hot
      - 2.0
-     - 11.32
-     - -2.156
-     - 28.05
-     - 5.441
-     - 1.226 (q4)
-     - 2.995 (m1)
-     - 4.176
-     - 0.1405
-     - 0.3714
+     - 11.18
+     - -4.332
+     - 28.02
+     - 5.152
+     - 1.415 (q1a)
+     - 2.937 (m1)
+     - 4.278
+     - 0.1967
+     - 0.5409
+     - 0.9999
+     - 0.05137
+     - 117.2
      - ran
    * - ff_hot_vdd_2.75
      - 1.9
-     - 11.32
-     - -2.156
-     - 28.05
-     - 5.441
-     - 1.226 (q4)
-     - 2.995 (m1)
-     - 4.176
-     - 0.1405
-     - 0.3714
+     - 11.18
+     - -4.332
+     - 28.02
+     - 5.152
+     - 1.415 (q1a)
+     - 2.937 (m1)
+     - 4.278
+     - 0.1967
+     - 0.5409
+     - 0.9999
+     - 0.05137
+     - 117.2
      - ran
    * - ss_cold
-     - 2.7
-     - 9.103
-     - -4.074
-     - 27.44
-     - 5.347
-     - 1.038 (q1a)
-     - 2.365 (mninv)
-     - 3.329
-     - 0.1434
-     - 0.3113
+     - 2.6
+     - 7.443
+     - -7.721
+     - 22.44
+     - 4.415
+     - 1.128 (q1a)
+     - 2.298 (mninv)
+     - 3.245
+     - 0.2099
+     - 0.3994
+     - 1
+     - 0.07091
+     - 157.3
      - ran
    * - ss_cold_vdd_2.75
-     - 2.3
-     - 10.6
-     - -2.883
-     - 27.47
-     - 5.908
-     - 1.199 (q1a)
-     - 2.937 (m1)
-     - 4.102
-     - 0.1608
-     - 0.3523
+     - 2.5
+     - 5.571
+     - -9.817
+     - 14.54
+     - 3.454
+     - 1.328 (q1a)
+     - 2.786 (mninv)
+     - 3.555
+     - 0.5304
+     - 0.346
+     - 1
+     - 0.07915
+     - 152.7
      - ran
    * - ss_hot
-     - 2.5
-     - 7.43
-     - -4.28
-     - 21.95
-     - 4.221
-     - 1.025 (q1a)
-     - 2.342 (mninv)
-     - 3.147
-     - 0.1502
-     - 0.327
+     - 2.6
+     - 2.074
+     - -11.43
+     - 11.22
+     - 2.52
+     - 1.101 (q1a)
+     - 2.279 (mninv)
+     - 2.883
+     - 0.362
+     - 0.3394
+     - 0.9995
+     - 0.253
+     - 146.9
      - ran
    * - ss_hot_vdd_2.75
-     - 2.3
-     - 9.043
-     - -2.964
-     - 22.42
-     - 4.734
-     - 1.194 (q1a)
-     - 2.87 (mninv)
-     - 3.88
-     - 0.1673
-     - 0.3753
+     - 2.6
+     - -0.1193
+     - -13.86
+     - 6.771
+     - 1.983
+     - 1.324 (q1a)
+     - 2.779 (mninv)
+     - 3.388
+     - 0.5702
+     - 0.3451
+     - 0.9967
+     - 0.3248
+     - 142.4
      - ran
    * - tt
-     - 2.3
-     - 10.25
-     - -3.141
-     - 27.95
-     - 5.409
-     - 1.126 (q1a)
-     - 2.652 (m1)
-     - 3.746
-     - 0.1446
-     - 0.3391
+     - 2.2
+     - 9.162
+     - -6.231
+     - 24.75
+     - 4.681
+     - 1.264 (q1a)
+     - 2.557 (mninv)
+     - 3.671
+     - 0.2391
+     - 0.4479
+     - 1
+     - 0.06119
+     - 135.5
      - ran
    * - tt_vdd_2.75
-     - 2.0
-     - 10.97
-     - -2.547
-     - 27.98
-     - 5.698
-     - 1.205 (q1a)
-     - 2.975 (m1)
-     - 4.144
-     - 0.1515
-     - 0.3602
+     - 2.1
+     - 8.802
+     - -6.686
+     - 21.68
+     - 4.385
+     - 1.37 (q1a)
+     - 2.806 (mninv)
+     - 3.924
+     - 0.3344
+     - 0.4501
+     - 1
+     - 0.06201
+     - 133.4
      - ran
 
 Bench tone:
@@ -1432,19 +1465,19 @@ Bench tone:
      - gain_db
      - Result
    * - ff_cold
-     - 15.22
+     - 17.24
      - ran
    * - ff_hot
-     - 14.41
+     - 16.33
      - ran
    * - ss_cold
-     - 13.95
+     - 15.7
      - ran
    * - ss_hot
-     - 12.47
+     - 14.02
      - ran
    * - tt
-     - 14.23
+     - 16.05
      - ran
 
 Bench sparam:
@@ -1460,38 +1493,38 @@ Bench sparam:
      - mu_min_wide
      - Result
    * - ff_cold
-     - 15.61
-     - 1.458
+     - 17.81
+     - 1.507
      - 1.001
-     - 1.458
+     - 1.507
      - 1
      - ran
    * - ff_hot
-     - 14.63
-     - 1.611
+     - 16.68
+     - 1.862
      - 1.001
-     - 1.611
+     - 1.862
      - 1
      - ran
    * - ss_cold
-     - 14.51
-     - 1.562
+     - 16.63
+     - 1.74
      - 1.001
-     - 1.562
+     - 1.74
      - 1
      - ran
    * - ss_hot
-     - 12.96
-     - 1.905
+     - 14.84
+     - 2.437
      - 1.001
-     - 1.608
+     - 2.437
      - 1
      - ran
    * - tt
-     - 14.63
-     - 1.574
+     - 16.7
+     - 1.777
      - 1.001
-     - 1.574
+     - 1.777
      - 1
      - ran
 
@@ -1505,277 +1538,376 @@ Bench idle:
      - iq1_ma
      - vce_max_idle_v
      - iq1_spread_pct
+     - vce_pd_max_v
+     - vce_enable_max_v
      - Result
    * - ff_cold
-     - 7.829
-     - 2.384
-     - 1.081
-     - 4.113
+     - 8.073
+     - 2.483
+     - 1.175
+     - 4.615
+     - 0.02296
+     - 1.175
      - ran
    * - ff_cold_sample_1
-     - 7.361
-     - 2.22
-     - 1.084
-     - 4.172
+     - 7.935
+     - 2.444
+     - 1.173
+     - 4.581
+     - 0.02294
+     - 1.173
      - ran
    * - ff_cold_sample_2
-     - 7.463
-     - 2.252
-     - 1.082
-     - 4.223
+     - 7.6
+     - 2.319
+     - 1.183
+     - 4.75
+     - 0.02297
+     - 1.183
      - ran
    * - ff_cold_sample_3
-     - 7.573
-     - 2.3
-     - 1.085
-     - 4.079
+     - 9.311
+     - 2.931
+     - 1.161
+     - 4.261
+     - 0.02295
+     - 1.161
      - ran
    * - ff_cold_sample_4
-     - 7.371
-     - 2.218
-     - 1.084
-     - 4.342
+     - 6.883
+     - 2.046
+     - 1.192
+     - 5.016
+     - 0.02296
+     - 1.192
      - ran
    * - ff_cold_sample_5
-     - 7.55
-     - 2.288
-     - 1.083
-     - 4.172
+     - 7.521
+     - 2.285
+     - 1.184
+     - 4.755
+     - 0.02297
+     - 1.184
      - ran
    * - ff_cold_sample_6
-     - 7.201
-     - 2.155
-     - 1.089
-     - 4.238
+     - 8.948
+     - 2.805
+     - 1.163
+     - 4.398
+     - 0.023
+     - 1.163
      - ran
    * - ff_cold_sample_7
-     - 7.45
-     - 2.244
-     - 1.081
-     - 4.237
+     - 8.669
+     - 2.704
+     - 1.173
+     - 4.424
+     - 0.02296
+     - 1.173
      - ran
    * - ff_cold_sample_8
-     - 8.592
-     - 2.655
-     - 1.072
-     - 3.898
+     - 8.145
+     - 2.51
+     - 1.177
+     - 4.609
+     - 0.02297
+     - 1.177
      - ran
    * - ff_hot
-     - 8.834
-     - 2.747
-     - 1.248
-     - 3.577
+     - 9.131
+     - 2.866
+     - 1.227
+     - 4.254
+     - 0.1377
+     - 1.227
      - ran
    * - ff_hot_sample_1
-     - 8.29
-     - 2.555
-     - 1.252
-     - 3.635
+     - 9.048
+     - 2.845
+     - 1.221
+     - 4.2
+     - 0.1341
+     - 1.221
      - ran
    * - ff_hot_sample_2
-     - 8.389
-     - 2.587
-     - 1.25
-     - 3.681
+     - 8.584
+     - 2.673
+     - 1.236
+     - 4.42
+     - 0.1363
+     - 1.236
      - ran
    * - ff_hot_sample_3
-     - 8.591
-     - 2.667
-     - 1.252
-     - 3.547
+     - 10.65
+     - 3.417
+     - 1.216
+     - 3.862
+     - 0.1452
+     - 1.216
      - ran
    * - ff_hot_sample_4
-     - 8.285
-     - 2.548
-     - 1.252
-     - 3.769
+     - 7.674
+     - 2.333
+     - 1.238
+     - 4.702
+     - 0.1342
+     - 1.238
      - ran
    * - ff_hot_sample_5
-     - 8.56
-     - 2.653
-     - 1.25
-     - 3.616
+     - 8.477
+     - 2.63
+     - 1.234
+     - 4.428
+     - 0.1389
+     - 1.234
      - ran
    * - ff_hot_sample_6
-     - 8.047
-     - 2.461
-     - 1.259
-     - 3.716
-     - ran
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - failed (below)
    * - ff_hot_sample_7
-     - 8.357
-     - 2.572
-     - 1.25
-     - 3.694
+     - 9.855
+     - 3.132
+     - 1.222
+     - 4.07
+     - 0.143
+     - 1.222
      - ran
    * - ff_hot_sample_8
-     - 9.755
-     - 3.077
-     - 1.236
-     - 3.374
+     - 9.239
+     - 2.905
+     - 1.22
+     - 4.241
+     - 0.1364
+     - 1.22
      - ran
    * - ss_cold
-     - 5.522
-     - 2.03
-     - 1.024
-     - 4.194
+     - 5.637
+     - 2.085
+     - 1.026
+     - 4.495
+     - 0.01763
+     - 1.118
      - ran
    * - ss_cold_sample_1
-     - 5.225
-     - 1.905
-     - 1.024
-     - 4.24
+     - 5.545
+     - 2.054
+     - 1.006
+     - 4.448
+     - 0.01677
+     - 1.1
      - ran
    * - ss_cold_sample_2
-     - 5.3
-     - 1.934
-     - 1.041
-     - 4.282
+     - 5.342
+     - 1.961
+     - 1.044
+     - 4.6
+     - 0.01707
+     - 1.119
      - ran
    * - ss_cold_sample_3
-     - 5.341
-     - 1.959
-     - 1.008
-     - 4.149
+     - 6.377
+     - 2.411
+     - 0.9995
+     - 4.195
+     - 0.02239
+     - 1.123
      - ran
    * - ss_cold_sample_4
-     - 5.243
-     - 1.907
-     - 1.03
-     - 4.411
+     - 4.911
+     - 1.759
+     - 1.057
+     - 4.875
+     - 0.01678
+     - 1.127
      - ran
    * - ss_cold_sample_5
-     - 5.346
-     - 1.957
-     - 1.016
-     - 4.242
+     - 5.304
+     - 1.939
+     - 1.033
+     - 4.615
+     - 0.01762
+     - 1.118
      - ran
    * - ss_cold_sample_6
-     - 5.123
-     - 1.853
-     - 1.052
-     - 4.298
+     - 6.161
+     - 2.321
+     - 1.014
+     - 4.303
+     - 0.02043
+     - 1.119
      - ran
    * - ss_cold_sample_7
-     - 5.298
-     - 1.929
-     - 1.04
-     - 4.307
+     - 5.99
+     - 2.245
+     - 1.026
+     - 4.309
+     - 0.02121
+     - 1.122
      - ran
    * - ss_cold_sample_8
-     - 6.004
-     - 2.238
-     - 1.012
-     - 4.014
+     - 5.687
+     - 2.108
+     - 1.021
+     - 4.491
+     - 0.01713
+     - 1.117
      - ran
    * - ss_hot
-     - 5.874
-     - 2.18
-     - 0.8994
-     - 3.549
+     - 5.979
+     - 2.232
+     - 0.9194
+     - 3.89
+     - 0.1709
+     - 1.009
      - ran
    * - ss_hot_sample_1
-     - 5.579
-     - 2.055
-     - 0.9016
-     - 3.594
-     - ran
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - failed (below)
    * - ss_hot_sample_2
-     - 5.648
-     - 2.082
-     - 0.9197
-     - 3.629
+     - 5.689
+     - 2.108
+     - 0.9264
+     - 3.999
+     - 0.1697
+     - 1.013
      - ran
    * - ss_hot_sample_3
-     - 5.713
-     - 2.116
-     - 0.8837
-     - 3.516
+     - 6.737
+     - 2.566
+     - 0.9056
+     - 3.614
+     - 0.18
+     - 1.014
      - ran
    * - ss_hot_sample_4
-     - 5.592
-     - 2.056
-     - 0.9066
-     - 3.722
+     - 5.224
+     - 1.894
+     - 0.9348
+     - 4.25
+     - 0.1673
+     - 1.018
      - ran
    * - ss_hot_sample_5
-     - 5.722
-     - 2.118
-     - 0.8905
-     - 3.579
-     - ran
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - failed (below)
    * - ss_hot_sample_6
-     - 5.447
-     - 1.991
-     - 0.9294
-     - 3.662
+     - 6.53
+     - 2.478
+     - 0.9079
+     - 3.688
+     - 0.1778
+     - 1.012
      - ran
    * - ss_hot_sample_7
-     - 5.642
-     - 2.076
-     - 0.9171
-     - 3.65
-     - ran
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - failed (below)
    * - ss_hot_sample_8
-     - 6.365
-     - 2.394
-     - 0.8842
-     - 3.39
+     - 6.041
+     - 2.259
+     - 0.9205
+     - 3.885
+     - 0.1695
+     - 1.009
      - ran
    * - tt
-     - 6.981
-     - 2.349
-     - 0.9332
-     - 3.821
+     - 7.155
+     - 2.426
+     - 1.051
+     - 4.248
+     - 0.06139
+     - 1.051
      - ran
    * - tt_sample_1
-     - 6.582
-     - 2.195
-     - 0.9381
-     - 3.875
+     - 7.062
+     - 2.398
+     - 1.049
+     - 4.206
+     - 0.05787
+     - 1.049
      - ran
    * - tt_sample_2
-     - 6.671
-     - 2.227
-     - 0.9534
-     - 3.918
+     - 6.759
+     - 2.274
+     - 1.059
+     - 4.374
+     - 0.0602
+     - 1.059
      - ran
    * - tt_sample_3
-     - 6.768
-     - 2.272
-     - 0.934
-     - 3.788
+     - 8.202
+     - 2.842
+     - 1.037
+     - 3.923
+     - 0.06868
+     - 1.049
      - ran
    * - tt_sample_4
-     - 6.593
-     - 2.194
-     - 0.9402
-     - 4.025
+     - 6.137
+     - 2.015
+     - 1.068
+     - 4.635
+     - 0.05839
+     - 1.068
      - ran
    * - tt_sample_5
-     - 6.759
-     - 2.265
-     - 0.9414
-     - 3.867
+     - 6.693
+     - 2.242
+     - 1.061
+     - 4.384
+     - 0.06192
+     - 1.061
      - ran
    * - tt_sample_6
-     - 6.427
-     - 2.127
-     - 0.9624
-     - 3.941
+     - 7.907
+     - 2.729
+     - 1.039
+     - 4.034
+     - 0.06756
+     - 1.047
      - ran
    * - tt_sample_7
-     - 6.659
-     - 2.218
-     - 0.9511
-     - 3.935
+     - 7.656
+     - 2.629
+     - 1.048
+     - 4.071
+     - 0.06675
+     - 1.049
      - ran
    * - tt_sample_8
-     - 7.638
-     - 2.606
-     - 0.9281
-     - 3.63
+     - 7.227
+     - 2.454
+     - 1.053
+     - 4.241
+     - 0.06034
+     - 1.053
      - ran
+
+Failures:
+
+- idle at ff_hot_sample_6: doAnalyses: TRAN:  Timestep too small; time = 1.03926e-08, timestep = 1.25e-21: trouble with xdut.xrf.xq1a:npn13g2_nx_vbic-instance q.xdut.xrf.xq1a.qnpn13g2; Error: incomplete or empty netlist
+- idle at ss_hot_sample_1: doAnalyses: TRAN:  Timestep too small; time = 7.05298e-07, timestep = 1.25e-21: trouble with xdut.xrf.xq1b:npn13g2_nx_vbic-instance q.xdut.xrf.xq1b.qnpn13g2; doAnalyses: TRAN:  Timestep too small; time = 1.26652e-08, timestep = 1.25e-21: trouble with xdut.xrf.xq1a:npn13g2_nx_vbic-instance q.xdut.xrf.xq1a.qnpn13g2
+- idle at ss_hot_sample_5: doAnalyses: TRAN:  Timestep too small; time = 7.05422e-07, timestep = 1.25e-21: trouble with xdut.xrf.xq1a:npn13g2_nx_vbic-instance q.xdut.xrf.xq1a.qnpn13g2
+- idle at ss_hot_sample_7: doAnalyses: TRAN:  Timestep too small; time = 7.05236e-07, timestep = 1.25e-21: trouble with xdut.xrf.xq1a:npn13g2_nx_vbic-instance q.xdut.xrf.xq1a.qnpn13g2
 
 Bench loopgain:
 
@@ -1811,47 +1943,51 @@ Bench settle:
      - ipd_ua
      - Result
    * - ff_cold
-     - 113.2
-     - 0.0023
+     - 126.7
+     - 0.004468
      - ran
    * - ff_hot
-     - 111.1
-     - 0.02917
+     - 126.9
+     - 0.00908
      - ran
    * - ss_cold
-     - 257.6
-     - 0.00231
+     - 245.1
+     - 0.004963
      - ran
    * - ss_hot
-     - 244.2
-     - 0.02033
+     - 231.2
+     - 0.01614
      - ran
    * - tt
-     - 175
-     - 0.002932
+     - 107.9
+     - 0.005486
      - ran
 
 Rows as signoff judged them:
 
-- function_tt, missed on the schematic: 12.4666 dB (at least 14) at ss_hot; 5 values from 12.467 to 15.215, 2 outside
-- function, missed on the schematic: 12.4666 dB (at least 14) at ss_hot; 5 values from 12.467 to 15.215, 2 outside
-- gain, missed on the schematic: 12.9552 dB (at least 14) at ss_hot; 5 values from 12.955 to 15.607, 1 outside
-- k_min, met on the schematic: 1.457904 (at least 1) at ff_cold; 5 values from 1.4579 to 1.9054
-- mu_min, met on the schematic: 1.000676 (at least 1) at ss_cold; 5 values from 1.0007 to 1.0007
-- op1db, missed on the schematic: 7.4301 dBm (at least 8) at ss_hot; 5 values from 7.4301 to 12.54, 1 outside
-- pae, met on the schematic: 21.9453 % (at least 15) at ss_hot; 5 values from 21.945 to 31.775
-- icc_ratio, met on the schematic: 4.22115 (at least 3) at ss_hot; 5 values from 4.2211 to 7.2283
-- vce_peak, met on the schematic: 1.25009 V (at most 1.5) at ff_cold vdd=2.75; 5 values from 1.1938 to 1.2501
-- vce_peak_fast, met on the schematic: 1.25009 V (at most 1.5) at ff_cold; 5 values from 1.025 to 1.2501
-- vds_peak, met on the schematic: 3.29634 V (at most 3.3) at ff_cold vdd=2.75; 5 values from 2.8703 to 3.2963
-- vds_peak_fast, met on the schematic: 3.29634 V (at most 3.3) at ff_cold; 5 values from 2.3419 to 3.2963
-- pq, missed on the schematic: 8.83358 mW (at most 8) at ff_hot; 5 values from 5.5222 to 8.8336, 1 outside
-- pq_mismatch, missed on the schematic: 9.75498 mW (at most 8) at ff_hot sample 8; 40 values from 5.1229 to 9.755, 9 outside
-- settle, met on the schematic: 257.599 ns (at most 1000) at ss_cold; 5 values from 111.08 to 257.6
-- loop_gain, met on the schematic: 0.1962812 (at most 0.8) at ff_hot; 5 values from 0.14987 to 0.19628
-- idle_supply, met on the schematic: 4.19356 % (at most 10) at ss_cold; 5 values from 3.5489 to 4.1936
-- k_min_wide, met on the schematic: 1.457942 (at least 1) at ff_cold; 5 values from 1.4579 to 1.6106
-- mu_min_wide, met on the schematic: 1.000005 (at least 1) at tt; 5 values from 1 to 1
+- function_tt, met on the schematic: 14.0181 dB (at least 14) at ss_hot; 5 values from 14.018 to 17.238
+- function, met on the schematic: 14.0181 dB (at least 14) at ss_hot; 5 values from 14.018 to 17.238
+- gain, met on the schematic: 14.8396 dB (at least 14) at ss_hot; 5 values from 14.84 to 17.81
+- k_min, met on the schematic: 1.506863 (at least 1) at ff_cold; 5 values from 1.5069 to 2.4369
+- mu_min, met on the schematic: 1.000567 (at least 1) at ss_cold; 5 values from 1.0006 to 1.0006
+- op1db, missed on the schematic: 2.07413 dBm (at least 8) at ss_hot; 5 values from 2.0741 to 12.399, 2 outside
+- pae, missed on the schematic: 11.2226 % (at least 15) at ss_hot; 5 values from 11.223 to 32.671, 1 outside
+- icc_ratio, missed on the schematic: 2.52001 (at least 3) at ss_hot; 5 values from 2.52 to 6.6469, 1 outside
+- vce_peak, met on the schematic: 1.41526 V (at most 1.5) at ff_hot vdd=2.75; 5 values from 1.3242 to 1.4153
+- vce_peak_fast, met on the schematic: 1.41526 V (at most 1.5) at ff_hot; 5 values from 1.1011 to 1.4153
+- vds_peak, met on the schematic: 3.11687 V (at most 3.3) at ff_cold vdd=2.75; 5 values from 2.7787 to 3.1169
+- vds_peak_fast, met on the schematic: 3.11687 V (at most 3.3) at ff_cold; 5 values from 2.2793 to 3.1169
+- pq, missed on the schematic: 9.13067 mW (at most 8) at ff_hot; 5 values from 5.6369 to 9.1307, 2 outside
+- pq_mismatch, not measured: 4 of 40 runs gave no value: at ss_hot sample 1, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.05298e-07, timestep = 1.25e-21: trouble with xdut.xrf.xq1b:npn13g2_nx_vbic-instance q.xdut.xrf.xq1b.qnpn13g2, tran simulation(s) aborted and 2 more; see build/sweeps/datasheet-schematic/spec/idle/ss_hot_sample_1/run.log
+- settle, met on the schematic: 245.129 ns (at most 1000) at ss_cold; 5 values from 107.89 to 245.13
+- loop_gain, met on the schematic: 0.1879269 (at most 0.8) at ff_hot; 5 values from 0.14218 to 0.18793
+- idle_supply, met on the schematic: 4.61473 % (at most 10) at ff_cold; 5 values from 3.8898 to 4.6147
+- k_min_wide, met on the schematic: 1.506858 (at least 1) at ff_cold; 5 values from 1.5069 to 2.4369
+- mu_min_wide, met on the schematic: 1.000004 (at least 1) at tt; 5 values from 1 to 1
+- sense_headroom, missed on the schematic: 1.00005 (at most 0.8) at ss_cold; 5 values from 0.99949 to 1.0001, 5 outside
+- sense_vce, missed on the schematic: 0.0453455 V (at least 0.3) at ff_cold; 5 values from 0.045345 to 0.25298, 5 outside
+- recover, met on the schematic: 157.269 ns (at most 1000) at ss_cold; 5 values from 111.44 to 157.27
+- vce_enable, met on the schematic: 1.227 V (at most 1.5) at ff_hot; 5 values from 1.0095 to 1.227
 
 Two tones on the transistors
 ----------------------------
