@@ -486,6 +486,26 @@ vdd or to vb it ran through, and Cc4 now sits across Q4 (collector to vb), which
 at the enable. The settle bench gives 121 to 254 ns over the corners, and Q4 keeps 0.40 V at the P1dB step at
 ss_hot (0.45 V before).
 
+P1dB at ss_hot rests on the drawn core's gain expansion (open)
+---------------------------------------------------------------
+
+On the extracted core the gain at ss_hot rises by about 0.3 dB from -25 to -10 dBm available as the adaptive bias
+lifts Q1, and then falls, so the 1 dB point lies at 8.16 dBm, 0.6 dB under the output at 0 dBm available (p1db bench,
+extracted core, whole sign-off run of commit c810587). Two other netlists of the same circuit compress differently
+at ss_hot:
+
+- The schematics (``make datasheet-schematic``, commit 1ce5617) lose gain from the first drive step on, 0.44 dB by
+  -20 dBm and 1 dB by -11.4 dBm, although the supply current rises as on the extracted core and the saturated
+  output is higher (8.85 against 8.75 dBm at 0 dBm available). op1db reads 2.07 dBm there, and the other corners
+  read 1.2 to 2.4 dB under the extracted core (ss_cold 7.44 dBm).
+- The extracted core with pre_layout=1 on every MOS (the netlist of ``make prelayout``, p1db at ss_hot in a scratch
+  copy of sweeps/pa_prelayout.toml, commit 9cc0115) expands by 0.5 dB and gives 7.90 dBm, 0.10 dB under the row.
+
+So the row at ss_hot is met on the sign-off's netlist but depends on capacitance that neither the schematic's wire
+estimates nor the kit's pre_layout switch settle. We have not yet found which node makes the schematic compress
+early. The candidates are Q2's sense feed, whose extracted wiring adds RF drive to Q2 and with it the expansion,
+and the input match, which moves with Q1's input capacitance as the bias rises.
+
 The bias loop saturates below P1dB (open)
 -----------------------------------------
 
