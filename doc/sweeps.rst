@@ -2218,7 +2218,7 @@ Datasheet runs of the model bench
 
 The model bench at every corner: the transistors (extracted core) driven up the staircase, the model fitted to them and run at the same drive, and the model's two-tone test. The datasheet's model column is read from this run.
 
-``make datasheet-model`` ran ``signoff sim signoff/pa.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out build/sweeps/datasheet-model`` on commit a06e0af with uncommitted changes, starting 2026-12-22 21:10 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 5.8 minutes and signoff exited with 0.
+``make datasheet-model`` ran ``signoff sim signoff/pa.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out build/sweeps/datasheet-model`` on commit 3f267d4, starting 2026-12-23 05:19 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 10.6 minutes and signoff exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -2238,77 +2238,77 @@ The model bench at every corner: the transistors (extracted core) driven up the 
      - bias_tau_ns
      - Result
    * - ff_cold
-     - 3.3
-     - 0.01937
-     - -23.7
-     - 13.09
-     - 13.04
-     - 17.33
-     - 17.37
-     - 37.48
-     - 37.22
-     - 7.533
-     - 8.888
-     - 14.02
+     - 5.6
+     - 0.0102
+     - -25.43
+     - 13.61
+     - 13.61
+     - 18.76
+     - 18.69
+     - 38.45
+     - 38.64
+     - 5.477
+     - 5.295
+     - 13.17
      - ran
    * - ff_hot
-     - 3.1
-     - 5.075e-05
-     - -24.68
-     - 11.9
-     - 11.88
-     - 16.47
-     - 16.5
-     - 33.45
-     - 33.3
-     - 14.2
-     - 14.82
-     - 11.92
+     - 4.8
+     - 0.01284
+     - -25.97
+     - 12.43
+     - 12.47
+     - 17.66
+     - 17.56
+     - 34.3
+     - 34.56
+     - 12.15
+     - 11.4
+     - 11.07
      - ran
    * - ss_cold
-     - 2.8
-     - 0.02306
-     - -26.87
-     - 9.84
-     - 9.871
-     - 15.64
-     - 15.59
-     - 32.85
-     - 32.92
-     - 14.25
-     - 14.75
-     - 16.62
+     - 6.1
+     - 0.02267
+     - -28.77
+     - 9.835
+     - 9.905
+     - 16.5
+     - 16.31
+     - 30.97
+     - 31.32
+     - 12.77
+     - 11.8
+     - 14.52
      - ran
    * - ss_hot
-     - 2.4
-     - 0.0114
-     - -27.22
-     - 8.357
-     - 8.386
-     - 14.1
-     - 14
-     - 27.16
-     - 27.25
-     - 17.82
-     - 17.79
-     - 14.02
+     - 4.9
+     - 0.008982
+     - -27.82
+     - 8.184
+     - 8.274
+     - 14.66
+     - 14.37
+     - 25.1
+     - 25.42
+     - 16.73
+     - 15.78
+     - 12.62
      - ran
    * - tt
-     - 2.5
-     - 0.0139
-     - -25.2
-     - 10.95
-     - 10.96
-     - 16.11
-     - 16.09
-     - 33.46
-     - 33.46
-     - 14.48
-     - 15.05
-     - 13.92
+     - 4.9
+     - 0.01465
+     - -26.58
+     - 11.25
+     - 11.3
+     - 17.13
+     - 16.97
+     - 33.04
+     - 33.33
+     - 12.72
+     - 11.91
+     - 12.65
      - ran
 
 Rows as signoff judged them:
 
-- model_error, met on the schematic: 0.023057 dB (at most 0.5) at ss_cold; 5 values from 5.075e-05 to 0.023057
-- im3, missed on the schematic: -23.6956 dBc (at most -25) at ff_cold; 5 values from -27.215 to -23.696, 2 outside
+- model_error, met on the schematic: 0.0226684 dB (at most 0.5) at ss_cold; 5 values from 0.0089817 to 0.022668
+- im3, met on the schematic: -25.4264 dBc (at most -25) at ff_cold; 5 values from -28.771 to -25.426
