@@ -23,7 +23,10 @@ option numdgt=10
 * The board supply ramps up from zero, because the operating point with pd high fails to converge at some corners.
 alterparam supplystart=0
 reset
-tran 100p 2.75u 0 100p
+* The integrator's error control holds the burst at steps of about 4 ps, so the 1 ns maximum paces only the enabled
+* and power-down stretches. A looser reltol or trtol, as in p1db, stopped at ss_hot 2 ns into the burst with
+* 'timestep too small'.
+tran 1n 2.75u 0 1n
 
 let env = v(envelope)
 let pd = v(pd)

@@ -4,7 +4,7 @@ tone bench of pa_driver
 
 .param vdd=2.5
 .param pavailable=-20       ; tone power available from the source, dBm
-.param trf=100n
+.param trf=5n               ; no-RF lead, short because the operating point is already steady
 .param ttone=100n
 .csparam tstop={trf+1n+ttone}
 .csparam ttone={ttone}
