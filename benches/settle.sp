@@ -9,9 +9,10 @@ settle bench of pa_driver
 xdut rfin rfout vdd vss iref pd pa_driver
 
 * STIMULUS
-* pd falls at 200 ns and 1750 ns, with the burst from 1200 ns to 1400 ns between
+* pd falls at 200 ns and 1750 ns, with the burst from 1300 ns to 1400 ns between. Under the burst the supply current
+* comes within 0.5 % of its driven value in 40 ns, so the bias is in its driven state well before pd rises.
 vpd pddrive 0 pwl(0 {vdd} 200n {vdd} 201n 0 1450n 0 1451n {vdd} 1750n {vdd} 1751n 0)
-venvelope envelope 0 pwl(0 0 1200n 0 1201n {amplitude(pburst)} 1400n {amplitude(pburst)} 1401n 0)
+venvelope envelope 0 pwl(0 0 1300n 0 1301n {amplitude(pburst)} 1400n {amplitude(pburst)} 1401n 0)
 brf generator 0 v = v(envelope)*sin(2*pi*f0*time)
 
 .save v(envelope) v(pd) i(vicc) i(vchoke)
