@@ -71,10 +71,10 @@ holds each drive step only until its own settling check passes, with ngspice's s
 by 8 mV, and the run took 3.1 instead of 6.9 minutes. A maximum time step of 20 ps instead of 10 ps read the
 small-signal gain 0.7 dB low, so it stays at 10 ps.
 
-On the extracted core a settle run took 380 to 410 s, and two thirds of its points fell in the 200 ns burst, where
+On the extracted core (design of commit c810587) a settle run took 380 to 410 s, and two thirds of its points fell in the 200 ns burst, where
 the error control at reltol 1e-4 holds the step near 4 ps. The rest ran at the 100 ps maximum, and idle ran at its
 1 ns maximum throughout. The settle bench now runs at a 1 ns maximum with a 100 ns burst, idle at 10 ns, and tone
-starts its tone 5 ns after its operating point instead of 100 ns. At every corner settle moved by at most 0.2 ns, the pd
+starts its tone 5 ns after its operating point instead of 100 ns. In runs of commit a922604 against the whole sign-off run of c810587, at every corner settle moved by at most 0.2 ns, the pd
 current by at most 1.2 %, the idle voltages by at most 0.22 mV and the tone gain not at all, and a settle run takes
 170 to 200 s. Settle at reltol 1e-3, as in p1db, or at trtol 70 stopped at ss_hot with 'timestep too small' 2 ns
 into the burst, so the burst keeps the header's reltol. A third of p1db's points are in its no-RF steps, but ngspice
