@@ -708,7 +708,7 @@ Datasheet runs on the extracted core
 
 Every bench of signoff/pa.toml at every corner, with its own mismatch samples, on the drawn core's extraction. The datasheet's curves and its extracted column are read from this run. The five corners replace each row's own, so a row held at tt alone is judged here at every corner too.
 
-``make datasheet-extracted`` ran ``signoff sim signoff/pa.toml p1db tone sparam idle settle loopgain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out build/sweeps/datasheet-extracted`` on commit 7b55b5b, starting 2026-12-22 20:05 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 21.5 minutes and signoff exited with 1.
+``make datasheet-extracted`` ran ``signoff sim signoff/pa.toml p1db tone sparam idle settle loopgain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 4 --out build/sweeps/datasheet-extracted`` on commit f7558b5, starting 2026-12-23 05:45 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 28.9 minutes and signoff exited with 1.
 
 Bench p1db:
 
@@ -726,126 +726,159 @@ Bench p1db:
      - drain_peak_v
      - q1_vce_min_v
      - m1_vgs_swing_v
+     - q2_ia_ratio
+     - q2_vce_min_v
+     - recover_ns
      - Result
    * - ff_cold
-     - 3.6
-     - 13.08
-     - -3.268
-     - 37.47
-     - 6.887
-     - 1.252 (q1d)
-     - 3.249 (m1)
-     - 4.499
-     - 0.1228
-     - 0.34
+     - 8.0
+     - 13.59
+     - -4.22
+     - 38.4
+     - 7.372
+     - 1.424 (q1h)
+     - 3.293 (m1)
+     - 4.715
+     - 0.1376
+     - 0.5724
+     - 1
+     - 0.0384
+     - 124.5
      - ran
    * - ff_cold_vdd_2.75
-     - 3.6
-     - 13.08
-     - -3.268
-     - 37.47
-     - 6.887
-     - 1.252 (q1d)
-     - 3.249 (m1)
-     - 4.499
-     - 0.1228
-     - 0.34
+     - 8.5
+     - 13.59
+     - -4.22
+     - 38.4
+     - 7.372
+     - 1.424 (q1h)
+     - 3.293 (m1)
+     - 4.715
+     - 0.1376
+     - 0.5724
+     - 1
+     - 0.0384
+     - 124.5
      - ran
    * - ff_hot
-     - 3.2
-     - 11.9
-     - -3.563
-     - 33.45
-     - 5.171
-     - 1.233 (q1d)
-     - 3.049 (m1)
-     - 4.276
-     - 0.1219
-     - 0.3714
+     - 7.3
+     - 12.42
+     - -4.267
+     - 34.27
+     - 5.549
+     - 1.405 (q1h)
+     - 3.055 (m1)
+     - 4.455
+     - 0.1374
+     - 0.5878
+     - 1
+     - 0.04782
+     - 132.5
      - ran
    * - ff_hot_vdd_2.75
-     - 3.3
-     - 11.9
-     - -3.563
-     - 33.45
-     - 5.171
-     - 1.233 (q1d)
-     - 3.049 (m1)
-     - 4.276
-     - 0.1219
-     - 0.3714
+     - 7.8
+     - 12.42
+     - -4.267
+     - 34.27
+     - 5.549
+     - 1.405 (q1h)
+     - 3.055 (m1)
+     - 4.455
+     - 0.1374
+     - 0.5878
+     - 1
+     - 0.04782
+     - 132.5
      - ran
    * - ss_cold
-     - 3.8
-     - 9.822
-     - -4.842
-     - 32.81
-     - 5.216
-     - 1.055 (q1d)
-     - 2.392 (m1)
-     - 3.446
-     - 0.1275
-     - 0.3098
+     - 9.0
+     - 9.812
+     - -5.746
+     - 30.92
+     - 5.451
+     - 1.126 (q1h)
+     - 2.384 (m1)
+     - 3.497
+     - 0.1441
+     - 0.4383
+     - 1
+     - 0.06557
+     - 170.1
      - ran
    * - ss_cold_vdd_2.75
-     - 3.7
-     - 11.41
-     - -3.548
-     - 33.07
-     - 5.859
-     - 1.217 (q1d)
-     - 2.967 (m1)
-     - 4.182
-     - 0.1479
-     - 0.3451
+     - 8.6
+     - 11.79
+     - -4.059
+     - 32.39
+     - 6.434
+     - 1.349 (q1a)
+     - 2.941 (m1)
+     - 4.289
+     - 0.182
+     - 0.5218
+     - 1
+     - 0.06688
+     - 166.7
      - ran
    * - ss_hot
-     - 3.5
-     - 8.342
-     - -4.779
-     - 27.13
-     - 4.15
-     - 1.026 (q1d)
-     - 2.336 (mninv)
-     - 3.251
-     - 0.1287
-     - 0.334
+     - 8.3
+     - 8.157
+     - -5.579
+     - 25.04
+     - 4.267
+     - 1.125 (q1h)
+     - 2.304 (mninv)
+     - 3.27
+     - 0.1465
+     - 0.4606
+     - 1
+     - 0.07702
+     - 160.9
      - ran
    * - ss_hot_vdd_2.75
-     - 3.6
-     - 10.03
-     - -3.396
-     - 27.83
-     - 4.717
-     - 1.19 (q1d)
-     - 2.854 (mninv)
-     - 3.962
-     - 0.1514
-     - 0.3764
+     - 9.0
+     - 10.3
+     - -3.751
+     - 26.98
+     - 5.115
+     - 1.363 (q1h)
+     - 2.823 (mninv)
+     - 4.07
+     - 0.1771
+     - 0.5567
+     - 1
+     - 0.07561
+     - 157.2
      - ran
    * - tt
-     - 3.4
-     - 10.94
-     - -4.198
-     - 33.42
-     - 5.245
-     - 1.143 (q1d)
-     - 2.703 (m1)
-     - 3.842
-     - 0.1293
-     - 0.3364
+     - 7.9
+     - 11.23
+     - -4.956
+     - 33
+     - 5.585
+     - 1.262 (q1h)
+     - 2.74 (m1)
+     - 3.996
+     - 0.1395
+     - 0.5137
+     - 1
+     - 0.05501
+     - 149.7
      - ran
    * - tt_vdd_2.75
-     - 3.3
-     - 11.7
-     - -3.556
-     - 33.56
-     - 5.565
-     - 1.223 (q1d)
-     - 3.017 (m1)
-     - 4.238
-     - 0.1352
-     - 0.3556
+     - 7.8
+     - 12.17
+     - -4.147
+     - 33.68
+     - 6.053
+     - 1.375 (q1h)
+     - 3.009 (m1)
+     - 4.379
+     - 0.16
+     - 0.5545
+     - 1
+     - 0.05631
+     - 148.1
      - ran
 
 Bench tone:
@@ -857,19 +890,19 @@ Bench tone:
      - gain_db
      - Result
    * - ff_cold
-     - 17.45
+     - 18.87
      - ran
    * - ff_hot
-     - 16.56
+     - 17.74
      - ran
    * - ss_cold
-     - 15.66
+     - 16.49
      - ran
    * - ss_hot
-     - 14.03
+     - 14.56
      - ran
    * - tt
-     - 16.16
+     - 17.16
      - ran
 
 Bench sparam:
@@ -885,39 +918,39 @@ Bench sparam:
      - mu_min_wide
      - Result
    * - ff_cold
-     - 17.6
-     - -0.3623
-     - 0.8767
-     - -0.3623
-     - 0.8767
+     - 19.12
+     - 1.135
+     - 1.001
+     - 1.135
+     - 1
      - ran
    * - ff_hot
-     - 16.62
-     - -0.347
-     - 0.8877
-     - -0.3469
-     - 0.8877
+     - 17.88
+     - 1.433
+     - 1.001
+     - 1.433
+     - 1
      - ran
    * - ss_cold
-     - 16.01
-     - -0.3208
-     - 0.9024
-     - -0.3208
-     - 0.9024
+     - 16.98
+     - 1.653
+     - 1.001
+     - 1.581
+     - 1
      - ran
    * - ss_hot
-     - 14.38
-     - -0.2455
-     - 0.92
-     - -0.2455
-     - 0.92
+     - 15.05
+     - 2.137
+     - 1.001
+     - 1.534
+     - 1
      - ran
    * - tt
-     - 16.39
-     - -0.3357
-     - 0.8964
-     - -0.3357
-     - 0.8964
+     - 17.49
+     - 1.633
+     - 1.001
+     - 1.57
+     - 1
      - ran
 
 Bench idle:
@@ -930,277 +963,374 @@ Bench idle:
      - iq1_ma
      - vce_max_idle_v
      - iq1_spread_pct
+     - vce_pd_max_v
+     - vce_enable_max_v
      - Result
    * - ff_cold
-     - 7.829
-     - 2.384
-     - 1.081
-     - 4.113
+     - 8.073
+     - 2.483
+     - 1.175
+     - 4.615
+     - 0.2779
+     - 1.175
      - ran
    * - ff_cold_sample_1
-     - 8.031
-     - 2.448
-     - 1.077
-     - 4.054
+     - 8.121
+     - 2.503
+     - 1.172
+     - 4.568
+     - 0.2767
+     - 1.172
      - ran
    * - ff_cold_sample_2
-     - 7.654
-     - 2.322
-     - 1.083
-     - 4.156
+     - 7.733
+     - 2.364
+     - 1.177
+     - 4.755
+     - 0.278
+     - 1.177
      - ran
    * - ff_cold_sample_3
-     - 7.785
-     - 2.366
-     - 1.082
-     - 4.088
+     - 7.146
+     - 2.153
+     - 1.188
+     - 4.861
+     - 0.2796
+     - 1.188
      - ran
    * - ff_cold_sample_4
-     - 8.758
-     - 2.717
-     - 1.073
-     - 3.835
+     - 7.708
+     - 2.355
+     - 1.183
+     - 4.66
+     - 0.2787
+     - 1.183
      - ran
    * - ff_cold_sample_5
-     - 8.382
-     - 2.584
-     - 1.073
-     - 3.995
+     - 7.338
+     - 2.219
+     - 1.186
+     - 4.758
+     - 0.2772
+     - 1.186
      - ran
    * - ff_cold_sample_6
-     - 7.315
-     - 2.209
-     - 1.086
-     - 4.178
+     - 7.666
+     - 2.332
+     - 1.18
+     - 4.783
+     - 0.2778
+     - 1.18
      - ran
    * - ff_cold_sample_7
-     - 8.241
-     - 2.54
-     - 1.079
-     - 3.893
+     - 7.566
+     - 2.298
+     - 1.184
+     - 4.753
+     - 0.2783
+     - 1.184
      - ran
    * - ff_cold_sample_8
-     - 7.826
-     - 2.385
-     - 1.081
-     - 4.044
+     - 7.456
+     - 2.269
+     - 1.187
+     - 4.859
+     - 0.2763
+     - 1.187
      - ran
    * - ff_hot
-     - 8.834
-     - 2.747
-     - 1.248
-     - 3.577
+     - 9.131
+     - 2.866
+     - 1.227
+     - 4.254
+     - 0.3176
+     - 1.227
      - ran
    * - ff_hot_sample_1
-     - 9.052
-     - 2.819
-     - 1.244
-     - 3.523
-     - ran
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - failed (below)
    * - ff_hot_sample_2
-     - 8.65
-     - 2.682
-     - 1.25
-     - 3.615
+     - 8.773
+     - 2.74
+     - 1.231
+     - 4.375
+     - 0.3205
+     - 1.231
      - ran
    * - ff_hot_sample_3
-     - 8.778
-     - 2.726
-     - 1.249
-     - 3.56
+     - 8.069
+     - 2.486
+     - 1.233
+     - 4.524
+     - 0.3183
+     - 1.233
      - ran
    * - ff_hot_sample_4
-     - 9.994
-     - 3.165
-     - 1.236
-     - 3.313
+     - 8.713
+     - 2.718
+     - 1.231
+     - 4.328
+     - 0.3201
+     - 1.232
      - ran
    * - ff_hot_sample_5
-     - 9.546
-     - 3.005
-     - 1.237
-     - 3.459
+     - 8.296
+     - 2.565
+     - 1.234
+     - 4.434
+     - 0.318
+     - 1.234
      - ran
    * - ff_hot_sample_6
-     - 8.28
-     - 2.556
-     - 1.254
-     - 3.637
+     - 8.583
+     - 2.665
+     - 1.233
+     - 4.43
+     - 0.3167
+     - 1.233
      - ran
    * - ff_hot_sample_7
-     - 9.358
-     - 2.943
-     - 1.245
-     - 3.395
-     - ran
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - failed (below)
    * - ff_hot_sample_8
-     - 8.826
-     - 2.747
-     - 1.248
-     - 3.528
+     - 8.445
+     - 2.625
+     - 1.237
+     - 4.523
+     - 0.3147
+     - 1.237
      - ran
    * - ss_cold
-     - 5.522
-     - 2.03
-     - 1.024
-     - 4.194
+     - 5.637
+     - 2.085
+     - 1.026
+     - 4.495
+     - 0.2159
+     - 1.118
      - ran
    * - ss_cold_sample_1
-     - 5.657
-     - 2.082
+     - 5.661
+     - 2.098
      - 1.031
-     - 4.159
+     - 4.463
+     - 0.2148
+     - 1.125
      - ran
    * - ss_cold_sample_2
-     - 5.402
-     - 1.979
+     - 5.435
+     - 2
      - 1.024
-     - 4.239
+     - 4.623
+     - 0.2162
+     - 1.112
      - ran
    * - ss_cold_sample_3
-     - 5.493
-     - 2.016
-     - 1.037
-     - 4.17
+     - 5.065
+     - 1.838
+     - 1.028
+     - 4.712
+     - 0.2174
+     - 1.108
      - ran
    * - ss_cold_sample_4
-     - 6.086
-     - 2.277
-     - 1.009
-     - 3.957
+     - 5.405
+     - 1.986
+     - 1.024
+     - 4.531
+     - 0.2166
+     - 1.115
      - ran
    * - ss_cold_sample_5
-     - 5.865
-     - 2.182
-     - 1.017
-     - 4.091
+     - 5.177
+     - 1.883
+     - 1.034
+     - 4.628
+     - 0.2154
+     - 1.122
      - ran
    * - ss_cold_sample_6
-     - 5.191
-     - 1.894
-     - 1.035
-     - 4.222
+     - 5.411
+     - 1.982
+     - 1.049
+     - 4.659
+     - 0.2157
+     - 1.118
      - ran
    * - ss_cold_sample_7
-     - 5.766
-     - 2.145
-     - 0.9969
-     - 3.979
+     - 5.326
+     - 1.947
+     - 1.045
+     - 4.623
+     - 0.2161
+     - 1.124
      - ran
    * - ss_cold_sample_8
-     - 5.509
-     - 2.027
-     - 1.014
-     - 4.132
+     - 5.257
+     - 1.926
+     - 1.033
+     - 4.697
+     - 0.2144
+     - 1.109
      - ran
    * - ss_hot
-     - 5.874
-     - 2.18
-     - 0.8994
-     - 3.549
+     - 5.979
+     - 2.232
+     - 0.9193
+     - 3.89
+     - 0.3245
+     - 1.01
      - ran
    * - ss_hot_sample_1
-     - 6.003
-     - 2.231
-     - 0.9042
-     - 3.522
+     - 6.014
+     - 2.249
+     - 0.9176
+     - 3.857
+     - 0.323
+     - 1.018
      - ran
    * - ss_hot_sample_2
-     - 5.754
-     - 2.129
-     - 0.9006
-     - 3.591
+     - 5.796
+     - 2.154
+     - 0.9218
+     - 3.991
+     - 0.3283
+     - 1.005
      - ran
    * - ss_hot_sample_3
-     - 5.846
-     - 2.167
-     - 0.9131
-     - 3.533
+     - 5.422
+     - 1.99
+     - 0.932
+     - 4.098
+     - 0.3252
+     - 1.001
      - ran
    * - ss_hot_sample_4
-     - 6.468
-     - 2.44
-     - 0.8816
-     - 3.34
+     - 5.754
+     - 2.135
+     - 0.9262
+     - 3.938
+     - 0.3261
+     - 1.007
      - ran
    * - ss_hot_sample_5
-     - 6.241
-     - 2.343
-     - 0.8927
-     - 3.453
+     - 5.528
+     - 2.034
+     - 0.9306
+     - 4.031
+     - 0.326
+     - 1.014
      - ran
    * - ss_hot_sample_6
-     - 5.566
-     - 2.053
-     - 0.9136
-     - 3.573
+     - 5.731
+     - 2.12
+     - 0.9241
+     - 4.036
+     - 0.3223
+     - 1.009
      - ran
    * - ss_hot_sample_7
-     - 6.132
-     - 2.3
-     - 0.8718
-     - 3.386
+     - 5.657
+     - 2.089
+     - 0.9282
+     - 4.012
+     - 0.3207
+     - 1.016
      - ran
    * - ss_hot_sample_8
-     - 5.853
-     - 2.173
-     - 0.8897
-     - 3.512
+     - 5.617
+     - 2.078
+     - 0.9297
+     - 4.076
+     - 0.323
+     - 1.002
      - ran
    * - tt
-     - 6.981
-     - 2.349
-     - 0.9332
-     - 3.821
+     - 7.155
+     - 2.426
+     - 1.051
+     - 4.248
+     - 0.251
+     - 1.051
      - ran
    * - tt_sample_1
-     - 7.151
-     - 2.409
-     - 0.9369
-     - 3.774
+     - 7.198
+     - 2.444
+     - 1.049
+     - 4.208
+     - 0.2495
+     - 1.052
      - ran
    * - tt_sample_2
-     - 6.831
-     - 2.291
-     - 0.937
-     - 3.863
+     - 6.889
+     - 2.323
+     - 1.054
+     - 4.37
+     - 0.2521
+     - 1.054
      - ran
    * - tt_sample_3
-     - 6.943
-     - 2.333
-     - 0.9459
-     - 3.8
+     - 6.383
+     - 2.123
+     - 1.065
+     - 4.48
+     - 0.2526
+     - 1.065
      - ran
    * - tt_sample_4
-     - 7.781
-     - 2.664
-     - 0.9238
-     - 3.572
+     - 6.846
+     - 2.305
+     - 1.059
+     - 4.297
+     - 0.2522
+     - 1.059
      - ran
    * - tt_sample_5
-     - 7.469
-     - 2.543
-     - 0.9321
-     - 3.711
+     - 6.539
+     - 2.181
+     - 1.063
+     - 4.393
+     - 0.2508
+     - 1.063
      - ran
    * - tt_sample_6
-     - 6.556
-     - 2.189
-     - 0.9471
-     - 3.869
+     - 6.808
+     - 2.284
+     - 1.057
+     - 4.408
+     - 0.2505
+     - 1.057
      - ran
    * - tt_sample_7
-     - 7.334
-     - 2.496
-     - 0.9328
-     - 3.627
+     - 6.723
+     - 2.252
+     - 1.061
+     - 4.381
+     - 0.2504
+     - 1.061
      - ran
    * - tt_sample_8
-     - 6.968
-     - 2.346
-     - 0.9381
-     - 3.767
+     - 6.65
+     - 2.232
+     - 1.063
+     - 4.469
+     - 0.2491
+     - 1.063
      - ran
+
+Failures:
+
+- idle at ff_hot_sample_1: doAnalyses: TRAN:  Timestep too small; time = 7.05329e-07, timestep = 1.25e-20: trouble with xoq3d:npn13g2_nx_vbic-instance q.xoq3d.qnpn13g2
+- idle at ff_hot_sample_7: doAnalyses: TRAN:  Timestep too small; time = 7.05357e-07, timestep = 1.25e-20: trouble with xdut.xrf.xq2:npn13g2_nx_vbic-instance q.xdut.xrf.xq2.qnpn13g2
 
 Bench loopgain:
 
@@ -1236,47 +1366,51 @@ Bench settle:
      - ipd_ua
      - Result
    * - ff_cold
-     - 118.5
-     - 0.003875
+     - 129.6
+     - 0.004532
      - ran
    * - ff_hot
-     - 117.2
-     - 0.007674
+     - 130.1
+     - 0.00713
      - ran
    * - ss_cold
-     - 257.3
-     - 0.004165
+     - 245.8
+     - 0.005115
      - ran
    * - ss_hot
-     - 243.8
-     - 0.02428
+     - 232.8
+     - 0.01847
      - ran
    * - tt
-     - 166.8
-     - 0.004741
+     - 107.7
+     - 0.005617
      - ran
 
 Rows as signoff judged them:
 
-- function_tt, met on the schematic: 14.0332 dB (at least 14) at ss_hot; 5 values from 14.033 to 17.447
-- function, met on the schematic: 14.0332 dB (at least 14) at ss_hot; 5 values from 14.033 to 17.447
-- gain, met on the schematic: 14.3803 dB (at least 14) at ss_hot; 5 values from 14.38 to 17.602
-- k_min, missed on the schematic: -0.3623391 (at least 1) at ff_cold; 5 values from -0.36234 to -0.24552, 5 outside
-- mu_min, missed on the schematic: 0.8766642 (at least 1) at ff_cold; 5 values from 0.87666 to 0.91997, 5 outside
-- op1db, met on the schematic: 8.3422 dBm (at least 8) at ss_hot; 5 values from 8.3422 to 13.08
-- pae, met on the schematic: 27.1267 % (at least 15) at ss_hot; 5 values from 27.127 to 37.467
-- icc_ratio, met on the schematic: 4.14967 (at least 3) at ss_hot; 5 values from 4.1497 to 6.8873
-- vce_peak, met on the schematic: 1.25226 V (at most 1.5) at ff_cold vdd=2.75; 5 values from 1.1902 to 1.2523
-- vce_peak_fast, met on the schematic: 1.25226 V (at most 1.5) at ff_cold; 5 values from 1.0256 to 1.2523
-- vds_peak, met on the schematic: 3.24919 V (at most 3.3) at ff_cold vdd=2.75; 5 values from 2.8536 to 3.2492
-- vds_peak_fast, met on the schematic: 3.24919 V (at most 3.3) at ff_cold; 5 values from 2.3356 to 3.2492
-- pq, missed on the schematic: 8.83358 mW (at most 8) at ff_hot; 5 values from 5.5222 to 8.8336, 1 outside
-- pq_mismatch, missed on the schematic: 9.99444 mW (at most 8) at ff_hot sample 4; 40 values from 5.1911 to 9.9944, 12 outside
-- settle, met on the schematic: 257.283 ns (at most 1000) at ss_cold; 5 values from 117.19 to 257.28
-- loop_gain, met on the schematic: 0.1962813 (at most 0.8) at ff_hot; 5 values from 0.14987 to 0.19628
-- idle_supply, met on the schematic: 4.19356 % (at most 10) at ss_cold; 5 values from 3.5489 to 4.1936
-- k_min_wide, missed on the schematic: -0.3623365 (at least 1) at ff_cold; 5 values from -0.36234 to -0.24549, 5 outside
-- mu_min_wide, missed on the schematic: 0.8766643 (at least 1) at ff_cold; 5 values from 0.87666 to 0.91997, 5 outside
+- function_tt, met on the schematic: 14.5577 dB (at least 14) at ss_hot; 5 values from 14.558 to 18.874
+- function, met on the schematic: 14.5577 dB (at least 14) at ss_hot; 5 values from 14.558 to 18.874
+- gain, met on the schematic: 15.0543 dB (at least 14) at ss_hot; 5 values from 15.054 to 19.118
+- k_min, met on the schematic: 1.134566 (at least 1) at ff_cold; 5 values from 1.1346 to 2.1367
+- mu_min, met on the schematic: 1.000553 (at least 1) at ss_cold; 5 values from 1.0006 to 1.0006
+- op1db, met on the schematic: 8.15651 dBm (at least 8) at ss_hot; 5 values from 8.1565 to 13.586
+- pae, met on the schematic: 25.0366 % (at least 15) at ss_hot; 5 values from 25.037 to 38.403
+- icc_ratio, met on the schematic: 4.26659 (at least 3) at ss_hot; 5 values from 4.2666 to 7.3723
+- vce_peak, met on the schematic: 1.42395 V (at most 1.5) at ff_cold vdd=2.75; 5 values from 1.3494 to 1.424
+- vce_peak_fast, met on the schematic: 1.42395 V (at most 1.5) at ff_cold; 5 values from 1.125 to 1.424
+- vds_peak, met on the schematic: 3.2931 V (at most 3.3) at ff_cold vdd=2.75; 5 values from 2.8229 to 3.2931
+- vds_peak_fast, met on the schematic: 3.2931 V (at most 3.3) at ff_cold; 5 values from 2.3035 to 3.2931
+- pq, missed on the schematic: 9.13067 mW (at most 8) at ff_hot; 5 values from 5.6369 to 9.1307, 2 outside
+- pq_mismatch, not measured: 2 of 40 runs gave no value: at ff_hot sample 1, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.05329e-07, timestep = 1.25e-20: trouble with xoq3d:npn13g2_nx_vbic-instance q.xoq3d.qnpn13g2, tran simulation(s) aborted; see build/sweeps/datasheet-extracted/spec/idle/ff_hot_sample_1/run.log
+- settle, met on the schematic: 245.837 ns (at most 1000) at ss_cold; 5 values from 107.74 to 245.84
+- loop_gain, met on the schematic: 0.1879267 (at most 0.8) at ff_hot; 5 values from 0.14218 to 0.18793
+- idle_supply, met on the schematic: 4.61473 % (at most 10) at ff_cold; 5 values from 3.8898 to 4.6147
+- k_min_wide, met on the schematic: 1.134573 (at least 1) at ff_cold; 5 values from 1.1346 to 1.5808
+- mu_min_wide, met on the schematic: 1.000004 (at least 1) at tt; 5 values from 1 to 1
+- sense_headroom, missed on the schematic: 1.00006 (at most 0.8) at ff_cold; 5 values from 1 to 1.0001, 5 outside
+- sense_vce, missed on the schematic: 0.0384001 V (at least 0.3) at ff_cold; 5 values from 0.0384 to 0.077024, 5 outside
+- recover, met on the schematic: 170.137 ns (at most 1000) at ss_cold; 5 values from 124.5 to 170.14
+- vce_enable, met on the schematic: 1.22712 V (at most 1.5) at ff_hot; 5 values from 1.0098 to 1.2271
 
 Datasheet runs on the schematic
 -------------------------------
