@@ -520,7 +520,7 @@ Mismatch samples stopped at the enable at the hot corners (open)
 
 In the datasheet runs, idle stopped with 'timestep too small' about 5 ns after pd fell in 3 of 8 mismatch samples
 at ss_hot and 1 at ff_hot on the schematics (commit 1ce5617), and in 2 of 8 at ff_hot on the extracted core
-(commit 73d908d), on a Q1 unit or on Q3d's current observer. The 8 samples at tt, which the sign-off runs, and every
+(commit f7558b5), on a Q1 unit or on Q3d's current observer. The 8 samples at tt, which the sign-off runs, and every
 corner's own run converge. The two extracted samples converged when pd fell over 10 ns instead of 1 ns, and gave
 9.20 and 8.51 mW of quiescent power at ff_hot and 2.75 V, with Q4's idle Vce (1.23 V) as the highest conducting Vce
 through the enable. With the 1 ns edge and the maximum step back at 1 ns the first sample still stopped, so the
