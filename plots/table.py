@@ -43,6 +43,8 @@ class Row:
     low: float | None = None
     high: float | None = None
     corners: list | None = None
+    figure: str = ""
+    samples: int = 0
 
     @property
     def limit(self):
@@ -61,6 +63,7 @@ class Run:
     command: str = ""
     commit: str = ""
     values: dict = field(default_factory=dict)      # (row, corner) to the values at that corner
+    failed: dict = field(default_factory=dict)      # (row, corner) to the samples that gave no value
 
     @property
     def benches(self):
@@ -84,13 +87,14 @@ def spec_rows(paths=CONFIGS):
         for spec in tomllib.loads(path.read_text()).get("spec", []):
             # a row with samples holds at the typical corner unless it names its own
             corners = spec.get("corners") or (["tt"] if spec.get("samples") else None)
-            rows.append(Row(spec["name"], spec.get("about", spec["name"]), spec["figure"].split(".")[0],
-                            spec.get("unit", ""), spec.get("min"), spec.get("max"), corners))
+            bench, _, figure = spec["figure"].partition(".")
+            rows.append(Row(spec["name"], spec.get("about", spec["name"]), bench, spec.get("unit", ""),
+                            spec.get("min"), spec.get("max"), corners, figure, spec.get("samples", 0)))
     return rows
 
 
 # RUN FOLDERS
-def read_run(kind, folder):
+def read_run(kind, folder, rows=None):
     run = Run(kind, folder)
     if not folder.exists():
         return run
@@ -121,6 +125,8 @@ def read_run(kind, folder):
                 raise TableError(f"{values}, line {number}: {line['row']} at {line['where']!r} is {value}")
             corner = line["where"].split()[0]
             run.values.setdefault((line["row"], corner), []).append(value)
+    if kind != "model":
+        read_samples(run, spec_rows() if rows is None else rows)
     if kind == "model":
         for corner in CORNERS:
             figures = sweep.read_run(folder / "spec" / "model" / corner)
@@ -131,6 +137,29 @@ def read_run(kind, folder):
                     raise TableError(f"{folder}: the model bench at {corner} printed no {name}")
                 run.values.setdefault((row, corner), []).append(figures["figures"][name])
     return run
+
+
+def read_samples(run, rows):
+    # signoff judges a row with samples only when every sample gave a value, so the samples of a corner that it
+    # left out are read from their run folders, and those that failed are counted
+    for row in rows:
+        for corner in CORNERS if row.samples else []:
+            if (row.name, corner) in run.values:
+                continue
+            folders = [run.folder / "spec" / row.bench / f"{corner}_sample_{number}"
+                       for number in range(1, row.samples + 1)]
+            if not any(path.is_dir() for path in folders):
+                continue
+            values, failed = [], 0
+            for path in folders:
+                figures = sweep.read_run(path) if path.is_dir() else {"error": "no run folder", "figures": {}}
+                if figures["error"] or row.figure not in figures["figures"]:
+                    failed += 1
+                else:
+                    values.append(figures["figures"][row.figure])
+            if values:
+                run.values[(row.name, corner)] = values
+            run.failed[(row.name, corner)] = failed
 
 
 # TABLE
@@ -147,12 +176,16 @@ def cell(run, row, corner):
     if not run.ran:
         return NOT_RUN
     values = run.values.get((row.name, corner))
+    failed = run.failed.get((row.name, corner), 0)
+    lost = f"{failed} of {row.samples} samples failed"
     if not values:
-        return NO_VALUE if row.bench in run.benches and run.kind != "model" else NOT_HELD
+        text = NO_VALUE if row.bench in run.benches and run.kind != "model" else NOT_HELD
+        return f"{text} ({lost})" if failed else text
     worst = row.worst(values)
     text = number(worst, row)
-    if len(values) > 1:
-        text += f" ({'highest' if worst == max(values) else 'lowest'} of {len(values)})"
+    if len(values) > 1 or failed:
+        text += f" ({'highest' if worst == max(values) else 'lowest'} of {len(values)}"
+        text += f", {lost})" if failed else ")"
     if row.corners and corner not in row.corners:
         text += " *"
     return text

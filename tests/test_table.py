@@ -128,3 +128,31 @@ def test_model_column_needs_every_figure(tmp_path, capsys):
                  "--model", str(tmp_path / "model"), "--out", str(tmp_path / "results.md"), "--datasheet", "-"]
     assert table.main(arguments) == 1
     assert "printed no model_pae_pct" in capsys.readouterr().err
+
+
+def test_samples_read_where_signoff_left_the_row_out(tmp_path):
+    folder = tmp_path / "extracted"
+    shutil.copytree(CASE / "extracted", folder)
+    powers = [7.5, 8.3, 6.9, None, 7.1, None, 8.05, 7.0]
+    for number, power in enumerate(powers, 1):
+        run = folder / "spec" / "idle" / f"ss_hot_sample_{number}"
+        run.mkdir(parents=True)
+        if power is None:
+            (run / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 7.05e-07\n")
+        else:
+            (run / "run.log").write_text("ngspice done\n")
+            (run / "post.log").write_text(f"pq_mw = {power}\niq1_ma = 2.3\n")
+    out = tmp_path / "results.md"
+    arguments = ["--schematic", str(CASE / "schematic"), "--extracted", str(folder),
+                 "--model", str(tmp_path / "absent"), "--out", str(out), "--datasheet", "-"]
+    assert table.main(arguments) == 0
+    rows = cells(out.read_text())
+    assert rows["pq_mismatch"]["ss_hot extracted"] == "8.3 (highest of 6, 2 of 8 samples failed) *"
+    assert rows["pq_mismatch"]["tt extracted"] == "7.78 (highest of 3)"
+    assert rows["pq_mismatch"]["ss_cold extracted"] == "no value"
+
+    # every sample failed
+    for number in (1, 2, 3, 5, 7, 8):
+        (folder / "spec" / "idle" / f"ss_hot_sample_{number}" / "post.log").write_text("rfmeas idle: garbled\n")
+    assert table.main(arguments) == 0
+    assert cells(out.read_text())["pq_mismatch"]["ss_hot extracted"] == "no value (8 of 8 samples failed)"
