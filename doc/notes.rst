@@ -520,6 +520,34 @@ ff_cold and ff_hot, and the tone gain at ss_hot fell from 14.56 to 14.19 dB beca
 shunt that the row needs would take op1db at ss_hot under the locked 8 dBm, so the sense site stays as it was and
 both rows stay open.
 
+A divider alone cannot hold op1db, because Q3 only turns off once Q2 takes all of Ia. We then gave the loop a
+threshold. A pmos offset from pg into Q3's emitter lifts e3, so that Q3 diverts about g (Ia - I2) less the offset
+and turns off while Q2 still takes part of Ia. R5 was cut to raise the slope g, Ia was raised so that Q2 stays
+under 0.8 of Ia at ff_cold's P1dB step, and the offset was trimmed so that Q3 idles at its former 19 uA. The figures
+come from full p1db runs on copies of the extracted core of commit 0a6129d, with Q2's collector current read
+through a probe, and from the idle and loopgain benches on the drawn variants:
+
+- Cs 5.6 um over a 7 um shunt, Ia 275 uA, R5 = 2 R4 and four 5.7u/1u offset units (95 uA). Q2 took 0.43 to 0.70
+  of Ia at the P1dB step with a least Vce of 0.71 V, and op1db was 8.18, 9.82, 11.22, 13.57 and 12.40 dBm at
+  ss_hot, ss_cold, tt, ff_cold and ff_hot. vds_peak at ff_cold fell to 3.285 V, and the loop gain peaked at 0.34 to
+  0.39 at tt, ss_hot and ff_cold. pq at tt rose to 7.77 mW, and the eight mismatch samples gave 7.28 to 8.96 mW,
+  three of them above 8 mW.
+- The same divider with Ia 250 uA, R5 = 3 R4 and two 5.8u/1u offset units (48 uA), drawn with DRC and LVS clean.
+  op1db was 8.15 dBm at ss_hot and 13.59 dBm at ff_cold, with Q2 at 0.47 and 0.77 of Ia. pq was 7.55 mW and the
+  samples gave 7.20 to 8.54 mW, two of them above 8 mW.
+
+Both variants meet the sense rows and hold op1db, but fail pq_mismatch. Ia and the offset add 0.4 to 0.6 mW to pq
+at tt, and the spread of the samples comes mostly from the npn13G2 area mismatch. With only the HBT mismatch drawn,
+the same eight seeds gave 6.70 to 7.88 mW on the present design and 7.08 to 8.36 mW on the second variant. The
+offset also makes Q3's idle current a small difference of two larger currents, so the resistor mismatch alone moved
+pq by up to 0.21 mW, against 0.06 mW on the present design, while the MOS mismatch alone moved it by about as much
+as before. A threshold needs its added current saved elsewhere in the quiescent power, which we have not tried.
+The design stays as it was.
+
+Note that the p1db bench's iq2 column holds one value at every time point, Q2's current of the final no-RF step.
+q2_ia_ratio is then Q2's idle current over itself plus Q3d's, which is 1 only when Q3d carries nothing and reads
+low otherwise (0.40 for the first variant at ff_cold, where the probe gave 0.70).
+
 The model's supply-pin share ran away at ff_cold
 ------------------------------------------------
 
