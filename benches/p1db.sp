@@ -34,7 +34,19 @@ brf generator 0 v = v(envelope)*sin(2*pi*f0*time)
 * of q's capacitance, which averages out over a settled step (0.03 % in a bench of one device).
 eor4 or4 0 xdut.xbias.e3d vss 1
 xor4 or4 0 0 rppd w=0.5u l=4u b=0
-.save @q.xdut.xrf.xq2.qnpn13g2[ic] @q.xdut.xbias.xq3.qnpn13g2[ib] i(eor4)
+
+* Q2's current is read at its emitter ballast, from a copy of its five units in series driven from es against vss.
+* Q2's saved collector current came back from let as its value at the last time point in most corners' runs, so
+* the ratio read Q2's idle current. The emitter current counts Q2's base current in both Q2 and Ia, which lifts
+* the ratio by less than 1/beta. Q3's base current, below 0.1 % of Ia, is still read through the device and may
+* come back as its last value.
+eoes oes 0 xdut.xrf.es vss 1
+xoes1 oes oes1 0 rppd w=2.7u l=0.5u b=0
+xoes2 oes1 oes2 0 rppd w=2.7u l=0.5u b=0
+xoes3 oes2 oes3 0 rppd w=2.7u l=0.5u b=0
+xoes4 oes3 oes4 0 rppd w=2.7u l=0.5u b=0
+xoes5 oes4 0 0 rppd w=2.7u l=0.5u b=0
+.save @q.xdut.xbias.xq3.qnpn13g2[ib] i(eor4) i(eoes)
 
 .control
 set wr_singlescale
@@ -180,7 +192,7 @@ let isrc = i(visrc)
 let vload = v(load)
 let icc = i(vicc)
 let vsup = v(supply)
-let iq2 = @q.xdut.xrf.xq2.qnpn13g2[ic]
+let iq2 = -i(eoes)
 let ia = iq2 - i(eor4) + @q.xdut.xbias.xq3.qnpn13g2[ib]
 .endc
 

@@ -559,7 +559,10 @@ the loop held only because every earlier variant still sat on the rail at ss_hot
 (8.16 dBm at ss_hot) an 8 um shunt gave 8.08 dBm at ss_hot, but Q2 still reached 0.92, 1.00 and 0.94 of Ia at tt,
 ff_cold and ff_hot, and the tone gain at ss_hot fell from 14.56 to 14.19 dB because the divider loads rfin. The
 shunt that the row needs would take op1db at ss_hot under the locked 8 dBm, so the sense site stays as it was and
-both rows stay open.
+both rows stay open. The fall of the tone gain may also come from the loop rather than from the load on rfin,
+because at -20 dBm the loop has already raised the supply current at ss_hot from 2.61 to 3.45 mA and the divider
+weakens that rise. We have not separated the two. The Q2 figures of this paragraph were read from the p1db bench's
+iq2 column, which later proved to hold one value (see below), so they read Q2 low.
 
 A divider alone cannot hold op1db, because Q3 only turns off once Q2 takes all of Ia. We then gave the loop a
 threshold. A pmos offset from pg into Q3's emitter lifts e3, so that Q3 diverts about g (Ia - I2) less the offset
@@ -587,7 +590,11 @@ The design stays as it was.
 
 Note that the p1db bench's iq2 column holds one value at every time point, Q2's current of the final no-RF step.
 q2_ia_ratio is then Q2's idle current over itself plus Q3d's, which is 1 only when Q3d carries nothing and reads
-low otherwise (0.40 for the first variant at ff_cold, where the probe gave 0.70).
+low otherwise (0.40 for the first variant at ff_cold, where the probe gave 0.70). ngspice returned the saved device
+current as its last value in most corners' runs and as the whole vector in others, with the same deck. p1db now
+reads Q2's emitter current from an observer of its five ballast units, as the other observers do. On the present
+design at ff_cold (extracted core, commit 68be7c7 with that change) the column follows Q2 (56.9 uA at idle against
+158 uA of Ia), P1dB and every other figure stayed the same, and Q2 still takes all of Ia at the P1dB step.
 
 The model's supply-pin share ran away at ff_cold
 ------------------------------------------------

@@ -461,7 +461,7 @@ Quiescent power over mismatch
 
 The idle bench at tt over fixed-seed mismatch samples.
 
-``make mismatch`` ran ``signoff sim sweeps/pa_sweeps.toml idle --corner tt -j 2 --out build/sweeps/mismatch --samples 100`` on commit bb01a18, starting 2026-12-23 03:43 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 27.9 minutes and signoff exited with 1.
+``make mismatch`` ran ``signoff sim sweeps/pa_sweeps.toml idle --corner tt -j 4 --out build/sweeps/mismatch --samples 300`` on commit ee6e609, starting 2026-12-23 06:17 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 15.3 minutes and signoff exited with 1.
 
 .. list-table::
    :header-rows: 1
@@ -472,22 +472,22 @@ The idle bench at tt over fixed-seed mismatch samples.
      - Highest
      - Tail
    * - Quiescent power pq_mw
-     - 7.175 mW
-     - 0.5714 mW
-     - 8.654 mW (tt_sample_49)
-     - 9 over 8 mW
+     - 7.159 mW
+     - 0.5213 mW
+     - 8.746 mW (tt_sample_253)
+     - 17 over 8 mW
    * - Q1 idle current iq1_ma
-     - 2.434 mA
-     - 0.2274 mA
-     - 3.019 mA
+     - 2.427 mA
+     - 0.2074 mA
+     - 3.055 mA
      - 
 
-100 of 100 samples gave a figure. The nominal tt run gave 7.155 mW. One sample took 0.55 minutes on average.
+300 of 300 samples gave a figure. The nominal tt run gave 7.155 mW. One sample took 0.20 minutes on average.
 
 Rows as signoff judged them:
 
 - pq, met on the schematic: 7.15543 mW (at most 8) at tt
-- pq_mismatch, missed on the schematic: 8.65384 mW (at most 8) at tt sample 49; 100 values from 6.1057 to 8.6538, 9 outside
+- pq_mismatch, missed on the schematic: 8.74597 mW (at most 8) at tt sample 253; 300 values from 6.0143 to 8.746, 17 outside
 - idle_supply, met on the schematic: 4.24795 % (at most 10) at tt
 - vce_enable, met on the schematic: 1.05136 V (at most 1.5) at tt
 

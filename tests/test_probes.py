@@ -182,6 +182,31 @@ def square_ballast(netlist, net, settings):
     return node == "vss" and not others and all(count == len(rows) for count in rows)
 
 
+def series_chain(netlist, net, end="vss"):
+    """The sizes (w, l, b) of the rppd units in series from net to end, one unit a row, where every node between
+    them holds only its two units and capacitors, or None."""
+    sizes, node, used = [], net, set()
+    while node != end and len(sizes) <= len(netlist):
+        row = [(name, nodes, found) for name, model, nodes, found in netlist
+               if model == "rppd" and name not in used and node in nodes[:2] and nodes[0] != nodes[1]]
+        if len(row) != 1:
+            return None
+        name, nodes, found = row[0]
+        used.add(name)
+        sizes.append((found.get("w"), found.get("l"), found.get("b")))
+        node = nodes[1] if nodes[0] == node else nodes[0]
+        others = [other for other, model, nodes, _ in netlist
+                  if other not in used and model != "cap_cmim" and node in nodes]
+        if node != end and len(others) != 1:
+            return None
+    return sizes if node == end else None
+
+
+def observer_chain(observers, node):
+    """The sizes of the observer resistors in series from node to ground in a deck, or None."""
+    return series_chain([(name, model, nodes, found) for name, (model, nodes, found) in observers.items()], node, "0")
+
+
 def check_current(definition, group, instance, copies, observers, netlist):
     """Why a current definition does not read the devices of one group, or None."""
     device = re.fullmatch(r"@q\.xdut\.(\w+)\.(\w+)\.qnpn13g2\[ic\]", definition)
@@ -285,6 +310,20 @@ def test_square_ballast():
     assert not square_ballast(two_by_two, "f", unit)
 
 
+def test_series_chain():
+    unit = {"w": "2.7u", "l": "0.5u", "b": "0"}
+    chain = [("xr1", "rppd", ["e", "n1", "vss"], unit), ("xr2", "rppd", ["n2", "n1", "vss"], unit),
+             ("xr3", "rppd", ["n2", "vss", "vss"], {**unit, "w": "5.4u"})]
+    assert series_chain(chain, "e") == [("2.7u", "0.5u", "0"), ("2.7u", "0.5u", "0"), ("5.4u", "0.5u", "0")]
+    assert series_chain(chain + [("xc1", "cap_cmim", ["n1", "vss"], {})], "e") == series_chain(chain, "e")
+    assert series_chain(chain[:2], "e") is None                     # open end
+    assert series_chain(chain + [("xr4", "rppd", ["n1", "x", "vss"], unit)], "e") is None
+    assert series_chain(chain + [("xr4", "rppd", ["e", "vss", "vss"], unit)], "e") is None
+    assert series_chain(chain + [("xq1", "npn13g2", ["c", "n2", "vss", "vss"], {})], "e") is None
+    observers = {"xo1": ("rppd", ["o", "o1", "0"], unit), "xo2": ("rppd", ["o1", "0", "0"], unit)}
+    assert observer_chain(observers, "o") == [("2.7u", "0.5u", "0")] * 2
+
+
 def test_flat_netlist():
     # the switch sits in subcell x1, the inverter's pmos has its ends swapped, and a dummy sits on vdd
     path = ROOT / "tests" / "cases" / "extracted" / "pa_gate.spice"
@@ -352,14 +391,20 @@ def test_sense_feed_parts(cells):
     # Ia in p1db.sp is Q2's collector, R4's current (read by its observer) and Q3's base: every device on q and
     # e3d must be one of those, a mirror pmos or a capacitor.
     copies, observers, _ = observer_file(BENCH)
-    (node, net), = copies.values()
-    assert net == "xdut.xbias.e3d"
+    assert sorted(net for _, net in copies.values()) == ["xdut.xbias.e3d", "xdut.xrf.es"]
+    node, net = next(pair for pair in copies.values() if pair[1] == "xdut.xbias.e3d")
     model, _, settings = next(observer for observer in observers.values() if observer[1][0] == node)
     definition = re.search(r"let ia = (.*)", BENCH.read_text()).group(1).replace(" ", "").lower()
     assert definition == "iq2-i(eor4)+@q.xdut.xbias.xq3.qnpn13g2[ib]"
-    assert "let iq2 = @q.xdut.xrf.xq2.qnpn13g2[ic]" in BENCH.read_text()
+    assert "let iq2 = -i(eoes)" in BENCH.read_text()
 
     paths = {path.stem: path for path in cells}
+
+    # Q2's observer: the same units in series as Q2's emitter ballast, from the copy of es to ground
+    copy = next(copy for copy, (_, source) in copies.items() if source == "xdut.xrf.es")
+    chain = observer_chain(observers, copies[copy][0])
+    ballast = series_chain(parts(paths["pa_rf"])[1], "xdut.xrf.es")
+    assert chain and chain == ballast, f"Q2's observer is {chain}, its emitter ballast {ballast}"
     for cell, device in (("pa_rf", "xq2"), ("pa_bias", "xq3")):
         assert device in [name for name, *_ in parts(paths[cell])[1]], f"{paths[cell].relative_to(ROOT)}: no {device}"
     wrong, sensing = [], []
