@@ -55,6 +55,9 @@ drive step and compress 1 dB at 2.1 dBm, where the extracted core expands by 0.3
 design notes give the figures ("P1dB at ss_hot rests on the drawn core's gain expansion"). The mismatch samples
 of the two netlists are different draws, because the extraction renumbers the devices, so the schematic's tt
 samples reach 8.2 mW where the extracted core's reach 7.2 mW. A sample whose run stopped is counted in its cell.
+The runs below read Q2's current in p1db before that reading was mended (design notes, "The bias loop saturates
+below P1dB"). Where Q2 takes all of Ia, as it does at every corner here, the old reading and the new one both give
+1.0.
 
 <!-- results by corner: written by plots/table.py from the runs it names; do not edit by hand -->
 Each value is the worst at that corner over its samples and supply points. The extracted netlists are pa_rf and pa_bias extracted by Magic (capacitance only) with pa_gate as schematic, and the schematic netlists are the three xschem cells. The runs hold every row at every corner, so a value marked * lies outside the row's own corners and is not judged against its limit.
