@@ -155,8 +155,8 @@ shows only in the supply current.
   of 50 mV. Also Q1 above 0.3 V at P1dB and 10 dBm at the slow corners.
 - Two-tone IM3: the transistors were not rerun on the redrawn core; before the redraw they missed -25 dBc at every
   corner (-22.5 to -24.6 dBc), and the model's static AM-AM and AM-PM read IM3 better than they do.
-- Quiescent power with mismatch at tt: 9 of 100 samples lie above 8 mW (`make mismatch` on the redrawn core, mean
-  7.18 mW, sigma 0.57 mW); the limit holds at the typical corner without mismatch (7.16 mW) and for the sign-off's
-  8 fixed-seed samples (7.20 mW).
+- Quiescent power with mismatch at tt: 17 of 300 samples lie above 8 mW (`make mismatch` on the redrawn core, mean
+  7.16 mW, sigma 0.52 mW, highest 8.75 mW); the limit holds at the typical corner without mismatch (7.16 mW) and
+  for the sign-off's 8 fixed-seed samples (7.20 mW).
 - In the datasheet runs some mismatch samples at ss_hot and ff_hot stop with 'timestep too small' just after the
   enable (design notes).
