@@ -223,11 +223,13 @@ own runs in doc/sweeps.rst.
    * - DR25
      - The adaptive bias hits its rail 5 dB below P1dB: Q2 takes all of Ia and saturates.
      - major
-     - Not fixed. Five attempts (Cs, Ia, a capacitive divider at Q2's base) are in the design notes. The divider
-       that holds Q2 under 0.8 of Ia at every corner costs 0.2 dB of P1dB at ss_hot, which the locked row does not
-       have to spare.
-     - p1db prints q2_ia_ratio, q2_vce_min_v and recover_ns, held by the own rows sense_headroom, sense_vce and
-       recover at every corner. The first two are on the pending list.
+     - Not fixed. Six attempts (Cs, Ia, a capacitive divider at Q2's base, and the divider with a threshold in
+       Q3's emitter and a larger Ia) are in the design notes. The divider alone costs up to 0.2 dB of P1dB at
+       ss_hot, which the locked row does not have to spare. The threshold variants met both rows and held P1dB but
+       put two or three of the eight pq_mismatch samples above 8 mW.
+     - p1db prints q2_ia_ratio (Q2's current read at its emitter ballast by an observer), q2_vce_min_v and
+       recover_ns, held by the own rows sense_headroom, sense_vce and recover at every corner. The first two are on
+       the pending list.
    * - DR26
      - Q4 stood at 2.4 to 2.6 V in power-down and conducted above 1.5 V at the enable edge.
      - major

@@ -38,12 +38,11 @@ bench, a reset test in Icarus and the OpenROAD flow) do not apply to it.
 
 ## Results
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the conditions and the curves. The summary
-below comes from the whole `make signoff` run of commit c810587 (every configuration in signoff/), with pa_rf and
-pa_bias extracted (capacitance only) and pa_gate as schematic, and the model rows at ff_cold and tt from
-`signoff sim signoff/pa.toml model` on commit e22fb15, which bounds the fit's supply-pin knee (the whole run's
-model bench stopped at ff_cold without it). The schematic columns were not rerun on this core. The limits are the
-specification's. Rows not met are on signoff/pending.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the conditions, the curves and every row at
+every corner on the schematics, the extracted core and the model. The summary below comes from the clean-clone
+`.ci/run` of commit 7ab6fcd (`signoff run` on every configuration in signoff/), with pa_rf and pa_bias extracted
+(capacitance only) and pa_gate as schematic. The limits are the specification's. Rows not met are on
+signoff/pending.
 
 | Row | Limit | Extracted, tt | Extracted, worst corner | Status |
 |---|---|---|---|---|
@@ -77,7 +76,14 @@ The margins that the redraw aimed at are not all reached. P1dB at ss_hot is 8.16
 and the drain peak at ff_cold leaves 7 mV under the 3.3 V row where 50 mV was aimed at. The design notes give the
 attempts ("Output P1dB at ss_hot after the stabilised redraw"). With pre_layout=1 on every extracted MOS, `make
 prelayout` gives K of 1.34 or more at every corner, and S21 moves 0.43 to 0.55 dB from the sign-off's netlist
-(doc/sweeps.rst).
+(doc/sweeps.rst). P1dB at ss_hot rests on a gain expansion of about 0.3 dB that the extracted core shows: the same
+core with pre_layout=1 gives 7.90 dBm there, and the schematics, which lose gain from the first drive step, give
+2.07 dBm (design notes, "P1dB at ss_hot rests on the drawn core's gain expansion").
+
+The bias loop's range (sense_headroom, sense_vce) is open after six recorded attempts. Q2 takes all of Ia at the
+P1dB step at every corner. A capacitive divider at Q2's base, with a threshold in Q3's emitter and Ia raised to
+250 or 275 uA, met both rows and held P1dB, but put two or three of the eight fixed-seed samples of the quiescent
+power above 8 mW, so the design stays as it is (design notes, "The bias loop saturates below P1dB").
 
 ## Planted faults
 
@@ -98,9 +104,10 @@ on this core).
 Q1's least Vce at P1dB drive is 0.13 to 0.15 V, below the 0.3 V aimed at, and the slow corners reach 8.2 to 9.8 dBm,
 below the 10 dBm aimed at. The sweeps outside CI (deep drive, up and down drive, mismatch over 300 samples, the
 crossings of the ranges) are recorded in doc/sweeps.rst, each with the commit it ran on. On the redrawn core only `make
-prelayout` and `make mismatch` with 100 samples were rerun: the quiescent power has a mean of 7.18 mW, a sigma of
-0.57 mW and 9 of 100 samples above 8 mW (the row holds at the typical corner without mismatch, 7.16 mW, and its
-8 fixed-seed samples reach 7.20 mW). The other sweeps were not rerun.
+prelayout`, `make mismatch` (300 samples) and the datasheet runs were rerun: the quiescent power has a mean of
+7.16 mW, a sigma of 0.52 mW and 17 of 300 samples above 8 mW, the highest at 8.75 mW (the row holds at the typical
+corner without mismatch, 7.16 mW, and its 8 fixed-seed samples reach 7.20 mW). deepdrive, updown, crossings and
+twotone were not rerun on the redrawn core.
 
 ## Behavioural model
 
@@ -133,7 +140,7 @@ make datasheet-extracted datasheet-schematic datasheet-model   # the datasheet's
 make plots    # the datasheet's curves in doc/plots and its table, from those runs and make mismatch
 ```
 
-`.ci/run` installs the Python packages, runs `make` and `make test`, and prints signoff/pending. The last clean-clone run of `.ci/run` on commit e22fb15, 2026-12-23, with an empty HOME, took 27.6 minutes on 8 cores while a 100-sample mismatch sweep shared the machine, and ended green, with SIGNOFF OPEN for pa (the two loop-range rows on the pending list) and SIGNOFF PASS for pa_rf and pa_bias.
+`.ci/run` installs the Python packages, runs `make` and `make test`, and prints signoff/pending. The last clean-clone run of `.ci/run`, on commit 7ab6fcd on 2026-12-23 with an empty HOME, took 18.5 minutes on 8 cores with nothing else running, and ended green, with SIGNOFF OPEN for pa (the two loop-range rows on the pending list) and SIGNOFF PASS for pa_rf and pa_bias. About half of the CPU time is p1db, which runs at eight corner and supply points of about 8 minutes each.
 
 ## Ports
 
