@@ -91,7 +91,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 into a failing one. The two circuit slips are made in the schematic and the layout script alike, so LVS still
 matches and the row itself must find them.
 
-| Fault | Slip | Caught by | With the fault (whole run of commit c810587) |
+| Fault | Slip | Caught by | With the fault (clean-clone CI run of commit 7ab6fcd) |
 |---|---|---|---|
 | pa_rf_q1a_emitter | the vss tie of Q1a's emitter ballast left out of the layout | lvs:pa_rf (signoff/pa_rf.toml) | mismatch |
 | pa_rf_q2_unit_size | Q2 drawn at a Q1 unit's size (Nx=5) | spec:pq_mismatch (signoff/pa.toml) | 8.27 mW highest of 8 samples, one above 8 mW (clean: 7.20 mW) |
