@@ -1,26 +1,37 @@
-supply current of pa_bias alone at idle
+supply current of pa_bias at idle, loaded by pa_rf and pa_gate
+.include ../build/cells/pa_rf.spice
+.include ../build/cells/pa_gate.spice
+.include network.spice
+
 .param vdd=2.5
 
-vsupply supply 0 dc {vdd}
-vbias supply vdd dc 0
-iiref supply iref dc 50u
-riref supply iref 1meg
-vpd pd 0 dc 0
-vpdb pdb 0 dc {vdd}
-vcg cg 0 dc {0.76*vdd}       ; pa_gate's divider idles near 0.76 vdd
+* BLOCKS
+* pa_bias alone takes its supply through vbias. iref comes from the bench's own source on the board supply.
+xrf rfin rfout vb q cg vss m pa_rf
+vbias vdd biasvdd dc 0
+xbias biasvdd vss iref pd pdb cg vb q m pa_bias
+xgate vdd vss pd cg pdb pa_gate
 
-xdut vdd 0 iref pd pdb cg vb q m pa_bias
+* STIMULUS
+* The supply powers up from zero with pd high, and the enable comes once every node has settled, so the loop
+* starts from its power-down state as in the driver's own idle bench.
+.param tenable=500n
+vpd pddrive 0 pwl(0 {vdd} {tenable} {vdd} {tenable+1n} 0)
+vgenerator generator 0 dc 0
 
-* STAND-INS FOR PA_RF
-iq2 q 0 dc 60u               ; Q2 at idle, 1/40 of Q1's 2.4 mA
-xqd2 m m 0 0 npn13G2 Nx=1    ; the Qd2 replica under the stack
-
-.save i(vbias)
+.save i(vbias) i(vchoke)
 
 .control
-tran 1n 1u 0 1n
-meas tran ibias avg i(vbias) from=0.8u to=1u
+alterparam supplystart=0
+reset
+tran 1n 1.7u 0 10n
+
+* SETTLED IDLE
+meas tran ibias avg i(vbias) from=1.5u to=1.7u
+meas tran iq1 avg i(vchoke) from=1.5u to=1.7u
 let ibias_ua = ibias * 1e6
+let q1_idle_ma = iq1 * 1e3
 echo ibias_ua = $&ibias_ua
+echo q1_idle_ma = $&q1_idle_ma
 .endc
 .end

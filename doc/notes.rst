@@ -614,3 +614,35 @@ name on the line that adds a window to the running charge, so the step checks re
 run. The same deck ran clean on other tries. The running sums are now kept in scalars and only copied into the
 indexed vectors, and the eight p1db runs of the whole sign-off run of commit c810587 gave no such error. We did not
 find the cause inside ngspice.
+
+Block benches with their neighbours
+-----------------------------------
+
+rf_idle and bias_idle place the drawn cell among the schematics of the other two cells, inside the bench's network,
+so the only sources are the supply, the 50 uA reference, the idle 50 ohm source and pd. The drawn cell runs from its
+extraction and the neighbours from build/cells, as each run's cells.spice and run.sp show. Both benches power up in
+power-down and enable at 500 ns, and average from 1.5 to 1.7 us. Q1's current is read in the choke's feed and
+pa_bias's supply current in a 0 V source in the feed of its vdd pin alone.
+
+Q2's current is read from a copy of Q2 whose base and emitter are driven from bs and es against vss, with a 0 V
+source in its collector at q's voltage. A copy of Q2's emitter ballast, as in p1db, reads 56.58 uA at tt against
+56.51 uA of collector current, but it assumes five units in series. Under the parallel-ballast fault it would read a
+twenty-fifth of Q2's current and push the ratio far above its limit, the wrong way.
+
+============  ==========  ==========  ============  ===============
+Corner        Q1 (mA)     Q2 (uA)     sense_ratio   pa_bias (uA)
+============  ==========  ==========  ============  ===============
+tt            2.426       56.51       42.93         363.4
+ss_cold       2.085       48.73       42.79         356.9
+ss_hot        2.232       53.02       42.09         361.2
+ff_cold       2.483       56.86       43.68         367.3
+ff_hot        2.866       66.30       43.23         368.3
+============  ==========  ==========  ============  ===============
+
+The figures are from ``signoff sim`` with the new benches on the cells of commit 7ab6fcd, which they leave as they
+were. The stand-in benches gave 42.81 and 360.3 uA at tt on the same extraction (copies of their decks, run once at
+tt alone). The neighbours therefore move sense_ratio by 0.1 and add about 3 uA to pa_bias, Q1's base current
+through Q4, so the centre of bias_current stays. sense_ratio sits 0.32 below its upper limit at ff_cold.
+
+With Q2's ballast drawn in parallel the real loop answers too. Q2 rose to 81 to 153 uA and Q1 to 2.36 to 3.41 mA,
+and sense_ratio fell to 20.3 to 29.5 at every corner (``signoff run signoff/pa_rf.toml``).
