@@ -79,6 +79,16 @@ prelayout: all
 	done
 	$(SWEEP) $@
 
+# DELIVERED MODEL CARDS
+# The model bench runs at every corner on the extracted core, and each corner's fitted card is copied into
+# model/cards with the command and commit that made it. The cards are committed.
+MODEL_CARD_JOBS ?= 3
+
+.PHONY: model-cards
+model-cards: all
+	signoff extract signoff/pa.toml
+	python3 model/cards/write_cards.py --jobs $(MODEL_CARD_JOBS)
+
 # DATASHEET
 # The plots and the table read the runs of make datasheet-extracted, datasheet-schematic and mismatch, and never
 # start them, so a missing run stops them with its name.

@@ -121,6 +121,43 @@ apart, and prints im3_dbc there (benches/model_twotone.sp). The fitted card of e
 folder as model_params.spice. The model holds near 2.44 GHz with the bench's 50 uA reference and its package; its
 AM-AM and AM-PM are static, so the memory of the bias loop shows only in the supply current.
 
+## Using the model
+
+The fitted cards of the five corners are delivered in model/cards, one file a corner (pa_driver_tt.spice,
+pa_driver_ss_cold.spice, pa_driver_ss_hot.spice, pa_driver_ff_cold.spice and pa_driver_ff_hot.spice). `make
+model-cards` makes them. It runs the model bench at every corner on the extracted core and copies each run's fitted
+card under three comment lines, which give the target, the command and the commit, then the corner's process, supply
+and temperature, then the model's error against the transistors at their P1dB drive. Each card defines the model
+pa_model of module pa_driver_va and holds only at its own corner.
+
+A system deck loads build/model/pa_driver.osdi (`make model`) before its netlist is read, either with `pre_osdi` in
+a control block or with `osdi build/model/pa_driver.osdi` in .spiceinit. Note that `osdi` in a control block runs
+after the netlist is read, so ngspice drops the instance as an unknown model. The deck includes one card and places
+the model on the driver's six pins in the order of spice/pa_driver.spice. The cards were fitted with the network of
+benches/network.spice around the pins (the 50 uA reference from vdd, the input and output matches, the choke and the
+package), so a deck keeps that network or its own equivalent. Run from the project's root, this deck
+gives -2.95 dBm at the load for a -20 dBm tone with the typical card:
+
+```
+pa_driver model at the typical corner
+.include model/cards/pa_driver_tt.spice
+.include benches/network.spice
+
+.param vdd=2.5
+npa rfin rfout vdd vss iref pd pa_model
+vgenerator generator 0 sin(0 {amplitude(-20)} 2.44g)
+vpd pddrive 0 dc 0
+
+.control
+pre_osdi build/model/pa_driver.osdi
+tran 10p 100n
+meas tran vpeak max v(load) from=80n to=100n
+let pout_dbm = 10*log10(vpeak^2/100/1m)
+echo pout_dbm = $&pout_dbm
+.endc
+.end
+```
+
 ## Build and test
 
 ```
