@@ -2128,7 +2128,7 @@ Two tones on the transistors
 
 The model bench takes IM3 from the fitted model alone. This run drives the transistors with the same two tones (2.43 and 2.45 GHz, each at the power available named in the run) at every corner, and the last table reads IM3 where the weaker tone reaches 2 dBm, between the two runs around it.
 
-``make twotone`` ran ``signoff sim sweeps/pa_sweeps.toml twotone --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at ptone=-17.5,-16,-14.5,-13,-11.5 -j 3 --out build/sweeps/twotone`` on commit 3bc62d7, starting 2026-12-22 21:23 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 5.9 minutes and signoff exited with 0.
+``make twotone`` ran ``signoff sim sweeps/pa_sweeps.toml twotone --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at ptone=-17.5,-16,-14.5,-13,-11.5 -j 3 --out build/sweeps/twotone`` on commit 7ab6fcd, starting 2026-12-23 06:57 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 10.1 minutes and signoff exited with 0.
 
 .. list-table::
    :header-rows: 1
@@ -2139,129 +2139,129 @@ The model bench takes IM3 from the fitted model alone. This run drives the trans
      - im3_dbc
      - Result
    * - ff_cold_ptone_-11.5
-     - 0.7
-     - 6.445
-     - -42.42
+     - 1.2
+     - 7.522
+     - -30.47
      - ran
    * - ff_cold_ptone_-13.0
-     - 0.7
-     - 5.139
-     - -27.59
+     - 1.1
+     - 6.372
+     - -33.85
      - ran
    * - ff_cold_ptone_-14.5
-     - 0.7
-     - 3.595
-     - -25.55
+     - 0.9
+     - 4.912
+     - -28.08
      - ran
    * - ff_cold_ptone_-16.0
-     - 0.7
-     - 2.02
-     - -24.59
+     - 1.0
+     - 3.377
+     - -25.95
      - ran
    * - ff_cold_ptone_-17.5
-     - 0.7
-     - 0.4563
-     - -24.26
+     - 0.9
+     - 1.847
+     - -24.97
      - ran
    * - ff_hot_ptone_-11.5
-     - 0.6
-     - 5.511
-     - -29.54
+     - 1.1
+     - 6.435
+     - -34.17
      - ran
    * - ff_hot_ptone_-13.0
-     - 0.6
-     - 4.262
-     - -25.48
+     - 1.1
+     - 5.327
+     - -27.45
      - ran
    * - ff_hot_ptone_-14.5
-     - 0.6
-     - 2.731
-     - -24.44
+     - 1.3
+     - 3.854
+     - -25.28
      - ran
    * - ff_hot_ptone_-16.0
-     - 0.6
-     - 1.151
-     - -24.11
+     - 1.2
+     - 2.302
+     - -24.47
      - ran
    * - ff_hot_ptone_-17.5
-     - 0.6
-     - -0.4308
-     - -24.22
+     - 1.1
+     - 0.7464
+     - -24.3
      - ran
    * - ss_cold_ptone_-11.5
-     - 0.7
-     - 4.208
-     - -34.04
+     - 1.4
+     - 4.573
+     - -29.87
      - ran
    * - ss_cold_ptone_-13.0
-     - 0.7
-     - 3.291
-     - -26.24
+     - 1.3
+     - 3.818
+     - -28.91
      - ran
    * - ss_cold_ptone_-14.5
-     - 0.7
-     - 1.963
-     - -23.34
+     - 1.3
+     - 2.673
+     - -24.51
      - ran
    * - ss_cold_ptone_-16.0
-     - 0.6
-     - 0.4103
-     - -22.74
+     - 1.3
+     - 1.193
+     - -23.23
      - ran
    * - ss_cold_ptone_-17.5
-     - 0.7
-     - -1.251
-     - -22.85
+     - 1.4
+     - -0.4431
+     - -23.14
      - ran
    * - ss_hot_ptone_-11.5
-     - 0.7
-     - 2.652
-     - -23.51
+     - 1.2
+     - 2.791
+     - -23.75
      - ran
    * - ss_hot_ptone_-13.0
-     - 0.7
-     - 1.697
-     - -21.99
+     - 1.1
+     - 1.995
+     - -22.24
      - ran
    * - ss_hot_ptone_-14.5
-     - 0.6
-     - 0.3346
-     - -21.29
+     - 1.0
+     - 0.7702
+     - -21.27
      - ran
    * - ss_hot_ptone_-16.0
-     - 0.6
-     - -1.272
-     - -21.33
+     - 1.0
+     - -0.7916
+     - -21.19
      - ran
    * - ss_hot_ptone_-17.5
-     - 0.6
-     - -2.935
-     - -21.67
+     - 1.0
+     - -2.433
+     - -21.47
      - ran
    * - tt_ptone_-11.5
-     - 0.7
-     - 4.948
-     - -31.02
+     - 1.3
+     - 5.617
+     - -33.47
      - ran
    * - tt_ptone_-13.0
-     - 0.7
-     - 3.85
-     - -25.45
+     - 1.2
+     - 4.674
+     - -27.63
      - ran
    * - tt_ptone_-14.5
-     - 0.7
-     - 2.391
-     - -23.73
+     - 1.0
+     - 3.314
+     - -24.69
      - ran
    * - tt_ptone_-16.0
-     - 0.7
-     - 0.8376
-     - -23.18
+     - 1.0
+     - 1.795
+     - -23.58
      - ran
    * - tt_ptone_-17.5
-     - 0.7
-     - -0.799
-     - -23.43
+     - 1.0
+     - 0.1914
+     - -23.58
      - ran
 
 IM3 at 2 dBm a tone, interpolated in tone power:
@@ -2272,15 +2272,15 @@ IM3 at 2 dBm a tone, interpolated in tone power:
    * - Corner
      - im3_dbc
    * - ff_cold
-     - -24.59
+     - -25.06
    * - ff_hot
-     - -24.29
+     - -24.44
    * - ss_cold
-     - -23.42
+     - -23.93
    * - ss_hot
-     - -22.47
+     - -22.25
    * - tt
-     - -23.59
+     - -23.73
 
 Stability with pre_layout=1 on the extracted MOS
 ------------------------------------------------
