@@ -614,3 +614,89 @@ name on the line that adds a window to the running charge, so the step checks re
 run. The same deck ran clean on other tries. The running sums are now kept in scalars and only copied into the
 indexed vectors, and the eight p1db runs of the whole sign-off run of commit c810587 gave no such error. We did not
 find the cause inside ngspice.
+
+The model's IM3 on the redrawn core, and a lagged gain (open)
+-------------------------------------------------------------
+
+``make twotone`` on commit 7ab6fcd (extracted core, every corner at its own supply) gives the transistors' IM3 at
+2 dBm a tone in the table below. The model column is the model bench on the same commit (``signoff sim
+signoff/pa.toml model``) at tt, ss_cold and ss_hot, and ``make datasheet-model`` of commit 3f267d4 at the fast
+corners, where the core and the model are the same. The model reads IM3 2.9 to 5.6 dB too good at tt and the slow
+corners.
+
+The transistors' two products are not equal. In the runs around 2 dBm a tone the upper one (2 f2 - f1) is 0.7 dB
+(ff_cold) to 2.7 dB (ss_hot) stronger, while the model as landed gives both within 0.5 dB of each other, because its
+AM-AM and AM-PM have no memory. Along the 50 ns beat at ss_hot (a copy of the two-tone bench at -13 dBm a tone with
+Q1's base saved) the gain at the envelope's trough is 4 to 5 dB below the settled small-signal gain, and up to 1.3
+dB lower on the falling half of the beat than on the rising half. The main cause is Q1's base self-bias. Each unit
+takes its bias through about 20 kohm of Rb and its drive through about 0.94 pF, so the rectified base current pulls
+the base about 90 mV below vb at the peak, and the base recovers with Rb times that capacitance, about 20 ns. At the
+trough it still sits at 0.702 V against 0.740 V at idle, and the supply current falls to 1.4 to 1.8 mA against 2.6
+mA at idle. With the tones 2 MHz apart (600 ns runs at the same levels) the trough gain at ss_hot comes back to
+within 0.5 dB of the settled gain. The gain is still 0.8 dB lower on the falling half at mid envelope, and the upper
+product at tt, ss_cold and ss_hot is still 2.3 to 7.1 dB above the lower one, so a slower memory remains. Q2
+saturates near the peaks there (q at 0.27 V), which is the likely seat, but we have not traced it.
+
+We tried three changes on scratch copies of the model and its fit, each refitted on the stored transistor runs
+named above.
+
+1. The forward gain is multiplied by exp(gslow (h(a) - h(b))), where b is the envelope through a first-order lag
+   taug and h(a) = sqrt(a^2 + aslow^2) - aslow. The three parameters are fitted to the load voltage after each
+   staircase step, which overshoots and settles (residual 0.4 % rms, 1.1 % at ss_hot). The fit gives taug of 6.7
+   to 11 ns and gslow of 0.32 to 0.50 per volt. The products come out unequal in the right sense. The steps are
+   mostly taken well above the envelopes of the two tones, where a change of bias moves the gain less, so the
+   trough is still too shallow at the slow corners.
+2. The forward gain follows the model's own collector current against its settled value, to the power kgain
+   (0.10 to 0.67, fitted to the same step transients with 0.7 to 1.8 % rms). The model's current already dips at
+   the trough as the transistors' does, but its gain recovers too soon on the rising half, and IM3 moved less than
+   with the first change.
+3. The first change with its three parameters fitted to the transistors' two-tone envelope at one level (-16,
+   -14.5 and -13 dBm a tone). This gives taug of 10.7 to 18 ns and gslow up to 1.44 per volt at ss_hot, where the
+   lag form fits the trough poorly (13 % rms in log gain). tt and ss_cold then come within 0.8 dB, but ss_hot
+   overshoots by 3.1 dB, and its P1dB check step has not settled, so error_db rises to 0.77 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, dBc
+     - Model, dBc
+     - Change 1
+     - Change 2
+     - Change 3
+   * - tt
+     - -23.73
+     - -26.58
+     - -24.62 (0.016 dB)
+     - -24.83 (0.007 dB)
+     - -24.44 (0.022 dB)
+   * - ss_cold
+     - -23.93
+     - -28.77
+     - -25.50 (0.035 dB)
+     - -26.26 (0.008 dB)
+     - -24.17 (0.119 dB)
+   * - ss_hot
+     - -22.25
+     - -27.82
+     - -25.44 (0.013 dB)
+     - -26.61 (0.027 dB)
+     - -19.33 (0.771 dB)
+   * - ff_cold
+     - -25.06
+     - -25.43
+     - -25.02 (0.024 dB)
+     - not run
+     - not run
+   * - ff_hot
+     - -24.44
+     - -25.97
+     - -24.75 (0.000 dB)
+     - not run
+     - not run
+
+The figure in parentheses is error_db of the refitted model. The first change brings tt and both fast corners
+within 1 dB of the transistors and keeps error_db below 0.04 dB, but leaves ss_cold 1.6 dB and ss_hot 3.2 dB too
+good. A lag of Q1's base voltage whose effect on the gain falls with compression, fitted on the steps at low drive
+as well, would follow the cause more closely. We have not tried it, and the memory of Q2's saturation would still
+be missing.
