@@ -31,21 +31,31 @@ def main():
     parser = argparse.ArgumentParser(description="Run the model bench at every corner and write model/cards.")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--out", default="build/model-cards")
+    parser.add_argument("--run", help="take the cards from this earlier run (the folder that holds spec/model) "
+                                      "instead of running the bench; --command and --commit then name it")
+    parser.add_argument("--command", help="the command of the earlier run")
+    parser.add_argument("--commit", help="the commit of the earlier run")
     arguments = parser.parse_args()
 
     # MODEL BENCH AT EVERY CORNER
-    command = ["signoff", "sim", CONFIG, "model", "--corner", ",".join(CORNERS), "-j", str(arguments.jobs),
-               "--out", arguments.out]
-    source = commit()
-    subprocess.run(command, cwd=ROOT)
+    if arguments.run:
+        if not (arguments.command and arguments.commit):
+            print("model-cards: --run needs --command and --commit to name the run", file=sys.stderr)
+            return 2
+        folder, command, source = Path(arguments.run).resolve(), arguments.command.split(), arguments.commit
+    else:
+        command = ["signoff", "sim", CONFIG, "model", "--corner", ",".join(CORNERS), "-j", str(arguments.jobs),
+                   "--out", arguments.out]
+        folder, source = ROOT / arguments.out, commit()
+        subprocess.run(command, cwd=ROOT)
 
     # The bench's row may fail while its fit is sound, so each corner is judged by its own log and card. signoff
     # labels every run "schematic", so the netlist of each drawn cell is read from the run's cells.spice.
     failed = []
     cards = {}
     for corner in CORNERS:
-        folder = ROOT / arguments.out / "spec" / "model" / corner
-        card, log, cells = folder / "model_params.spice", folder / "command.log", folder / "cells.spice"
+        run = folder / "spec" / "model" / corner
+        card, log, cells = run / "model_params.spice", run / "command.log", run / "cells.spice"
         error = re.search(r"^error_db = (\S+)", log.read_text(), re.M) if log.exists() else None
         netlists = cells.read_text() if cells.exists() else ""
         extracted = all(f"* {cell}, extracted by Magic" in netlists for cell in DRAWN)
