@@ -197,7 +197,7 @@ make plots    # the datasheet's curves in doc/plots and its table, from those ru
 | cells | xschem leaf cells pa_rf, pa_bias and pa_gate, and the xschemrc that points at the PDK |
 | spice | pa_driver.spice, the wiring above the cells |
 | benches | ngspice testbenches, the bench network, the Vce and Vds probes (probes.spice) and the npn13G2 collector currents (currents.spice) |
-| model | the Verilog-A model and the model bench's Python (`python3 -m model`) |
+| model | the Verilog-A model, the model bench's Python (`python3 -m model`), and in model/cards the fitted cards of the five corners with the script of `make model-cards` |
 | plots | the scripts of `make plots` |
 | rfmeas | the Python measurement code that the benches' post scripts call |
 | layout | the Magic Tcl scripts of pa_rf and pa_bias, the device script they call, and their PNG pictures |
