@@ -62,6 +62,12 @@ SWEEP := python3 sweeps/sweep.py --jobs $(SWEEP_JOBS) $(SWEEP_OPTIONS)
 p1db-tt deepdrive updown crossings datasheet-extracted datasheet-schematic datasheet-model twotone: all
 	$(SWEEP) $@
 
+# Each model bench run starts three ngspice jobs of its own, so one run at a time by default.
+MODEL_SUPPLY_JOBS ?= 1
+.PHONY: model-supply
+model-supply: all
+	python3 sweeps/sweep.py --jobs $(MODEL_SUPPLY_JOBS) $(SWEEP_OPTIONS) $@
+
 mismatch: all
 	$(SWEEP) --samples $(SAMPLES) $@
 

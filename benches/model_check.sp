@@ -8,16 +8,17 @@ model check bench of the pa_driver model
 npa rfin rfout vdd vss iref pd pa_model
 
 * STIMULUS
-* The staircase of model_drive.sp, then one step at the transistors' P1dB drive.
+* The drive levels of the p1db bench up to -1 dBm, as the model bench runs it, each held 80 ns, which settles the
+* model's bias loop, then one step at the transistors' P1dB drive.
 vpd pddrive 0 dc 0
-venvelope envelope 0 pwl(0 0 20n 0
-+ 20.5n {amplitude(-20)} 50n {amplitude(-20)} 50.5n {amplitude(-14)} 80n {amplitude(-14)}
-+ 80.5n {amplitude(-10)} 110n {amplitude(-10)} 110.5n {amplitude(-8)} 155n {amplitude(-8)}
-+ 155.5n {amplitude(-7)} 200n {amplitude(-7)} 200.5n {amplitude(-6)} 245n {amplitude(-6)}
-+ 245.5n {amplitude(-5)} 290n {amplitude(-5)} 290.5n {amplitude(-4)} 335n {amplitude(-4)}
-+ 335.5n {amplitude(-3)} 380n {amplitude(-3)} 380.5n {amplitude(-2)} 425n {amplitude(-2)}
-+ 425.5n {amplitude(-1)} 470n {amplitude(-1)} 470.5n {amplitude(0)} 515n {amplitude(0)}
-+ 515.5n {amplitude(pp1db)} 560n {amplitude(pp1db)})
+venvelope envelope 0 pwl(0 0 50n 0
++ 50.5n {amplitude(-25)} 130n {amplitude(-25)} 130.5n {amplitude(-20)} 210n {amplitude(-20)}
++ 210.5n {amplitude(-15)} 290n {amplitude(-15)} 290.5n {amplitude(-10)} 370n {amplitude(-10)}
++ 370.5n {amplitude(-9)} 450n {amplitude(-9)} 450.5n {amplitude(-8)} 530n {amplitude(-8)}
++ 530.5n {amplitude(-7)} 610n {amplitude(-7)} 610.5n {amplitude(-6)} 690n {amplitude(-6)}
++ 690.5n {amplitude(-5)} 770n {amplitude(-5)} 770.5n {amplitude(-4)} 850n {amplitude(-4)}
++ 850.5n {amplitude(-3)} 930n {amplitude(-3)} 930.5n {amplitude(-2)} 1010n {amplitude(-2)}
++ 1010.5n {amplitude(-1)} 1090n {amplitude(-1)} 1090.5n {amplitude(pp1db)} 1170n {amplitude(pp1db)})
 brf generator 0 v = v(envelope)*sin(2*pi*f0*time)
 
 .save v(envelope) v(source) i(visrc) v(rfin) v(rfout) v(vdd) v(vss) v(load) v(supply) i(vicc) i(vchoke) i(viref) v(iref)
@@ -26,7 +27,7 @@ brf generator 0 v = v(envelope)*sin(2*pi*f0*time)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 10p 560n 0 10p
+tran 10p 1170n 0 10p
 
 let env = v(envelope)
 let vsrc = v(source)

@@ -3,18 +3,26 @@ import os
 import re
 import subprocess
 import sys
+import time
+import tomllib
 from pathlib import Path
 
 from rfmeas.wrdata import MeasureError
 
-from .fit import (PRODUCTS, SPAN, TONES, ampm_deg, efficiency_pct, fit, icc_ratio, im3_dbc, model_card, read_drive,
-                  read_ports, tone_powers)
+from .fit import (PRODUCTS, SPAN, TONES, ampm_deg, efficiency_pct, fit, fit_supply, icc_ratio, im3_dbc, model_card,
+                  read_drive, read_p1db, read_ports, supply_current, tone_powers)
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 TONE_DBM = 2.0                  # output power per tone
 TONE_TOLERANCE = 0.02
 SEARCH_RUNS = 8
+CORNER_FILES = [ROOT / "signoff" / "pa.limits.toml", ROOT / "sweeps" / "pa_sweeps.toml"]
+SUPPLIES = (2.25, 2.5, 2.75)    # the supply range and its nominal, where the supply terms are fitted
+JOBS = 3
+# The transistor run that checks the model is the p1db bench with its top step lowered, because nothing above
+# compression is read, and without the long final no-RF hold, which only the recovery figure of p1db needs.
+CHECK_PLAN = {"ptop": -1, "holdreturn": 0}
 FAILED = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
                     r"interrupted due to error|no such command|Unable to open|^Undefined parameter")
 
@@ -25,10 +33,11 @@ class SimulationError(Exception):
 
 def compose(deck, folder, includes, parameters=None, name=None):
     """A runnable copy of a bench deck in the run folder. The corner's header and the given files follow the title,
-    the corner's vdd replaces the deck's own, and the deck's includes point into benches/."""
-    lines = (BENCHES / deck).read_text().split("\n")
+    the corner's vdd replaces the deck's own, and the deck's includes point into benches/. The given parameters go
+    last, because ngspice keeps the last value of a parameter, so they override the header's vdd and the deck's own
+    step plan."""
+    lines = (BENCHES / deck).read_text().rstrip("\n").split("\n")
     out = [lines[0]] + [f".include {path}" for path in includes]
-    out += [f".param {key}={value:.9g}" for key, value in (parameters or {}).items()]
     for line in lines[1:]:
         if re.match(r"\.param\s+vdd\s*=", line):
             continue
@@ -36,19 +45,61 @@ def compose(deck, folder, includes, parameters=None, name=None):
         if include:
             line = f".include {(BENCHES / include[1]).resolve()}"
         out.append(line)
+    end = out.pop() if out[-1].strip().lower() == ".end" else None
+    out += [f".param {key}={value:.9g}" for key, value in (parameters or {}).items()]
+    out += [end] if end else []
     path = folder / (name or deck)
     path.write_text("\n".join(out) + "\n")
     return path
 
 
-def simulate(deck):
+def start(deck):
+    output = open(deck.with_suffix(".log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output, stderr=subprocess.STDOUT)
+    output.close()
+    return deck, process
+
+
+def finish(deck, process):
+    code = process.wait()
     log = deck.with_suffix(".log")
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output, stderr=subprocess.STDOUT)
     failures = [line.strip() for line in log.read_text(errors="replace").split("\n") if FAILED.search(line)]
-    if done.returncode or failures:
-        reason = f"exit code {done.returncode}" if done.returncode else "; ".join(failures[:2])
+    if code or failures:
+        reason = f"exit code {code}" if code else "; ".join(failures[:2])
         raise SimulationError(f"ngspice failed on {deck.name}: {reason}; see {log}")
+
+
+def simulate(*decks):
+    """Runs the decks in the given order, up to JOBS of them at once, and waits for all of them."""
+    waiting, running, errors = list(decks), [], []
+    while waiting or running:
+        while waiting and len(running) < JOBS:
+            running.append(start(waiting.pop(0)))
+        done = next((job for job in running if job[1].poll() is not None), None)
+        if done is None:
+            time.sleep(1)
+            continue
+        running.remove(done)
+        try:
+            finish(*done)
+        except SimulationError as error:
+            errors.append(str(error))
+    if errors:
+        raise SimulationError("; ".join(errors))
+
+
+def corner_supply(corner, vdd):
+    """The supply that the corner itself names, which the fit uses even when the run is moved to another supply."""
+    for path in CORNER_FILES:
+        for entry in tomllib.loads(path.read_text()).get("corner", []):
+            if entry.get("name") == corner and "vdd" in entry:
+                return float(entry["vdd"])
+    return vdd
+
+
+def other_supplies(vdd):
+    """The two supplies of SUPPLIES furthest from the fit's own."""
+    return sorted(sorted(SUPPLIES, key=lambda supply: abs(supply - vdd))[1:])
 
 
 def figure(name, value, digits=6):
@@ -79,46 +130,69 @@ def two_tone(folder, header, card, start_dbm):
                        + ", ".join(f"{d:.3f} dBm gave {t:.3f} dBm" for d, t, _ in runs))
 
 
-def run(folder, header, netlist):
+def run(folder, header, netlist, fit_vdd):
     # TRANSISTORS
-    simulate(compose("model_ports.sp", folder, [header, netlist]))
-    simulate(compose("model_drive.sp", folder, [header, netlist]))
+    # The fit runs at the corner's own supply and the supply terms at two others, the check at the run's supply.
+    supplies = other_supplies(fit_vdd)
+    folders = [folder / f"vdd_{supply:g}" for supply in supplies]
+    for path in folders:
+        path.mkdir(exist_ok=True)
+    simulate(compose("model_ports.sp", folder, [header, netlist], {"vdd": fit_vdd}))
+    simulate(compose("p1db.sp", folder, [header, netlist], CHECK_PLAN),
+             compose("model_drive.sp", folder, [header, netlist], {"vdd": fit_vdd}),
+             *[compose("model_drive.sp", path, [header, netlist], {"vdd": supply})
+               for path, supply in zip(folders, supplies)])
     ports = read_ports(folder / "model_ports.dat")
-    transistors = read_drive(folder / "model_drive.dat")
+    staircase = read_drive(folder / "model_drive.dat")
+    others = [read_drive(path / "model_drive.dat") for path in folders]
+    transistors = read_p1db(folder / "p1db.dat")
     point = transistors.compression()
+    top = max(step.available_dbm for step in staircase.steps)
+    if not point.input_dbm > top:
+        raise MeasureError(f"the transistors' P1dB drive {point.input_dbm:.3f} dBm lies within the fit's staircase "
+                           f"(top step {top:.3f} dBm), so the check would not be a prediction")
 
     # FIT
-    parameters, residuals = fit(transistors, ports)
+    parameters, residuals = fit(staircase, ports)
+    sensitivities, supply_residuals = fit_supply(parameters, ports, others)
+    parameters.update(sensitivities)
+    residuals.update(supply_residuals)
     card = folder / "model_params.spice"
     card.write_text(model_card(parameters))
     lines = [f"fit residual {name}: {value:.4g}" for name, value in residuals.items()]
+    lines += [f"fit supply terms: {', '.join(f'{name} {value:.4g}' for name, value in sensitivities.items())}"]
 
-    # MODEL AT THE SAME DRIVE
+    # MODEL AT THE TRANSISTORS' P1DB DRIVE
     simulate(compose("model_check.sp", folder, [header, card], {"pp1db": point.input_dbm}))
     model = read_drive(folder / "model_check.dat")
-    staircase, final = model.steps[:-1], model.steps[-1]
-    drives = [round(step.available_dbm, 3) for step in transistors.steps]
-    if [round(step.available_dbm, 3) for step in staircase] != drives or abs(final.available_dbm - point.input_dbm) > 1e-3:
-        raise MeasureError("model_check.sp does not repeat the drive of model_drive.sp and then the P1dB drive")
-    model.steps = staircase
+    model_steps, final = model.steps[:-1], model.steps[-1]
+    drives = [round(step.available_dbm, 3) for step in transistors.steps[:len(model_steps)]]
+    if [round(step.available_dbm, 3) for step in model_steps] != drives or abs(final.available_dbm - point.input_dbm) > 1e-3:
+        raise MeasureError("model_check.sp does not repeat the drive steps of p1db and then the P1dB drive")
+    model.steps = model_steps
     model_point = model.compression()
     error = abs(final.pout_dbm - point.output_dbm)
 
     # TWO TONES ON THE MODEL
-    start = TONE_DBM - (staircase[0].pout_dbm - staircase[0].available_dbm)
-    tone_drive, tone, im3 = two_tone(folder, header, card, start)
+    start_dbm = TONE_DBM - (model_steps[0].pout_dbm - model_steps[0].available_dbm)
+    tone_drive, tone, im3 = two_tone(folder, header, card, start_dbm)
 
     return lines + [
         figure("error_db", error),
         figure("im3_dbc", im3),
+        figure("fit_vdd", fit_vdd),
+        figure("fit_top_dbm", top),
         figure("transistor_op1db_dbm", point.output_dbm),
         figure("transistor_ip1db_dbm", point.input_dbm),
         figure("model_pout_at_p1db_dbm", final.pout_dbm),
         figure("transistor_gain_db", transistors.steps[0].pout_dbm - transistors.steps[0].available_dbm),
-        figure("model_gain_db", staircase[0].pout_dbm - staircase[0].available_dbm),
+        figure("model_gain_db", model_steps[0].pout_dbm - model_steps[0].available_dbm),
         figure("model_op1db_dbm", model_point.output_dbm),
+        figure("model_ip1db_dbm", model_point.input_dbm),
         figure("transistor_pae_pct", efficiency_pct(transistors, point)),
         figure("model_pae_pct", efficiency_pct(model, model_point)),
+        figure("transistor_icc_ma", 1e3 * supply_current(transistors, point)),
+        figure("model_icc_ma", 1e3 * supply_current(model, model_point)),
         figure("transistor_icc_ratio", icc_ratio(transistors, point)),
         figure("model_icc_ratio", icc_ratio(model, model_point)),
         figure("transistor_ampm_deg", ampm_deg(transistors, point)),
@@ -132,11 +206,12 @@ def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         print(f"model bench: {missing} is not set", file=sys.stderr)
         return 1
     try:
-        lines = run(folder, header, netlist)
+        lines = run(folder, header, netlist, corner_supply(corner, vdd))
     except (MeasureError, SimulationError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

@@ -4,16 +4,21 @@ from dataclasses import dataclass
 import numpy as np
 
 from rfmeas.compression import added_efficiency, compression_point, dbm, delivered_power, load_power
-from rfmeas.waveform import F0, R0, find_steps, fundamental, mean_over, settled_window
+from rfmeas.__main__ import drive_point, supply_power
+from rfmeas.waveform import (F0, R0, check_settled, check_tone_settled, find_steps, fundamental, mean_over,
+                             settled_window)
 from rfmeas.wrdata import MeasureError, read_figures, read_wrdata
 
 OMEGA = 2 * math.pi * F0
-WINDOW = 10e-9              # settled window at the end of each drive step
+WINDOW = 20e-9              # settled window at the end of each drive step, as in p1db
 RAMP = 1e-9                 # skipped after each drive step before the bias transient is fitted
 SLICE = 2 / F0              # bias transient sampled over two carrier cycles
 DRIVE_COLUMNS = ["env", "vsrc", "isrc", "vin", "vout", "vpin", "vload", "vsup", "icc", "ichoke", "iiref", "viref"]
 PORTS = [f"y{row}{column}" for row in (1, 2, 3) for column in (1, 2, 3)]
-INPUT_ORDER = 4
+INPUT_ORDER = 3
+# Order of the compression knee. Fits over whole staircases to 0 dBm gave 2.8 to 4.1 at the five corners, but a fit
+# that ends at -7 dBm extrapolates the transadmittance best with 2.5: within 3 % at P1dB drive at every corner.
+SMOOTH = 2.5
 TONES = (2.43e9, 2.45e9)
 PRODUCTS = (2.41e9, 2.47e9)     # 2 f1 - f2 and 2 f2 - f1
 SPAN = 100e-9                   # last 100 ns of a two-tone run, whole cycles of all four
@@ -56,15 +61,16 @@ def least_squares(residual, start, iterations=300):
 
 # FUNCTIONS OF THE MODEL
 # Each is the same equation as in model/pa_driver.va.
-def compression(envelope, gm, asat, smooth, expansion):
-    x = np.asarray(envelope) / asat
-    return gm * (1 + expansion * x * x) / (1 + x ** (2 * smooth)) ** (1 / (2 * smooth))
+def compression(envelope, gm, soft1, soft2, asat, smooth, amax):
+    a = np.minimum(envelope, amax)
+    knee = (1 + (np.asarray(envelope) / asat) ** (2 * smooth)) ** (1 / (2 * smooth))
+    return gm * (1 + a * (soft1 + a * soft2)) / knee
 
 
-def phase_shift(envelope, theta21, phimax, aphi, phi2, asat, amax):
+def phase_shift(envelope, theta21, phimax, aphi, phi2, amax):
     y = (np.asarray(envelope) / aphi) ** 2
     a = np.minimum(envelope, amax)
-    return theta21 + phimax * y / (1 + y) + phi2 * (a / asat) ** 2
+    return theta21 + phimax * y / (1 + y) + phi2 * (a / amax) ** 2
 
 
 def input_admittance(envelope, p):
@@ -77,6 +83,11 @@ def input_admittance(envelope, p):
 def supply_share(envelope, small, large, knee, amax):
     a = np.minimum(envelope, amax)
     return large + (small - large) / (1 + (a / knee) ** 2)
+
+
+def compressed(envelope, asat, smooth):
+    """The envelope after the knee of the AM-AM, which the rectified current follows."""
+    return np.asarray(envelope) / (1 + (np.asarray(envelope) / asat) ** (2 * smooth)) ** (1 / (2 * smooth))
 
 
 def rectified(envelope, irect, arect, order, sharp):
@@ -116,6 +127,26 @@ class Drive:
     iref: float
     steps: list
     table: object
+    supply: float = math.nan
+
+    def compression(self):
+        return compression_point([step.available_dbm for step in self.steps], [step.pout_dbm for step in self.steps])
+
+
+@dataclass
+class LoadStep:
+    available_dbm: float
+    vload: complex
+    pout_dbm: float
+    pin_w: float
+    pdc_w: float
+    icc: float
+
+
+@dataclass
+class Sweep:
+    idle_icc: float
+    steps: list
 
     def compression(self):
         return compression_point([step.available_dbm for step in self.steps], [step.pout_dbm for step in self.steps])
@@ -132,8 +163,15 @@ def read_drive(path, rload=R0):
     if np.any(np.diff([step.env for step in steps[1:]]) == 0):
         raise MeasureError(f"{path}: two drive steps in a row have the same drive")
 
+    # every step settled, as p1db checks its own
+    for step in steps:
+        check_settled(t, table["icc"], step, WINDOW)
+        if step.rf:
+            check_tone_settled(t, table["vload"], step, WINDOW)
+
     start, end = settled_window(steps[0], WINDOW)
     idle = [mean_over(t, table[name], start, end) for name in ("icc", "ichoke", "viref", "iiref")]
+    board = mean_over(t, table["vsup"], start, end)
     if not idle[0] > 0 or not idle[1] > 0:
         raise MeasureError(f"{path}: supply current with no RF is {idle[0]:.4g} A and choke current "
                            f"{idle[1]:.4g} A; both must be positive")
@@ -153,7 +191,30 @@ def read_drive(path, rload=R0):
                                phasor["icc"] - phasor["ichoke"], phasor["vload"], pin,
                                dbm(load_power(phasor["vload"], rload)), mean_over(t, supply, start, end),
                                mean_over(t, table["icc"], start, end), mean_over(t, table["ichoke"], start, end)))
-    return Drive(*idle, found, table)
+    return Drive(*idle, found, table, board)
+
+
+def read_p1db(path):
+    """The drive steps of a p1db bench run, measured as rfmeas p1db measures them. The run may end with a short
+    no-RF step, because only the steps up to compression are read."""
+    table = read_wrdata(path, ["env", "vsrc", "isrc", "vload", "icc", "iref", "vsup"])
+    t = table.scale
+    steps = find_steps(t, table["env"])
+    if len(steps) < 4 or steps[0].rf or not steps[1].rf:
+        raise MeasureError(f"{path}: expected a no-RF step and then drive steps, found "
+                           f"{', '.join(step.describe() for step in steps) or 'no step'}")
+    drive = [step for step in steps if step.rf]
+    idle = check_settled(t, table["icc"], steps[0])
+    if not idle > 0:
+        raise MeasureError(f"{path}: supply current of the first no-RF step is {idle:.4g} A; icc must be positive")
+    supply = supply_power(table)
+    found = []
+    for step in drive:
+        current = check_settled(t, table["icc"], step)
+        check_tone_settled(t, table["vload"], step)
+        point = drive_point(t, table, supply, step)
+        found.append(LoadStep(step.available_dbm, point.load, dbm(point.pout_w), point.pin_w, point.pdc_w, current))
+    return Sweep(idle, found)
 
 
 def read_ports(path):
@@ -180,8 +241,18 @@ def bias_transient(drive):
 
 
 # FIT
+def forward(drive, ports):
+    """Input envelope, output swing envelope and forward transadmittance of each step."""
+    steps = drive.steps
+    vin = np.array([step.vin for step in steps])
+    swing = np.array([step.vout - step.vpin for step in steps])
+    iout = np.array([step.iout for step in steps])
+    return np.abs(vin), np.abs(swing), (iout - ports["y22"] * swing) / vin
+
+
 def fit(drive, ports):
-    """The model's parameters from the transistors' staircase and their small-signal admittances at f0."""
+    """The model's parameters from the transistors' staircase and their small-signal admittances at f0, both at the
+    supply vfit."""
     y = ports
     steps = drive.steps
     envelope = np.array([step.envelope for step in steps])
@@ -191,7 +262,7 @@ def fit(drive, ports):
     iin = np.array([step.iin for step in steps])
     iout = np.array([step.iout for step in steps])
     ipin = np.array([step.ipin for step in steps])
-    p = {"f0": F0, "amax": float(envelope.max())}
+    p = {"f0": F0, "amax": float(envelope.max()), "vfit": drive.supply}
 
     # output and supply admittances, small signal
     p["g12"], p["c12"] = y["y12"].real, y["y12"].imag / OMEGA
@@ -212,19 +283,17 @@ def fit(drive, ports):
             p[f"{part}_{power}"] = float(value)
 
     # forward: AM-AM and AM-PM
-    y21 = (iout - y["y22"] * swing) / vin
+    _, _, y21 = forward(drive, ports)
     magnitude = np.abs(y21)
+    p["smooth"] = SMOOTH
 
     def am_residual(q):
-        gm, asat, smooth, expansion = q
-        if gm <= 0 or asat <= 0 or smooth <= 0.3 or expansion < 0:
+        if q[0] <= 0 or q[3] <= 0:
             return np.full(len(magnitude), np.inf)
-        return compression(envelope, *q) / magnitude - 1
+        return compression(envelope, *q, SMOOTH, p["amax"]) / magnitude - 1
 
-    knee = float(envelope[np.argmax(magnitude < 0.8 * magnitude.max())])
-    fits = [least_squares(am_residual, [float(magnitude.max()), knee, smooth, 0.02]) for smooth in (1.0, 2.0, 4.0)]
-    am, am_error = min(fits, key=lambda found: found[1] @ found[1])
-    p.update(zip(("gm", "asat", "smooth", "expansion"), map(float, am)))
+    am, am_error = least_squares(am_residual, [float(magnitude[0]), 0.0, 0.0, p["amax"]])
+    p.update(zip(("gm", "soft1", "soft2", "asat"), map(float, am)))
 
     angle = np.degrees(np.unwrap(np.angle(y21)))
 
@@ -232,7 +301,7 @@ def fit(drive, ports):
         theta21, phimax, aphi, phi2 = q
         if aphi <= 0:
             return np.full(len(angle), np.inf)
-        return phase_shift(envelope, theta21, phimax, aphi, phi2, p["asat"], p["amax"]) - angle
+        return phase_shift(envelope, theta21, phimax, aphi, phi2, p["amax"]) - angle
 
     pm, pm_error = least_squares(pm_residual, [float(angle[0]), float(angle.max() - angle[0]), float(envelope[1]), 0.0])
     p.update(zip(("theta21", "phimax", "aphi", "phi2"), map(float, pm)))
@@ -262,9 +331,11 @@ def fit(drive, ports):
     def dc_residual(q):
         if min(q) <= 0:
             return np.full(len(added), np.inf)
-        return (rectified(envelope, *q) - added) / added.max()
+        return (rectified(output, *q) - added) / added.max()
 
-    dc, dc_error = least_squares(dc_residual, [float(added.max()), float(envelope[len(envelope) // 2]), 1.5, 2.0])
+    # The rectified current follows the compressed envelope, so it stops rising where the output does.
+    output = compressed(envelope, p["asat"], p["smooth"])
+    dc, dc_error = least_squares(dc_residual, [float(added.max()), float(output[len(output) // 2]), 1.5, 2.0])
     p.update(zip(("irect", "arect", "order", "sharp"), map(float, dc)))
     bias_added = np.array([step.icc - step.ichoke for step in steps]) - p["ib"]
     p["kb"] = float(np.dot(bias_added, added) / np.dot(added, added))
@@ -299,6 +370,53 @@ def fit(drive, ports):
     return p, residuals
 
 
+SCALED = ("gm", "asat", "iq", "ib", "irect")
+
+
+def supply_ratios(p, ports, other):
+    """gm, asat, iq, ib and irect from a staircase at another supply, each over its value at vfit, with the other
+    shape parameters held at their fit at vfit."""
+    envelope, _, y21 = forward(other, ports)
+    magnitude = np.abs(y21)
+
+    def am_residual(q):
+        if q[0] <= 0 or q[1] <= 0:
+            return np.full(len(magnitude), np.inf)
+        return compression(envelope, q[0], p["soft1"], p["soft2"], q[1], p["smooth"], p["amax"]) / magnitude - 1
+
+    (gm, asat), am_error = least_squares(am_residual, [p["gm"], p["asat"]])
+    iq = other.idle_ichoke
+    ib = other.idle_icc - other.idle_ichoke
+    added = np.array([step.ichoke for step in other.steps]) - iq
+    shape = rectified(compressed(envelope, asat, p["smooth"]), 1.0, p["arect"], p["order"], p["sharp"])
+    irect = float(np.dot(shape, added) / np.dot(shape, shape))
+    if not (iq > 0 and ib > 0 and irect > 0):
+        raise MeasureError(f"at {other.supply:.4g} V the collector path takes {iq:.4g} A, the bias {ib:.4g} A and "
+                           f"the rectified current scales to {irect:.4g} A; all must be positive")
+    values = {"gm": gm, "asat": asat, "iq": iq, "ib": ib, "irect": irect}
+    residuals = (100 * float(np.max(np.abs(am_error))),
+                 100 * float(np.max(np.abs(irect * shape - added)) / np.max(np.abs(added))))
+    return {name: values[name] / p[name] for name in SCALED}, residuals
+
+
+def fit_supply(p, ports, others):
+    """Linear and square terms in the supply, k and k2 a volt and a volt squared, of each scaled parameter, through
+    its values at vfit and at the two other supplies."""
+    changes = [other.supply - p["vfit"] for other in others]
+    if len(others) != 2 or min(abs(change) for change in changes) < 0.05 or abs(changes[0] - changes[1]) < 0.05:
+        raise MeasureError(f"the supply terms need staircases at two other supplies apart from each other and from "
+                           f"{p['vfit']:.4g} V; found {', '.join(f'{other.supply:.4g} V' for other in others)}")
+    found = [supply_ratios(p, ports, other) for other in others]
+    system = np.array([[change, change * change] for change in changes])
+    terms = {}
+    for name in SCALED:
+        linear, square = np.linalg.solve(system, [ratios[name] - 1 for ratios, _ in found])
+        terms[f"k{name}"], terms[f"k{name}2"] = float(linear), float(square)
+    residuals = {"supply_amam_pct": max(amam for _, (amam, _) in found),
+                 "supply_rectified_pct": max(dc for _, (_, dc) in found)}
+    return terms, residuals
+
+
 def model_card(parameters, name="pa_model"):
     lines = [f".model {name} pa_driver_va"]
     lines += [f"+ {key}={value:.9g}" for key, value in parameters.items()]
@@ -318,7 +436,11 @@ def efficiency_pct(drive, point):
 
 
 def icc_ratio(drive, point):
-    return float(point.interpolate([step.icc for step in drive.steps])) / drive.idle_icc
+    return supply_current(drive, point) / drive.idle_icc
+
+
+def supply_current(drive, point):
+    return float(point.interpolate([step.icc for step in drive.steps]))
 
 
 # TWO TONES

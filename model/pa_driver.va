@@ -1,11 +1,11 @@
-// Behavioural model of pa_driver at its carrier: admittances, AM-AM, AM-PM and supply current follow the input envelope.
+// Behavioural model of pa_driver at its carrier: admittances, AM-AM, AM-PM and supply current follow the input envelope and the supply.
 `include "disciplines.vams"
 `include "constants.vams"
 
 module pa_driver_va(rfin, rfout, vdd, vss, iref, pd);
     inout rfin, rfout, vdd, vss, iref, pd;
     electrical rfin, rfout, vdd, vss, iref, pd;
-    electrical quadrature, settled, enabled;    // states in volts
+    electrical quadrature, settled, enabled, supply;    // states in volts
     electrical decoupling;
 
     // CARRIER
@@ -47,16 +47,19 @@ module pa_driver_va(rfin, rfout, vdd, vss, iref, pd);
     parameter real a31 = 0.2 from (0:inf);
 
     // AM-AM
+    // Below the knee the transadmittance follows a polynomial in the envelope that is held beyond amax. The knee's
+    // order is stated, not fitted, because the fit's staircase ends below compression.
     parameter real gm = 35e-3 from [0:inf);     // forward transadmittance at small drive
+    parameter real soft1 = 0;                   // relative change per volt of envelope
+    parameter real soft2 = 0;                   // per volt squared
     parameter real asat = 0.55 from (0:inf);    // envelope at compression, V
-    parameter real smooth = 4 from (0:inf);     // order of the compression knee
-    parameter real expansion = 0 from [0:inf);  // gain expansion below the knee
+    parameter real smooth = 2.5 from (0:inf);   // order of the compression knee
 
     // AM-PM
     parameter real theta21 = -45;               // angle of the transadmittance at small drive, degrees
     parameter real phimax = 0;                  // phase that the drive adds once it is well above aphi, degrees
     parameter real aphi = 0.2 from (0:inf);
-    parameter real phi2 = 0;                    // further phase at the envelope asat, degrees
+    parameter real phi2 = 0;                    // further phase at the envelope amax, degrees
 
     // SUPPLY CURRENT
     parameter real iq = 2.3e-3 from [0:inf);    // collector path at rfout, no RF
@@ -69,14 +72,31 @@ module pa_driver_va(rfin, rfout, vdd, vss, iref, pd);
     parameter real tau = 10e-9 from (0:inf);    // adaptive bias loop
     parameter real overshoot = 0;               // share of a current step that the loop adds before it settles
 
+    // SUPPLY
+    // Gain, compression and currents scale with the supply about vfit, the supply of the fit, each by
+    // 1 + k dv + k2 dv^2. The supply is taken through a low-pass, so the RF ripple on the vdd pin does not move them.
+    parameter real vfit = 2.5 from (0:inf);
+    parameter real taus = 5e-9 from (0:inf);
+    parameter real kgm = 0;                     // gm
+    parameter real kgm2 = 0;
+    parameter real kasat = 0;                   // asat, which the drain swing limit and the bias rail set
+    parameter real kasat2 = 0;
+    parameter real kiq = 0;                     // iq
+    parameter real kiq2 = 0;
+    parameter real kib = 0;                     // ib
+    parameter real kib2 = 0;
+    parameter real kirect = 0;                  // irect
+    parameter real kirect2 = 0;
+
     // REFERENCE AND POWER-DOWN
     parameter real vref = 1.1 from (0:inf);     // iref pin at the reference current iref0
     parameter real iref0 = 50e-6 from (0:inf);
     parameter real tauen = 60e-9 from (0:inf);  // enable; set from the settle bench, not fitted
     parameter real vpdslope = 0.05 from (0:inf);
 
-    real omega, wq, lead, lag, vin, vquad, envelope, a, x, y, gain, phase, psi;
+    real omega, wq, lead, lag, vin, vquad, envelope, a, y, gain, phase, psi;
     real g11, c11, drive, drive_settled, irf, on, w, kre, kim, swing;
+    real dv, gm_v, asat_v, iq_v, ib_v, irect_v, knee, settled_knee;
 
     analog function real rectified;
         input envelope, irect, arect, order, sharp;
@@ -102,7 +122,16 @@ module pa_driver_va(rfin, rfout, vdd, vss, iref, pd);
         vquad = (V(quadrature) - lead * vin) / lag;
         envelope = sqrt(vin * vin + vquad * vquad + 1e-18);
         a = min(envelope, amax);
-        x = envelope / asat;
+
+        // SUPPLY SCALING
+        I(supply) <+ V(supply) - V(vdd, vss);
+        I(supply) <+ taus * ddt(V(supply));
+        dv = V(supply) - vfit;
+        gm_v = gm * max(1 + dv * (kgm + kgm2 * dv), 0.1);
+        asat_v = asat * max(1 + dv * (kasat + kasat2 * dv), 0.1);
+        iq_v = iq * max(1 + dv * (kiq + kiq2 * dv), 0);
+        ib_v = ib * max(1 + dv * (kib + kib2 * dv), 0);
+        irect_v = irect * max(1 + dv * (kirect + kirect2 * dv), 0);
 
         // BIAS LOOP AND ENABLE
         I(settled) <+ V(settled) - envelope;
@@ -119,9 +148,11 @@ module pa_driver_va(rfin, rfout, vdd, vss, iref, pd);
         I(rfin, vss) <+ g12 * swing + c12 * ddt(swing);
 
         // FORWARD
-        gain = gm * (1 + expansion * x * x) / pow(1 + pow(x, 2 * smooth), 1 / (2 * smooth));
+        knee = pow(1 + pow(envelope / asat_v, 2 * smooth), 1 / (2 * smooth));
+        settled_knee = pow(1 + pow(max(V(settled), 0) / asat_v, 2 * smooth), 1 / (2 * smooth));
+        gain = gm_v * (1 + a * (soft1 + a * soft2)) / knee;
         y = (envelope / aphi) * (envelope / aphi);
-        phase = theta21 + phimax * y / (1 + y) + phi2 * (a / asat) * (a / asat);
+        phase = theta21 + phimax * y / (1 + y) + phi2 * (a / amax) * (a / amax);
         psi = phase * `M_PI / 180;
         I(rfout, vss) <+ on * gain * (vin * cos(psi) + vquad * sin(psi));
         w = 1 / (1 + (a / a31) * (a / a31));
@@ -136,13 +167,13 @@ module pa_driver_va(rfin, rfout, vdd, vss, iref, pd);
         I(decoupling, vss) <+ c33 * ddt(V(decoupling, vss));
 
         // SUPPLY CURRENT
-        // Rectification follows the envelope at once. The loop first adds overshoot times the change, then settles
+        // Rectification follows the compressed envelope at once. The loop first adds overshoot times the change, then settles
         // with tau.
-        drive = rectified(envelope, irect, arect, order, sharp);
-        drive_settled = rectified(max(V(settled), 0), irect, arect, order, sharp);
+        drive = rectified(envelope / knee, irect_v, arect, order, sharp);
+        drive_settled = rectified(max(V(settled), 0) / settled_knee, irect_v, arect, order, sharp);
         irf = drive + overshoot * (drive - drive_settled);
-        I(rfout, vss) <+ on * (iq + irf);
-        I(vdd, vss) <+ on * (ib + kb * irf);
+        I(rfout, vss) <+ on * (iq_v + irf);
+        I(vdd, vss) <+ on * (ib_v + kb * irf);
 
         // REFERENCE
         I(iref, vss) <+ iref0 * V(iref, vss) / vref;

@@ -18,6 +18,8 @@ CROSSINGS = "ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,ss_bcs_passives,ff_
 PQ_LIMIT = 8.0
 MODEL_FIGURES = ["error_db", "im3_dbc", "transistor_op1db_dbm", "model_op1db_dbm", "transistor_gain_db", "model_gain_db",
                  "transistor_pae_pct", "model_pae_pct", "transistor_ampm_deg", "model_ampm_deg", "bias_tau_ns"]
+SUPPLY_FIGURES = [("op1db_dbm", "P1dB out (dBm)"), ("pae_pct", "PAE (%)"), ("icc_ma", "Supply current (mA)")]
+SUPPLY_GOAL_DB = 0.25
 P1DB_FIGURES = ["op1db_dbm", "ip1db_dbm", "pae_pct", "icc_ratio", "vce_peak_v", "vds_peak_v", "drain_peak_v",
                 "q1_vce_min_v", "m1_vgs_swing_v", "q2_ia_ratio", "q2_vce_min_v", "recover_ns"]
 CROSSING_FIGURES = {
@@ -98,6 +100,16 @@ TARGETS = {
                  "model fitted to them and run at the same drive, and the model's two-tone test. The datasheet's "
                  "model column is read from this run.",
         "config": "signoff/pa.toml", "benches": ["model"], "corners": CORNERS, "extra": [],
+    },
+    "model-supply": {
+        "title": "Model against transistors at 2.25 and 2.75 V",
+        "about": "The model bench at tt, ss_hot and ff_cold with the supply moved to 2.25 and 2.75 V. Each run fits "
+                 "the model at the corner's own supply (the column Fit supply) with its supply terms from staircases "
+                 "at the other two of 2.25, 2.5 and 2.75 V, all below compression, then runs the fitted model and the "
+                 "transistors, the latter with the p1db bench's deck, at the moved supply. Each figure is read at its "
+                 "own P1dB, the supply current as its mean there.",
+        "config": "signoff/pa.toml", "benches": ["model"], "corners": "tt,ss_hot,ff_cold",
+        "extra": ["--at", "vdd=2.25,2.75"],
     },
 }
 
@@ -224,6 +236,32 @@ def model_table(results):
     header = ["Corner", "Minutes"] + MODEL_FIGURES + ["Result"]
     return list_table(header, [[name, f"{run['minutes']:.1f}"] + [value(run, figure) for figure in MODEL_FIGURES]
                                + [result(run)] for name, run in results.items()])
+
+
+def supply_tables(results):
+    header = ["Run", "Minutes", "Fit supply (V)"]
+    for _, label in SUPPLY_FIGURES:
+        header += [f"{label} transistors", "model", "difference"]
+    header += ["error_db", "Result"]
+    rows, worst = [], {}
+    for name, run in results.items():
+        figures = run["figures"]
+        row = [name, f"{run['minutes']:.1f}", value(run, "fit_vdd", 3)]
+        for figure, _ in SUPPLY_FIGURES:
+            transistor, model = figures.get(f"transistor_{figure}"), figures.get(f"model_{figure}")
+            difference = model - transistor if transistor is not None and model is not None else None
+            row += [value(run, f"transistor_{figure}"), value(run, f"model_{figure}"),
+                    "" if difference is None else f"{difference:+.3f}"]
+            if difference is not None and not run["error"] and abs(difference) >= abs(worst.get(figure, (0, ""))[0]):
+                worst[figure] = (difference, name)
+        rows.append(row + [value(run, "error_db"), result(run)])
+    lines = list_table(header, rows)
+    if "op1db_dbm" in worst:
+        difference, name = worst["op1db_dbm"]
+        verdict = "within" if abs(difference) <= SUPPLY_GOAL_DB else "outside"
+        lines += [f"The largest P1dB difference is {difference:+.3f} dB ({name}), {verdict} the aim of "
+                  f"{SUPPLY_GOAL_DB:g} dB.", ""]
+    return lines
 
 
 def twotone_tables(results, target_dbm=2.0):
@@ -392,6 +430,9 @@ def main(arguments):
     elif options.target == "prelayout":
         results = runs(out, "sparam")
         lines += bench_table(results, CROSSING_FIGURES["sparam"]) + failures(results)
+    elif options.target == "model-supply":
+        results = runs(out, "model")
+        lines += supply_tables(results) + failures(results)
     elif options.target == "datasheet-model":
         results = runs(out, "model")
         lines += model_table(results) + failures(results)

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from model.__main__ import compose
-from model.fit import (OMEGA, compression, im3_dbc, least_squares, model_card, phase_shift, read_drive, read_ports,
-                       rectified, supply_share, tone_powers)
+from model.fit import (OMEGA, compressed, compression, im3_dbc, least_squares, model_card, phase_shift, read_drive,
+                       read_ports, rectified, supply_share, tone_powers)
 from rfmeas.waveform import fundamental
 from rfmeas.wrdata import MeasureError, read_wrdata
 from rfmeas_synthetic import F0, ROOT, W0, time_grid, write_figures, write_wrdata
@@ -15,16 +15,17 @@ from rfmeas_synthetic import F0, ROOT, W0, time_grid, write_figures, write_wrdat
 OSDI = ROOT / "build" / "model" / "pa_driver.osdi"
 
 # A card away from every default, so that a parameter the model ignores shows
-CARD = {"f0": F0, "amax": 1.0, "gm": 0.04, "asat": 0.5, "smooth": 2.0, "expansion": 0.1, "theta21": -45.0,
+CARD = {"f0": F0, "amax": 1.0, "gm": 0.04, "soft1": -0.05, "soft2": 0.1, "asat": 0.5, "smooth": 2.0, "theta21": -45.0,
         "phimax": 20.0, "aphi": 0.2, "phi2": -3.0, "k31_re0": 0.1, "k31_im0": 0.5, "k31_re1": 0.05,
         "k31_im1": 0.25, "a31": 0.15, "iq": 2e-3, "ib": 0.4e-3, "irect": 12e-3, "arect": 0.5, "order": 1.5,
         "sharp": 2.0, "kb": 0.01, "g11_0": 1e-3, "g11_1": -1e-3, "g11_2": 0.0, "g11_3": 0.0, "g11_4": 0.0,
-        "c11_0": 0.4e-12, "c11_1": 0.0, "c11_2": 0.0, "c11_3": 0.0, "c11_4": 0.0}
+        "c11_0": 0.4e-12, "c11_1": 0.0, "c11_2": 0.0, "c11_3": 0.0, "c11_4": 0.0, "vfit": 2.5, "kgm": 0.1,
+        "kasat": 0.3, "kasat2": 0.4, "kiq": 0.2, "kib": 0.15, "kirect": -0.1}
 
 
 # MODEL EQUATIONS IN NGSPICE
-def drive_model(folder, amplitude):
-    """Currents into the compiled model with an ideal sine at rfin and rfout and vdd held at 2.5 V."""
+def drive_model(folder, amplitude, supply=2.5):
+    """Currents into the compiled model with an ideal sine at rfin and rfout and vdd held at the supply."""
     if not OSDI.is_file():
         pytest.fail(f"{OSDI} is missing; run make first")
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi '{OSDI}'\n")
@@ -33,8 +34,8 @@ def drive_model(folder, amplitude):
 .include card.spice
 npa rfin rfout vdd 0 iref 0 pa_model
 vin rfin 0 sin(0 {amplitude} {F0})
-vout rfout 0 dc 2.5
-vsupply vdd 0 dc 2.5
+vout rfout 0 dc {supply}
+vsupply vdd 0 dc {supply}
 iiref 0 iref dc 50u
 .control
 set wr_singlescale
@@ -59,15 +60,17 @@ wrdata drive.dat vin iin iout ipin
         {name: float(np.mean(table[name][t > start])) for name in ("iout", "ipin")}
 
 
-@pytest.mark.parametrize("amplitude", [0.2, 0.8])
-def test_model_follows_its_equations(tmp_path, amplitude):
-    phasors, dc = drive_model(tmp_path, amplitude)
+@pytest.mark.parametrize("amplitude, supply", [(0.2, 2.5), (0.8, 2.5), (0.8, 2.25), (0.2, 2.75)])
+def test_model_follows_its_equations(tmp_path, amplitude, supply):
+    phasors, dc = drive_model(tmp_path, amplitude, supply)
     vin = phasors["vin"]
     assert abs(vin) == pytest.approx(amplitude, rel=1e-3)
 
-    gain = compression(amplitude, CARD["gm"], CARD["asat"], CARD["smooth"], CARD["expansion"])
-    angle = phase_shift(amplitude, CARD["theta21"], CARD["phimax"], CARD["aphi"], CARD["phi2"], CARD["asat"],
-                        CARD["amax"])
+    change = supply - CARD["vfit"]
+    asat = CARD["asat"] * (1 + CARD["kasat"] * change + CARD["kasat2"] * change ** 2)
+    gain = compression(amplitude, CARD["gm"] * (1 + CARD["kgm"] * change), CARD["soft1"], CARD["soft2"], asat,
+                       CARD["smooth"], CARD["amax"])
+    angle = phase_shift(amplitude, CARD["theta21"], CARD["phimax"], CARD["aphi"], CARD["phi2"], CARD["amax"])
     forward = gain * np.exp(1j * np.radians(angle)) * vin
     assert abs(phasors["iout"]) == pytest.approx(abs(forward), rel=0.01)
     assert np.degrees(np.angle(phasors["iout"] / forward)) == pytest.approx(0, abs=1.0)
@@ -80,8 +83,17 @@ def test_model_follows_its_equations(tmp_path, amplitude):
     assert abs(phasors["iin"] / vin) == pytest.approx(abs(admittance), rel=0.01)
     assert np.angle(phasors["iin"] / vin) == pytest.approx(np.angle(admittance), abs=0.02)
 
-    added = rectified(amplitude, CARD["irect"], CARD["arect"], CARD["order"], CARD["sharp"])
-    assert dc["iout"] == pytest.approx(CARD["iq"] + added, rel=0.01)
+    added = rectified(compressed(amplitude, asat, CARD["smooth"]), CARD["irect"] * (1 + CARD["kirect"] * change),
+                      CARD["arect"], CARD["order"], CARD["sharp"])
+    assert dc["iout"] == pytest.approx(CARD["iq"] * (1 + CARD["kiq"] * change) + added, rel=0.01)
+
+
+@pytest.mark.parametrize("supply", [2.25, 2.75])
+def test_model_scales_its_idle_currents_with_the_supply(tmp_path, supply):
+    _, dc = drive_model(tmp_path, 0.0, supply)
+    change = supply - CARD["vfit"]
+    assert dc["iout"] == pytest.approx(CARD["iq"] * (1 + CARD["kiq"] * change), rel=1e-3)
+    assert dc["ipin"] == pytest.approx(CARD["ib"] * (1 + CARD["kib"] * change), rel=1e-3)
 
 
 def test_model_powers_down(tmp_path):
@@ -112,9 +124,9 @@ meas tran iout avg i(vout) from=500n to=600n
 # FIT
 def test_least_squares_finds_a_known_compression():
     envelope = np.linspace(0.05, 1.2, 15)
-    truth = (0.035, 0.55, 3.0, 0.03)
-    measured = compression(envelope, *truth)
-    found, error = least_squares(lambda q: compression(envelope, *q) / measured - 1, [0.05, 0.3, 1.5, 0.0])
+    truth = (0.035, -0.1, 0.2, 0.55)
+    measured = compression(envelope, *truth, 2.5, 0.9)
+    found, error = least_squares(lambda q: compression(envelope, *q, 2.5, 0.9) / measured - 1, [0.05, 0.0, 0.0, 0.3])
     assert found == pytest.approx(truth, rel=1e-3)
     assert np.max(np.abs(error)) < 1e-6
 
@@ -163,13 +175,14 @@ def test_drive_needs_a_no_rf_step_first(tmp_path):
 
 
 # DECKS
-def test_compose_puts_the_corner_first(tmp_path, monkeypatch):
+def test_compose_puts_the_corner_first_and_the_parameters_last(tmp_path, monkeypatch):
     import model.__main__ as bench
     (tmp_path / "benches").mkdir()
-    (tmp_path / "benches" / "deck.sp").write_text("title\n.include network.spice\n.param vdd=2.5\nr1 a 0 1\n")
+    (tmp_path / "benches" / "deck.sp").write_text("title\n.include network.spice\n.param vdd=2.5\nr1 a 0 1\n.end\n")
     monkeypatch.setattr(bench, "BENCHES", tmp_path / "benches")
-    path = compose("deck.sp", tmp_path, ["/corner/header.spice"], {"ptone": -14.5})
-    lines = path.read_text().split("\n")
-    assert lines[:3] == ["title", ".include /corner/header.spice", ".param ptone=-14.5"]
+    path = compose("deck.sp", tmp_path, ["/corner/header.spice"], {"ptone": -14.5, "vdd": 2.75})
+    lines = path.read_text().rstrip("\n").split("\n")
+    assert lines[:2] == ["title", ".include /corner/header.spice"]
+    assert lines[-3:] == [".param ptone=-14.5", ".param vdd=2.75", ".end"]
     assert f".include {tmp_path / 'benches' / 'network.spice'}" in lines
-    assert not any(line.startswith(".param vdd") for line in lines)
+    assert ".param vdd=2.5" not in lines
