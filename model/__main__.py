@@ -3,7 +3,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 import tomllib
 from pathlib import Path
 
@@ -24,7 +23,7 @@ JOBS = 3
 # compression is read, and without the long final no-RF hold, which only the recovery figure of p1db needs.
 CHECK_PLAN = {"ptop": -1, "holdreturn": 0}
 FAILED = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
-                    r"interrupted due to error|no such command|Unable to open|^Undefined parameter")
+                    r"interrupted due to error|no such command|Unable to open|^Undefined parameter|stopped: the transient")
 
 
 class SimulationError(Exception):
@@ -54,14 +53,12 @@ def compose(deck, folder, includes, parameters=None, name=None):
 
 
 def start(deck):
-    output = open(deck.with_suffix(".log"), "w")
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output, stderr=subprocess.STDOUT)
-    output.close()
-    return deck, process
+    with open(deck.with_suffix(".log"), "w") as output:
+        return deck, subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
+                                      stderr=subprocess.STDOUT)
 
 
-def finish(deck, process):
-    code = process.wait()
+def check_log(deck, code):
     log = deck.with_suffix(".log")
     failures = [line.strip() for line in log.read_text(errors="replace").split("\n") if FAILED.search(line)]
     if code or failures:
@@ -71,17 +68,18 @@ def finish(deck, process):
 
 def simulate(*decks):
     """Runs the decks in the given order, up to JOBS of them at once, and waits for all of them."""
-    waiting, running, errors = list(decks), [], []
+    waiting, running, errors = list(decks), {}, []
     while waiting or running:
         while waiting and len(running) < JOBS:
-            running.append(start(waiting.pop(0)))
-        done = next((job for job in running if job[1].poll() is not None), None)
-        if done is None:
-            time.sleep(1)
+            deck, process = start(waiting.pop(0))
+            running[process.pid] = deck, process
+        pid, status = os.wait()
+        if pid not in running:
             continue
-        running.remove(done)
+        deck, process = running.pop(pid)
+        process.returncode = os.waitstatus_to_exitcode(status)
         try:
-            finish(*done)
+            check_log(deck, process.returncode)
         except SimulationError as error:
             errors.append(str(error))
     if errors:

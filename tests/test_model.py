@@ -186,3 +186,13 @@ def test_compose_puts_the_corner_first_and_the_parameters_last(tmp_path, monkeyp
     assert lines[-3:] == [".param ptone=-14.5", ".param vdd=2.75", ".end"]
     assert f".include {tmp_path / 'benches' / 'network.spice'}" in lines
     assert ".param vdd=2.5" not in lines
+
+
+def test_simulate_runs_every_deck_and_names_the_one_that_failed(tmp_path):
+    from model.__main__ import SimulationError, simulate
+    (tmp_path / "good.sp").write_text("good\nr1 a 0 1\nv1 a 0 1\n.control\nop\n.endc\n.end\n")
+    (tmp_path / "bad.sp").write_text("bad\nr1 a 0 1\nv1 a 0 {missing}\n.control\nop\n.endc\n.end\n")
+    (tmp_path / "late.sp").write_text("late\nr1 a 0 1\nv1 a 0 2\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(SimulationError, match="bad.sp") as failure:
+        simulate(tmp_path / "good.sp", tmp_path / "bad.sp", tmp_path / "late.sp", tmp_path / "good.sp")
+    assert "good.sp" not in str(failure.value) and (tmp_path / "late.log").is_file()

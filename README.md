@@ -107,19 +107,36 @@ prelayout` and `make mismatch` with 100 samples were rerun: the quiescent power 
 model/pa_driver.va is a Verilog-A model of the driver for system simulation, built by `make` with OpenVAF into
 build/model/pa_driver.osdi (module pa_driver_va, the driver's six pins in the order of spice/pa_driver.spice). It
 works at the carrier: the quadrature of the input voltage at f0 gives its envelope, and the input admittance, the
-forward transadmittance (AM-AM with gain expansion, and AM-PM), the supply pin's share of the forward current and the
-supply current follow that envelope. The supply current rises with the drive at once and then settles with the
-time constant of the adaptive bias loop. The output, reverse and supply-pin admittances are small-signal. pd
-powers the model down through a first-order enable whose time constant is a stated value, not a fit.
+forward transadmittance (AM-AM and AM-PM), the supply pin's share of the forward current and the supply current
+follow that envelope. The supply current rises with the compressed envelope at once and then settles with the time
+constant of the adaptive bias loop. The gain, the drive at compression and the idle and rectified currents follow
+the supply (V(vdd, vss) through a 5 ns low-pass) by a linear and a square term about the supply of the fit. The
+output, reverse and supply-pin admittances are small-signal. pd powers the model down through a first-order enable
+whose time constant is a stated value, not a fit.
 
-The model bench (`python3 -m model`, bench model in signoff/pa.toml) fits the model at each corner. It measures the
-transistors' admittance matrix at the operating point (benches/model_ports.sp) and a drive staircase from -20 to
-0 dBm (benches/model_drive.sp), fits the parameters with least squares, runs the fitted model on the same staircase
-plus one step at the transistors' P1dB drive (benches/model_check.sp), and prints error_db, the difference in output
-power at P1dB drive. It then searches, on the model alone, the drive that gives 2 dBm a tone with two tones 20 MHz
-apart, and prints im3_dbc there (benches/model_twotone.sp). The fitted card of each corner is written to the run
-folder as model_params.spice. The model holds near 2.44 GHz with the bench's 50 uA reference and its package; its
-AM-AM and AM-PM are static, so the memory of the bias loop shows only in the supply current.
+The model bench (`python3 -m model`, bench model in signoff/pa.toml) fits the model at each corner and checks it
+against a transistor run that the fit never saw. It measures the transistors' admittance matrix at the operating
+point (benches/model_ports.sp) and three drive staircases, one at the corner's own supply and one at each of the
+other two of 2.25, 2.5 and 2.75 V (benches/model_drive.sp). A staircase has a no-RF step and drive steps at -25,
+-15, -11, -9, -8 and -7 dBm, and holds each step until its own settling check passes, as the p1db bench does, so it
+ends below the input P1dB of every corner. The steps are read with the functions of rfmeas that p1db's measurement
+uses, and a step that has not settled fails the bench. The fit takes the model's shape from the staircase at the
+corner's supply, with the order of the compression knee stated (2.5), and the supply terms of gm, the drive at
+compression, the idle currents and the rectified current from the other two.
+
+The check runs the p1db bench's own deck (benches/p1db.sp) on the same netlist and corner at the run's supply, up
+to -1 dBm and without its final long no-RF hold, and measures its P1dB as rfmeas p1db does. The bench fails if that
+drive does not lie above the fit's top step. The fitted model then runs the same drive steps plus one step at the
+transistors' P1dB drive (benches/model_check.sp), and error_db is the difference in output power there. The model's
+own gain, P1dB, PAE and supply current come from its steps. Last, on the model alone, the bench searches the drive
+that gives 2 dBm a tone with two tones 20 MHz apart, and prints im3_dbc there (benches/model_twotone.sp).
+
+The fit always runs at the corner's own supply, also when the run is moved with `--at vdd=...`, so the model's
+supply terms are checked by `make model-supply`, which runs the bench at tt, ss_hot and ff_cold at 2.25 and 2.75 V
+and records both P1dBs, PAEs and supply currents in doc/sweeps.rst. One model bench run starts four transistor
+runs, at most three at once, and its fitted card is written to the run folder as model_params.spice. The model holds
+near 2.44 GHz with the bench's 50 uA reference and its package. Its AM-AM and AM-PM are static, so the memory of the
+bias loop shows only in the supply current.
 
 ## Build and test
 
@@ -127,7 +144,7 @@ AM-AM and AM-PM are static, so the memory of the bias loop shows only in the sup
 make          # netlists the xschem cells, draws pa_rf and pa_bias, builds the model into build/model
 make test     # pytest, then signoff run on every configuration in signoff/
 make png      # the layout pictures committed in layout/
-make deepdrive updown mismatch crossings twotone   # sweeps outside CI, recorded in doc/sweeps.rst
+make deepdrive updown mismatch crossings twotone model-supply   # sweeps outside CI, recorded in doc/sweeps.rst
 make prelayout   # sparam at every corner with pre_layout=1 on the extracted MOS, recorded there too
 make datasheet-extracted datasheet-schematic datasheet-model   # the datasheet's runs, recorded there too
 make plots    # the datasheet's curves in doc/plots and its table, from those runs and make mismatch

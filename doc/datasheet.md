@@ -120,29 +120,33 @@ The model (module pa_driver_va, built by `make` into build/model/pa_driver.osdi)
 order of spice/pa_driver.spice and works at the carrier f0. Its equations, with A the envelope of the input voltage
 at rfin, taken from the input and its quadrature at f0:
 
-- input admittance g11(A) + j w c11(A), each a polynomial of fourth order in A;
-- forward transadmittance gm (1 + e x^2) / (1 + x^(2s))^(1/2s) with x = A / asat, at the angle
-  theta21 + phimax y / (1 + y) + phi2 x^2 with y = (A / aphi)^2 (AM-AM with gain expansion, and AM-PM);
+- input admittance g11(A) + j w c11(A), each a polynomial of third order in A, held beyond the largest fitted
+  envelope amax;
+- forward transadmittance gm (1 + s1 a + s2 a^2) / (1 + (A / asat)^(2s))^(1/2s) with a = min(A, amax) and a stated
+  knee order s = 2.5, at the angle theta21 + phimax y / (1 + y) + phi2 (a / amax)^2 with y = (A / aphi)^2 (AM-AM
+  and AM-PM);
 - a share of the forward current, moving from its small-drive to its large-drive value about a31, returned through
   the vdd pin;
 - small-signal reverse, output and supply-pin admittances, the last as a decoupling capacitance with its series
   resistance;
-- supply current iq + irect u / (1 + u^k)^(1/k) with u = (A / arect)^n at rfout, and ib plus a share kb of the
-  rectified current at vdd; after a change of drive the bias loop adds overshoot times the change and settles with
-  tau;
+- supply current iq + irect u / (1 + u^k)^(1/k) at rfout with u = (Ac / arect)^n, where Ac = A / (1 + (A /
+  asat)^(2s))^(1/2s) is the compressed envelope, so the rectified current stops rising where the output does, and ib
+  plus a share kb of the rectified current at vdd; after a change of drive the bias loop adds overshoot times the
+  change and settles with tau;
+- gm, asat, iq, ib and irect each scaled by 1 + k dv + k2 dv^2, where dv is the supply V(vdd, vss), taken through a
+  5 ns low-pass, less vfit, the supply of the fit;
 - a first-order enable from pd with a stated time constant (60 ns), not fitted.
 
-The model bench fits these parameters at each corner from the transistors (extracted core), writes the card to its
-run folder as model_params.spice, and compares the model with the transistors at the transistors' P1dB drive. In the
-run of `make datasheet-model` on the redrawn core (doc/sweeps.rst) the difference was 0.023 dB or less at every
-corner, the bias loop's time constant came out at 11 to 15 ns, and the model's two-tone IM3 at 2 dBm a tone was
--28.8 dBc (ss_cold) to -25.4 dBc (ff_cold), within the -25 dBc stretch row at every corner. `make twotone` was not
-rerun on the redrawn core. On the core before the redraw the transistors with the same two tones gave -22.5 dBc
-(ss_hot) to -24.6 dBc (ff_cold), missing the stretch row at every corner, and the model read IM3 up to 4.7 dB better
-than the transistors at the slow corners. The model column of the results table gives the fitted model's own gain, P1dB, PAE and supply current
-ratio. Its AM-AM and AM-PM are static, so the memory of the bias loop (an output overshoot of about 0.3 dB that
-settles within about 30 ns after a 1 dB step near compression, seen in the model bench's transistor runs at tt)
-shows only in the supply current.
+The model bench fits these parameters at each corner from the transistors (extracted core) and writes the card to
+its run folder as model_params.spice. The fit reads three staircases of settled drive steps from -25 to -7 dBm,
+which end below the input P1dB of every corner: one at the corner's own supply gives the model's shape, and the other
+two of 2.25, 2.5 and 2.75 V give the supply terms. The order of the knee is stated because the staircase ends below
+compression. Fits over whole staircases to 0 dBm gave 2.8 to 4.1 at the five corners, and with a staircase that ends
+at -7 dBm the transadmittance at P1dB drive came out within 3 % of the transistors' at every corner with 2.5, which
+moved the least. The bench then runs the p1db bench's deck on the same netlist and corner and compares the model
+with those transistors at their own P1dB drive, which the fit never saw.
+
+FIGURES_PLACEHOLDER
 
 ## Open items
 
