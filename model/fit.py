@@ -19,6 +19,9 @@ INPUT_ORDER = 3
 # Order of the compression knee. Fits over whole staircases to 0 dBm gave 2.8 to 4.1 at the five corners, but a fit
 # that ends at -7 dBm extrapolates the transadmittance best with 2.5: within 3 % at P1dB drive at every corner.
 SMOOTH = 2.5
+# The bias loop is fitted from -10 dBm up. Below it the supply current at ff_cold rose with a lag, above it with an
+# overshoot, and one overshoot fitted to both left tau at 0.03 ns.
+LOOP_FROM_DBM = -10
 TONES = (2.43e9, 2.45e9)
 PRODUCTS = (2.41e9, 2.47e9)     # 2 f1 - f2 and 2 f2 - f1
 SPAN = 100e-9                   # last 100 ns of a two-tone run, whole cycles of all four
@@ -223,9 +226,9 @@ def read_ports(path):
     return {name: figures[f"re_{name}"] + 1j * figures[f"im_{name}"] for name in PORTS}
 
 
-def bias_transient(drive):
-    """Samples of the supply current after each drive step: (time since the step, current, settled current of the
-    step, settled current of the step before)."""
+def bias_transient(drive, lowest_dbm=-math.inf):
+    """Samples of the supply current after each drive step from lowest_dbm up: (time since the step, current,
+    settled current of the step, settled current of the step before)."""
     t = drive.table.scale
     icc = drive.table["icc"]
     samples = []
@@ -233,7 +236,7 @@ def bias_transient(drive):
     for step in drive.steps:
         stop = settled_window(step, WINDOW)[0]
         time = step.start + RAMP
-        while time + SLICE <= stop:
+        while step.available_dbm >= lowest_dbm and time + SLICE <= stop:
             samples.append((time + SLICE / 2 - step.start, mean_over(t, icc, time, time + SLICE), step.icc, before))
             time += SLICE
         before = step.icc
@@ -341,7 +344,7 @@ def fit(drive, ports):
     p["kb"] = float(np.dot(bias_added, added) / np.dot(added, added))
 
     # bias loop
-    samples = bias_transient(drive)
+    samples = bias_transient(drive, LOOP_FROM_DBM)
     elapsed, current, settled, before = samples.T
 
     def loop_residual(q):
