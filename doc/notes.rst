@@ -614,3 +614,28 @@ name on the line that adds a window to the running charge, so the step checks re
 run. The same deck ran clean on other tries. The running sums are now kept in scalars and only copied into the
 indexed vectors, and the eight p1db runs of the whole sign-off run of commit c810587 gave no such error. We did not
 find the cause inside ngspice.
+
+The model's agreement was a fit residual
+----------------------------------------
+
+The model bench took the transistors' P1dB from the staircase that the fit used, so error_db measured interpolation,
+and the model ignored the supply. The fit now reads settled staircases that end at -7 dBm, below every corner's
+input P1dB, and the bench compares the model with a p1db run at the corner. Four attempts on the way, at tt on the
+extracted core (commit 7ab6fcd with the new staircase, copies in a scratch folder):
+
+- The old AM-AM, gm (1 + e x^2) / (1 + x^(2s))^(1/2s) with x = A / asat and all four fitted, ran away on the short
+  staircase (asat 3.7 V, s 0.6), because the transadmittance falls 4 % between -25 and -15 dBm and only 3 % more up
+  to -7 dBm. The model then showed no 1 dB compression up to -1 dBm. A polynomial below the knee and a stated knee
+  order (2.5) fixed it.
+- A knee set by the output swing against the supply less a fitted vknee (1.04 V) followed the staircases at 2.5 and
+  2.75 V within 1 %, but beyond -7 dBm the transistors' swing stops near 1.7 V and the knee read 9 % too much
+  transadmittance at P1dB drive.
+- The rectified current as a function of the input envelope rose on past compression: 17.0 mA at P1dB against
+  15.7 mA in the transistors, and PAE 29.0 % against 33.0 %. It now follows the compressed envelope, which gave
+  15.2 mA and 32.7 %.
+- Supply terms linear in the supply, fitted at 2.5 and 2.75 V, put P1dB at 2.25 V 0.54 dB above the transistors'
+  (10.69 against 10.15 dBm), because P1dB falls 1.08 dB from 2.5 to 2.25 V but rises only 0.45 dB to 2.75 V. The
+  terms are now square laws through staircases at 2.25, 2.5 and 2.75 V, which gave 10.34 dBm there.
+
+At ff_cold the bias loop's time constant came out at 0.03 ns, because the supply current rose with a lag after the
+low steps and with an overshoot after the high ones. The loop is now fitted from -10 dBm up (13.3 ns at ff_cold).

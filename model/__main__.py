@@ -135,7 +135,9 @@ def run(folder, header, netlist, fit_vdd):
     folders = [folder / f"vdd_{supply:g}" for supply in supplies]
     for path in folders:
         path.mkdir(exist_ok=True)
-    simulate(compose("model_ports.sp", folder, [header, netlist], {"vdd": fit_vdd}))
+    simulate(compose("model_ports.sp", folder, [header, netlist], {"vdd": fit_vdd}),
+             *[compose("model_ports.sp", path, [header, netlist], {"vdd": supply})
+               for path, supply in zip(folders, supplies)])
     simulate(compose("p1db.sp", folder, [header, netlist], CHECK_PLAN),
              compose("model_drive.sp", folder, [header, netlist], {"vdd": fit_vdd}),
              *[compose("model_drive.sp", path, [header, netlist], {"vdd": supply})
@@ -143,6 +145,7 @@ def run(folder, header, netlist, fit_vdd):
     ports = read_ports(folder / "model_ports.dat")
     staircase = read_drive(folder / "model_drive.dat")
     others = [read_drive(path / "model_drive.dat") for path in folders]
+    other_ports = [read_ports(path / "model_ports.dat") for path in folders]
     transistors = read_p1db(folder / "p1db.dat")
     point = transistors.compression()
     top = max(step.available_dbm for step in staircase.steps)
@@ -152,7 +155,7 @@ def run(folder, header, netlist, fit_vdd):
 
     # FIT
     parameters, residuals = fit(staircase, ports)
-    sensitivities, supply_residuals = fit_supply(parameters, ports, others)
+    sensitivities, supply_residuals = fit_supply(parameters, ports, others, other_ports)
     parameters.update(sensitivities)
     residuals.update(supply_residuals)
     card = folder / "model_params.spice"

@@ -22,6 +22,11 @@ SMOOTH = 2.5
 # The bias loop is fitted from -10 dBm up. Below it the supply current at ff_cold rose with a lag, above it with an
 # overshoot, and one overshoot fitted to both left tau at 0.03 ns.
 LOOP_FROM_DBM = -10
+# The drive at compression is taken in proportion to the supply. From 2.5 to 2.25 V at tt and from 2.25 to 2.75 V
+# at ss_hot the transistors' input P1dB moved within 0.1 dB of 20 log of the supply ratio (p1db runs of the model
+# bench, extracted core), less than a knee at the drain's clipping swing would give, because the bias loop's rail
+# shares the compression.
+VKNEE = 0.0
 TONES = (2.43e9, 2.45e9)
 PRODUCTS = (2.41e9, 2.47e9)     # 2 f1 - f2 and 2 f2 - f1
 SPAN = 100e-9                   # last 100 ns of a two-tone run, whole cycles of all four
@@ -289,6 +294,7 @@ def fit(drive, ports):
     _, _, y21 = forward(drive, ports)
     magnitude = np.abs(y21)
     p["smooth"] = SMOOTH
+    p["vknee"] = VKNEE
 
     def am_residual(q):
         if q[0] <= 0 or q[3] <= 0:
@@ -373,21 +379,20 @@ def fit(drive, ports):
     return p, residuals
 
 
-SCALED = ("gm", "asat", "iq", "ib", "irect")
+SMALL_SIGNAL = ("gm",)
+CURRENTS = ("iq", "ib", "irect")
 
 
-def supply_ratios(p, ports, other):
-    """gm, asat, iq, ib and irect from a staircase at another supply, each over its value at vfit, with the other
-    shape parameters held at their fit at vfit."""
-    envelope, _, y21 = forward(other, ports)
-    magnitude = np.abs(y21)
+def small_signal(ports):
+    """gm at f0 from the admittance matrix."""
+    return {"gm": abs(ports["y21"])}
 
-    def am_residual(q):
-        if q[0] <= 0 or q[1] <= 0:
-            return np.full(len(magnitude), np.inf)
-        return compression(envelope, q[0], p["soft1"], p["soft2"], q[1], p["smooth"], p["amax"]) / magnitude - 1
 
-    (gm, asat), am_error = least_squares(am_residual, [p["gm"], p["asat"]])
+def current_ratios(p, other):
+    """iq, ib and irect from a staircase at another supply, each over its value at vfit, with the shape of the
+    rectified current held and asat scaled with the supply less vknee."""
+    envelope = np.array([step.envelope for step in other.steps])
+    asat = p["asat"] * (other.supply - p["vknee"]) / (p["vfit"] - p["vknee"])
     iq = other.idle_ichoke
     ib = other.idle_icc - other.idle_ichoke
     added = np.array([step.ichoke for step in other.steps]) - iq
@@ -396,28 +401,30 @@ def supply_ratios(p, ports, other):
     if not (iq > 0 and ib > 0 and irect > 0):
         raise MeasureError(f"at {other.supply:.4g} V the collector path takes {iq:.4g} A, the bias {ib:.4g} A and "
                            f"the rectified current scales to {irect:.4g} A; all must be positive")
-    values = {"gm": gm, "asat": asat, "iq": iq, "ib": ib, "irect": irect}
-    residuals = (100 * float(np.max(np.abs(am_error))),
-                 100 * float(np.max(np.abs(irect * shape - added)) / np.max(np.abs(added))))
-    return {name: values[name] / p[name] for name in SCALED}, residuals
+    error = 100 * float(np.max(np.abs(irect * shape - added)) / np.max(np.abs(added)))
+    return {"iq": iq / p["iq"], "ib": ib / p["ib"], "irect": irect / p["irect"]}, error
 
 
-def fit_supply(p, ports, others):
-    """Linear and square terms in the supply, k and k2 a volt and a volt squared, of each scaled parameter, through
-    its values at vfit and at the two other supplies."""
+def fit_supply(p, ports, others, other_ports):
+    """Linear and square terms in the supply, k and k2 a volt and a volt squared, of the small-signal terms and the
+    currents, through their values at vfit and at two other supplies: the small-signal terms from the admittance
+    matrix, the currents from a staircase."""
     changes = [other.supply - p["vfit"] for other in others]
     if len(others) != 2 or min(abs(change) for change in changes) < 0.05 or abs(changes[0] - changes[1]) < 0.05:
         raise MeasureError(f"the supply terms need staircases at two other supplies apart from each other and from "
                            f"{p['vfit']:.4g} V; found {', '.join(f'{other.supply:.4g} V' for other in others)}")
-    found = [supply_ratios(p, ports, other) for other in others]
+    base = small_signal(ports)
+    found = []
+    for other, admittances in zip(others, other_ports):
+        ratios, error = current_ratios(p, other)
+        ratios.update({name: value / base[name] for name, value in small_signal(admittances).items()})
+        found.append((ratios, error))
     system = np.array([[change, change * change] for change in changes])
     terms = {}
-    for name in SCALED:
+    for name in SMALL_SIGNAL + CURRENTS:
         linear, square = np.linalg.solve(system, [ratios[name] - 1 for ratios, _ in found])
         terms[f"k{name}"], terms[f"k{name}2"] = float(linear), float(square)
-    residuals = {"supply_amam_pct": max(amam for _, (amam, _) in found),
-                 "supply_rectified_pct": max(dc for _, (_, dc) in found)}
-    return terms, residuals
+    return terms, {"supply_rectified_pct": max(error for _, error in found)}
 
 
 def model_card(parameters, name="pa_model"):

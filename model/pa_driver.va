@@ -73,14 +73,14 @@ module pa_driver_va(rfin, rfout, vdd, vss, iref, pd);
     parameter real overshoot = 0;               // share of a current step that the loop adds before it settles
 
     // SUPPLY
-    // Gain, compression and currents scale with the supply about vfit, the supply of the fit, each by
-    // 1 + k dv + k2 dv^2. The supply is taken through a low-pass, so the RF ripple on the vdd pin does not move them.
+    // The drive at compression scales with the supply less vknee. gm and the currents scale about vfit, the supply
+    // of the fit, each by 1 + k dv + k2 dv^2. The supply is taken through a low-pass, so the RF ripple on the vdd pin
+    // does not move them.
     parameter real vfit = 2.5 from (0:inf);
     parameter real taus = 5e-9 from (0:inf);
+    parameter real vknee = 0 from [0:inf);
     parameter real kgm = 0;                     // gm
     parameter real kgm2 = 0;
-    parameter real kasat = 0;                   // asat, which the drain swing limit and the bias rail set
-    parameter real kasat2 = 0;
     parameter real kiq = 0;                     // iq
     parameter real kiq2 = 0;
     parameter real kib = 0;                     // ib
@@ -97,6 +97,14 @@ module pa_driver_va(rfin, rfout, vdd, vss, iref, pd);
     real omega, wq, lead, lag, vin, vquad, envelope, a, y, gain, phase, psi;
     real g11, c11, drive, drive_settled, irf, on, w, kre, kim, swing;
     real dv, gm_v, asat_v, iq_v, ib_v, irect_v, knee, settled_knee;
+
+    analog function real scaled;
+        input change, linear, square;
+        real change, linear, square;
+        begin
+            scaled = max(1 + change * (linear + square * change), 0.1);
+        end
+    endfunction
 
     analog function real rectified;
         input envelope, irect, arect, order, sharp;
@@ -127,8 +135,8 @@ module pa_driver_va(rfin, rfout, vdd, vss, iref, pd);
         I(supply) <+ V(supply) - V(vdd, vss);
         I(supply) <+ taus * ddt(V(supply));
         dv = V(supply) - vfit;
-        gm_v = gm * max(1 + dv * (kgm + kgm2 * dv), 0.1);
-        asat_v = asat * max(1 + dv * (kasat + kasat2 * dv), 0.1);
+        gm_v = gm * scaled(dv, kgm, kgm2);
+        asat_v = asat * max(V(supply) - vknee, 0.05) / max(vfit - vknee, 0.05);
         iq_v = iq * max(1 + dv * (kiq + kiq2 * dv), 0);
         ib_v = ib * max(1 + dv * (kib + kib2 * dv), 0);
         irect_v = irect * max(1 + dv * (kirect + kirect2 * dv), 0);

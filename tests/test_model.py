@@ -20,7 +20,7 @@ CARD = {"f0": F0, "amax": 1.0, "gm": 0.04, "soft1": -0.05, "soft2": 0.1, "asat":
         "k31_im1": 0.25, "a31": 0.15, "iq": 2e-3, "ib": 0.4e-3, "irect": 12e-3, "arect": 0.5, "order": 1.5,
         "sharp": 2.0, "kb": 0.01, "g11_0": 1e-3, "g11_1": -1e-3, "g11_2": 0.0, "g11_3": 0.0, "g11_4": 0.0,
         "c11_0": 0.4e-12, "c11_1": 0.0, "c11_2": 0.0, "c11_3": 0.0, "c11_4": 0.0, "vfit": 2.5, "kgm": 0.1,
-        "kasat": 0.3, "kasat2": 0.4, "kiq": 0.2, "kib": 0.15, "kirect": -0.1}
+        "kgm2": 0.2, "vknee": 0.5, "kiq": 0.2, "kib": 0.15, "kirect": -0.1}
 
 
 # MODEL EQUATIONS IN NGSPICE
@@ -67,9 +67,9 @@ def test_model_follows_its_equations(tmp_path, amplitude, supply):
     assert abs(vin) == pytest.approx(amplitude, rel=1e-3)
 
     change = supply - CARD["vfit"]
-    asat = CARD["asat"] * (1 + CARD["kasat"] * change + CARD["kasat2"] * change ** 2)
-    gain = compression(amplitude, CARD["gm"] * (1 + CARD["kgm"] * change), CARD["soft1"], CARD["soft2"], asat,
-                       CARD["smooth"], CARD["amax"])
+    asat = CARD["asat"] * (supply - CARD["vknee"]) / (CARD["vfit"] - CARD["vknee"])
+    gm = CARD["gm"] * (1 + CARD["kgm"] * change + CARD["kgm2"] * change ** 2)
+    gain = compression(amplitude, gm, CARD["soft1"], CARD["soft2"], asat, CARD["smooth"], CARD["amax"])
     angle = phase_shift(amplitude, CARD["theta21"], CARD["phimax"], CARD["aphi"], CARD["phi2"], CARD["amax"])
     forward = gain * np.exp(1j * np.radians(angle)) * vin
     assert abs(phasors["iout"]) == pytest.approx(abs(forward), rel=0.01)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from model.__main__ import corner_supply, other_supplies
-from model.fit import DriveStep, Drive, compressed, compression, fit_supply, read_drive, read_p1db, rectified
+from model.fit import Drive, DriveStep, compressed, fit_supply, read_drive, read_p1db, rectified
 from rfmeas.wrdata import MeasureError
 from rfmeas_synthetic import write_wrdata
 from test_rfmeas_cli import p1db_columns
@@ -13,7 +13,7 @@ from test_rfmeas_cli import p1db_columns
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "sweeps"))
 import sweep  # noqa: E402
 
-SHAPE = {"vfit": 2.5, "amax": 0.6, "smooth": 2.5, "soft1": -0.2, "soft2": 0.3, "arect": 0.4, "order": 1.5,
+SHAPE = {"vfit": 2.5, "vknee": 0.0, "amax": 0.6, "smooth": 2.5, "soft1": -0.2, "soft2": 0.3, "arect": 0.4, "order": 1.5,
          "sharp": 2.0, "gm": 0.042, "asat": 0.5, "iq": 2.4e-3, "ib": 0.4e-3, "irect": 20e-3}
 PORTS = {f"y{row}{column}": 0j for row in (1, 2, 3) for column in (1, 2, 3)}
 
@@ -58,40 +58,45 @@ def test_fit_staircase_with_an_unsettled_step_fails(tmp_path):
 
 # SUPPLY TERMS
 def staircase(supply, scale):
-    """Steps of a driver whose gm, asat, iq, ib and irect are SHAPE's times scale[name]."""
-    gm, asat = SHAPE["gm"] * scale["gm"], SHAPE["asat"] * scale["asat"]
+    """Steps of a driver whose iq, ib and irect are SHAPE's times scale[name] and whose asat follows the supply."""
+    asat = SHAPE["asat"] * (supply - SHAPE["vknee"]) / (SHAPE["vfit"] - SHAPE["vknee"])
     iq, ib = SHAPE["iq"] * scale["iq"], SHAPE["ib"] * scale["ib"]
     steps = []
     for envelope in (0.05, 0.2, 0.3, 0.4, 0.45, 0.5):
-        gain = compression(envelope, gm, SHAPE["soft1"], SHAPE["soft2"], asat, SHAPE["smooth"], SHAPE["amax"])
         added = rectified(compressed(envelope, asat, SHAPE["smooth"]), SHAPE["irect"] * scale["irect"],
                           SHAPE["arect"], SHAPE["order"], SHAPE["sharp"])
-        iout = gain * envelope * np.exp(-0.7j)
-        steps.append(DriveStep(0, 1, 0, envelope + 0j, 0j, supply - 50 * iout, supply + 0j, iout, 0j, 0j, 0, 0, 0,
+        steps.append(DriveStep(0, 1, 0, envelope + 0j, 0j, supply + 0j, supply + 0j, 0j, 0j, 0j, 0, 0, 0,
                                iq + ib + added, iq + added))
     return Drive(iq + ib, iq, 1.1, 50e-6, steps, None, supply)
 
 
+def ports(gm):
+    found = dict(PORTS)
+    found["y21"] = gm * np.exp(-0.7j)
+    return found
+
+
 def test_supply_terms_recover_known_square_laws():
-    terms = {"gm": (0.08, -0.1), "asat": (0.6, -0.8), "iq": (0.2, 0.1), "ib": (0.3, 0.0), "irect": (-0.1, 0.2)}
-    others = []
+    terms = {"gm": (0.08, -0.1), "iq": (0.2, 0.1), "ib": (0.3, 0.0), "irect": (-0.1, 0.2)}
+    others, other_ports = [], []
     for supply in (2.25, 2.75):
         change = supply - SHAPE["vfit"]
         scale = {name: 1 + linear * change + square * change ** 2 for name, (linear, square) in terms.items()}
         others.append(staircase(supply, scale))
-    found, residuals = fit_supply(SHAPE, PORTS, others)
+        other_ports.append(ports(SHAPE["gm"] * scale["gm"]))
+    found, residuals = fit_supply(SHAPE, ports(SHAPE["gm"]), others, other_ports)
     for name, (linear, square) in terms.items():
-        assert found[f"k{name}"] == pytest.approx(linear, abs=2e-3)
-        assert found[f"k{name}2"] == pytest.approx(square, abs=8e-3)
-    assert residuals["supply_amam_pct"] < 0.01
+        assert found[f"k{name}"] == pytest.approx(linear, abs=1e-6)
+        assert found[f"k{name}2"] == pytest.approx(square, abs=1e-6)
+    assert residuals["supply_rectified_pct"] < 1e-6
 
 
 def test_supply_terms_need_two_other_supplies():
-    same = {name: 1.0 for name in ("gm", "asat", "iq", "ib", "irect")}
+    same = {name: 1.0 for name in ("iq", "ib", "irect")}
     with pytest.raises(MeasureError, match="two other supplies"):
-        fit_supply(SHAPE, PORTS, [staircase(2.75, same), staircase(2.75, same)])
+        fit_supply(SHAPE, PORTS, [staircase(2.75, same), staircase(2.75, same)], [PORTS, PORTS])
     with pytest.raises(MeasureError, match="two other supplies"):
-        fit_supply(SHAPE, PORTS, [staircase(2.5, same), staircase(2.75, same)])
+        fit_supply(SHAPE, PORTS, [staircase(2.5, same), staircase(2.75, same)], [PORTS, PORTS])
 
 
 def test_fit_supplies_follow_the_corner():
