@@ -634,8 +634,18 @@ extracted core (commit 7ab6fcd with the new staircase, copies in a scratch folde
   15.7 mA in the transistors, and PAE 29.0 % against 33.0 %. It now follows the compressed envelope, which gave
   15.2 mA and 32.7 %.
 - Supply terms linear in the supply, fitted at 2.5 and 2.75 V, put P1dB at 2.25 V 0.54 dB above the transistors'
-  (10.69 against 10.15 dBm), because P1dB falls 1.08 dB from 2.5 to 2.25 V but rises only 0.45 dB to 2.75 V. The
-  terms are now square laws through staircases at 2.25, 2.5 and 2.75 V, which gave 10.34 dBm there.
+  (10.69 against 10.15 dBm). Square laws through staircases at 2.25, 2.5 and 2.75 V gave 10.34 dBm there.
+
+The square laws failed at ss_hot moved to 2.75 V (model bench, extracted core, commit 0cc2f0e): the model's P1dB
+was 8.61 dBm against the transistors' 10.30 dBm, and error_db 1.51 dB. The drive at compression fitted from the
+staircase at 2.75 V was only about 5 % above that at 2.25 V, while the transistors' input P1dB moved 1.8 dB, so a
+staircase that stops at -7 dBm does not show how compression follows the supply. With the drive at compression in
+proportion to the supply the model's input P1dB came within 0.06 dB of the transistors', but its small-signal gain
+fell with the supply while theirs rose 0.3 dB, because gm's terms came from the staircases, which the output match
+also moves. With gm's terms from the admittance matrix at the three supplies P1dB came within 0.28 dB. Scaling the
+input and output admittances with the supply as well made the model's transient crawl (440 thousand time points in
+the first 50 ns), and the measurement lost its no-RF step, so they stay at their values at the fit's supply. These
+three were refits in a scratch folder of the bench's transistor runs.
 
 At ff_cold the bias loop's time constant came out at 0.03 ns, because the supply current rose with a lag after the
 low steps and with an overshoot after the high ones. The loop is now fitted from -10 dBm up (13.3 ns at ff_cold).

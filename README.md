@@ -109,20 +109,20 @@ build/model/pa_driver.osdi (module pa_driver_va, the driver's six pins in the or
 works at the carrier: the quadrature of the input voltage at f0 gives its envelope, and the input admittance, the
 forward transadmittance (AM-AM and AM-PM), the supply pin's share of the forward current and the supply current
 follow that envelope. The supply current rises with the compressed envelope at once and then settles with the time
-constant of the adaptive bias loop. The gain, the drive at compression and the idle and rectified currents follow
-the supply (V(vdd, vss) through a 5 ns low-pass) by a linear and a square term about the supply of the fit. The
-output, reverse and supply-pin admittances are small-signal. pd powers the model down through a first-order enable
+constant of the adaptive bias loop. The model follows the supply (V(vdd, vss) through a 5 ns low-pass): the drive at
+compression in proportion to it, gm and the idle and rectified currents by a linear and a square term about the
+supply of the fit. The output, reverse and supply-pin admittances are small-signal. pd powers the model down through a first-order enable
 whose time constant is a stated value, not a fit.
 
 The model bench (`python3 -m model`, bench model in signoff/pa.toml) fits the model at each corner and checks it
 against a transistor run that the fit never saw. It measures the transistors' admittance matrix at the operating
-point (benches/model_ports.sp) and three drive staircases, one at the corner's own supply and one at each of the
-other two of 2.25, 2.5 and 2.75 V (benches/model_drive.sp). A staircase has a no-RF step and drive steps at -25,
+point (benches/model_ports.sp) and a drive staircase (benches/model_drive.sp), each at the corner's own supply and at
+the other two of 2.25, 2.5 and 2.75 V. A staircase has a no-RF step and drive steps at -25,
 -15, -11, -9, -8 and -7 dBm, and holds each step until its own settling check passes, as the p1db bench does, so it
 ends below the input P1dB of every corner. The steps are read with the functions of rfmeas that p1db's measurement
-uses, and a step that has not settled fails the bench. The fit takes the model's shape from the staircase at the
-corner's supply, with the order of the compression knee stated (2.5), and the supply terms of gm, the drive at
-compression, the idle currents and the rectified current from the other two.
+uses, and a step that has not settled fails the bench. The fit takes the model's shape from the runs at the
+corner's supply, with the order of the compression knee stated (2.5), and the supply terms of gm from the admittance
+matrices and those of the idle and rectified currents from the staircases at the other two.
 
 The check runs the p1db bench's own deck (benches/p1db.sp) on the same netlist and corner at the run's supply, up
 to -1 dBm and without its final long no-RF hold, and measures its P1dB as rfmeas p1db does. The bench fails if that

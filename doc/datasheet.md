@@ -133,20 +133,48 @@ at rfin, taken from the input and its quadrature at f0:
   asat)^(2s))^(1/2s) is the compressed envelope, so the rectified current stops rising where the output does, and ib
   plus a share kb of the rectified current at vdd; after a change of drive the bias loop adds overshoot times the
   change and settles with tau;
-- gm, asat, iq, ib and irect each scaled by 1 + k dv + k2 dv^2, where dv is the supply V(vdd, vss), taken through a
-  5 ns low-pass, less vfit, the supply of the fit;
+- asat in proportion to the supply V(vdd, vss), taken through a 5 ns low-pass, and gm, iq, ib and irect each scaled
+  by 1 + k dv + k2 dv^2, where dv is that supply less vfit, the supply of the fit;
 - a first-order enable from pd with a stated time constant (60 ns), not fitted.
 
 The model bench fits these parameters at each corner from the transistors (extracted core) and writes the card to
-its run folder as model_params.spice. The fit reads three staircases of settled drive steps from -25 to -7 dBm,
-which end below the input P1dB of every corner: one at the corner's own supply gives the model's shape, and the other
-two of 2.25, 2.5 and 2.75 V give the supply terms. The order of the knee is stated because the staircase ends below
-compression. Fits over whole staircases to 0 dBm gave 2.8 to 4.1 at the five corners, and with a staircase that ends
-at -7 dBm the transadmittance at P1dB drive came out within 3 % of the transistors' at every corner with 2.5, which
-moved the least. The bench then runs the p1db bench's deck on the same netlist and corner and compares the model
-with those transistors at their own P1dB drive, which the fit never saw.
+its run folder as model_params.spice. The fit reads the admittance matrix and a staircase of settled drive steps from
+-25 to -7 dBm, which ends below the input P1dB of every corner, at the corner's own supply for the model's shape and
+at the other two of 2.25, 2.5 and 2.75 V for the supply terms. Two terms are stated, because no staircase reaches
+compression:
 
-FIGURES_PLACEHOLDER
+- the order of the knee, 2.5. Fits over whole staircases to 0 dBm gave 2.8 to 4.1 at the five corners. Fitted up to
+  -7 dBm with 2.5, the transadmittance at -5 and -4 dBm came within 3 % and 4 % of the transistors' at every corner
+  (the staircases of the last `make datasheet-model` run, commit 3f267d4);
+- the drive at compression in proportion to the supply. Fitted from the staircases, it moved about 5 % from 2.25
+  to 2.75 V at ss_hot, where the transistors' input P1dB moved 1.8 dB, and the model missed P1dB at 2.75 V by
+  1.7 dB. The transistors' input P1dB moved within 0.1 dB of 20 log of the supply ratio from 2.5 to 2.25 V at tt and
+  from 2.25 to 2.75 V at ss_hot.
+
+The bench then runs the p1db bench's deck on the same netlist and corner and compares the model with those
+transistors at their own P1dB drive, which the fit never saw.
+
+On the extracted core (`signoff sim signoff/pa.toml model` at tt, ss_hot and ff_cold, commit 2bc4328) the results
+were:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| error_db, output power at the transistors' P1dB drive | 0.171 dB | 0.121 dB | 0.071 dB |
+| Output P1dB, transistors / model | 11.23 / 11.06 dBm | 8.16 / 8.05 dBm | 13.59 / 13.74 dBm |
+| PAE at P1dB, transistors / model | 33.0 / 32.7 % | 25.0 / 24.9 % | 38.4 / 40.1 % |
+| Supply current at P1dB, transistors / model | 15.70 / 15.21 mA | 11.12 / 10.89 mA | 21.26 / 21.11 mA |
+| Gain at -25 dBm, transistors / model | 17.19 / 17.00 dB | 14.74 / 14.49 dB | 18.81 / 18.64 dB |
+| AM-PM at P1dB, transistors / model | 17.2 / 19.1 deg | 20.4 / 19.9 deg | 10.8 / 18.6 deg |
+| Bias loop time constant | 14.8 ns | 15.7 ns | 13.3 ns |
+| Two-tone IM3 at 2 dBm a tone, model | -25.9 dBc | -28.9 dBc | -25.2 dBc |
+
+The model's small-signal gain lies 0.16 to 0.25 dB below the transistors', which makes up most of error_db. Its
+AM-PM, fitted up to -7 dBm and held beyond, reads 8 degrees too much at ff_cold. `make datasheet-model` and `make
+model-supply` were not run on this commit. `make twotone` was not rerun on the redrawn core. On the core before the
+redraw the transistors with the same two tones gave -22.5 dBc (ss_hot) to -24.6 dBc (ff_cold), missing the stretch
+row at every corner, and the model read IM3 up to 4.7 dB better than the transistors at the slow corners. The model
+column of the results table gives the fitted model's own gain, P1dB, PAE and supply current ratio. Its AM-AM and
+AM-PM are static, so the memory of the bias loop shows only in the supply current.
 
 ## Open items
 
