@@ -732,3 +732,38 @@ within 1 dB of the transistors and keeps error_db below 0.04 dB, but leaves ss_c
 good. A lag of Q1's base voltage whose effect on the gain falls with compression, fitted on the steps at low drive
 as well, would follow the cause more closely. We have not tried it, and the memory of Q2's saturation would still
 be missing.
+
+The model's agreement was a fit residual
+----------------------------------------
+
+The model bench took the transistors' P1dB from the staircase that the fit used, so error_db measured interpolation,
+and the model ignored the supply. The fit now reads settled staircases that end at -7 dBm, below every corner's
+input P1dB, and the bench compares the model with a p1db run at the corner. Four attempts on the way, at tt on the
+extracted core (commit 7ab6fcd with the new staircase, copies in a scratch folder):
+
+- The old AM-AM, gm (1 + e x^2) / (1 + x^(2s))^(1/2s) with x = A / asat and all four fitted, ran away on the short
+  staircase (asat 3.7 V, s 0.6), because the transadmittance falls 4 % between -25 and -15 dBm and only 3 % more up
+  to -7 dBm. The model then showed no 1 dB compression up to -1 dBm. A polynomial below the knee and a stated knee
+  order (2.5) fixed it.
+- A knee set by the output swing against the supply less a fitted vknee (1.04 V) followed the staircases at 2.5 and
+  2.75 V within 1 %, but beyond -7 dBm the transistors' swing stops near 1.7 V and the knee read 9 % too much
+  transadmittance at P1dB drive.
+- The rectified current as a function of the input envelope rose on past compression: 17.0 mA at P1dB against
+  15.7 mA in the transistors, and PAE 29.0 % against 33.0 %. It now follows the compressed envelope, which gave
+  15.2 mA and 32.7 %.
+- Supply terms linear in the supply, fitted at 2.5 and 2.75 V, put P1dB at 2.25 V 0.54 dB above the transistors'
+  (10.69 against 10.15 dBm). Square laws through staircases at 2.25, 2.5 and 2.75 V gave 10.34 dBm there.
+
+The square laws failed at ss_hot moved to 2.75 V (model bench, extracted core, commit 0cc2f0e): the model's P1dB
+was 8.61 dBm against the transistors' 10.30 dBm, and error_db 1.51 dB. The drive at compression fitted from the
+staircase at 2.75 V was only about 5 % above that at 2.25 V, while the transistors' input P1dB moved 1.8 dB, so a
+staircase that stops at -7 dBm does not show how compression follows the supply. With the drive at compression in
+proportion to the supply the model's input P1dB came within 0.06 dB of the transistors', but its small-signal gain
+fell with the supply while theirs rose 0.3 dB, because gm's terms came from the staircases, which the output match
+also moves. With gm's terms from the admittance matrix at the three supplies P1dB came within 0.28 dB. Scaling the
+input and output admittances with the supply as well made the model's transient crawl (440 thousand time points in
+the first 50 ns), and the measurement lost its no-RF step, so they stay at their values at the fit's supply. These
+three were refits in a scratch folder of the bench's transistor runs.
+
+At ff_cold the bias loop's time constant came out at 0.03 ns, because the supply current rose with a lag after the
+low steps and with an overshoot after the high ones. The loop is now fitted from -10 dBm up (13.3 ns at ff_cold).
