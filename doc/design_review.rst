@@ -4,7 +4,7 @@ Design review
 The plan of the driver was reviewed before any circuit existed, by reviewers who saw only the specification and
 the plan and worked concrete cases through it by hand. The table keeps each finding with the fix that the
 architecture took and the test or run that now covers it. A second review of the plan added the cases listed
-under R4, a review of the first landing added DR8 to DR18, and a review of the drawn core added DR19 to DR26. "Not run yet" means exactly that: the run is planned
+under R4, a review of the first landing added DR8 to DR18, and a review of the drawn core added DR19 to DR28. "Not run yet" means exactly that: the run is planned
 and its result is not in the project. Figures marked "extracted" in the rows up to R5.1 come from the whole signoff run of
 commit e5ff5e7 with pa_rf and pa_bias extracted (capacitance only) and pa_gate as schematic; the sweeps name their
 own runs in doc/sweeps.rst.
@@ -237,3 +237,25 @@ own runs in doc/sweeps.rst.
        at the enable.
      - The idle bench holds pd high 700 ns, prints every npn13G2's Vce in power-down (vce_pd_max_v) and the highest
        Vce of a conducting npn13G2 through the enable, held by the own row vce_enable at every corner.
+   * - DR27
+     - The model's agreement was a fit residual: the check drive lay between two steps of the fit's own staircase,
+       whose low steps were not settled, the model ignored vdd (0.62 dB off at 2.75 V and tt), its IM3 read up to
+       4.7 dB better than the transistors', and no fitted card was delivered.
+     - major
+     - The fit runs on staircases held until settled, below compression (top step -7 dBm), at the corner's supply
+       and the two others, and the model checks itself against the transistors' own p1db run at the corner, whose
+       P1dB drive lies above every fit step. asat scales with vdd, and gm and the supply currents take linear and
+       square terms in vdd. make model-cards delivers the cards of the five corners in model/cards. IM3 is open: a
+       lagged gain (design notes) brings tt and the fast corners within 1 dB of the transistors but leaves ss_cold
+       and ss_hot 1.6 and 3.2 dB too good.
+     - model_error in CI at every corner (0.07 to 0.17 dB at tt, ss_hot and ff_cold in the model bench runs of
+       commit 2bc4328), make model-supply (not run yet; bench runs at 2.25 and 2.75 V gave 0.13 to 0.28 dB on
+       P1dB), make twotone recorded in doc/sweeps.rst.
+   * - DR28
+     - The block benches fed and loaded each drawn cell with ideal stand-ins for the other blocks.
+     - major
+     - rf_idle and bias_idle place the drawn cell among the schematics of the other two cells, with the supply, the
+       reference current, an idle 50 ohm source and pd as the only sources. Q2's current is read from a copy of Q2
+       driven from its own nets.
+     - Rows sense_ratio and bias_current at every corner in signoff/pa_rf.toml and signoff/pa_bias.toml, and the
+       fault pa_rf_q2_ballast_parallel, still caught (20.3 to 29.5 against 36 to 44).

@@ -214,7 +214,7 @@ def markdown(rows, runs):
              "marked * lies outside the row's own corners and is not judged against its limit.",
              "",
              "The model column gives what the fitted model itself delivers on the model bench's drive staircase "
-             "(gain at -20 dBm, P1dB, PAE and supply current ratio at its own P1dB), with the model's agreement "
+             "(gain at -25 dBm, P1dB, PAE and supply current ratio at its own P1dB), with the model's agreement "
              "and its two-tone IM3.",
              "",
              f"'{NOT_RUN}' marks a column whose run folder is absent, '{NO_VALUE}' a row whose bench ran but gave no "
