@@ -1,9 +1,10 @@
-* make model-cards: signoff sim signoff/pa.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 1 --out build/model-cards (commit 7ab6fcd)
+* model/cards/write_cards.py from signoff run signoff/pa.toml (make test in a clean-clone .ci/run) (commit 92e13f2)
 * corner ss_hot: process ss, vdd 2.25 V, 85 C, extracted core
-* model against transistors at their P1dB drive: 0.00898165 dB
+* model against transistors at their P1dB drive: 0.120834 dB
 .model pa_model pa_driver_va
 + f0=2.44e+09
-+ amax=1.1670813
++ amax=0.51313527
++ vfit=2.25
 + g12=3.74251e-05
 + c12=-4.59928433e-15
 + g22=0.00207198
@@ -12,37 +13,45 @@
 + c32=4.20289068e-13
 + r33=20.5629351
 + c33=8.55739119e-12
-+ g11_0=0.00141530118
-+ g11_1=-0.00336699197
-+ g11_2=0.00617924948
-+ g11_3=-0.00477320682
-+ g11_4=0.00134886883
-+ c11_0=4.87514057e-13
-+ c11_1=-2.6830058e-13
-+ c11_2=5.43931442e-13
-+ c11_3=-4.78724991e-13
-+ c11_4=1.51187802e-13
-+ gm=0.0331210405
-+ asat=0.51456033
-+ smooth=2.82613317
-+ expansion=0.0026396194
-+ theta21=-38.6126775
-+ phimax=18.621708
-+ aphi=0.176279597
-+ phi2=-0.597818843
-+ k31_re0=-0.0136862439
-+ k31_im0=0.435955414
-+ k31_re1=0.0225355245
-+ k31_im1=0.220392817
-+ a31=0.141078423
-+ iq=0.00223156122
++ g11_0=0.00136314255
++ g11_1=-0.00287339341
++ g11_2=0.00449989272
++ g11_3=-0.00232136657
++ c11_0=4.86248677e-13
++ c11_1=-2.58815917e-13
++ c11_2=4.77515764e-13
++ c11_3=-2.99398667e-13
++ smooth=2.5
++ vknee=0
++ gm=0.0361918884
++ soft1=-0.866555373
++ soft2=1.78042767
++ asat=0.446325134
++ theta21=-37.6125774
++ phimax=19.1443549
++ aphi=0.209116375
++ phi2=-1.21904075
++ k31_re0=-0.0114388241
++ k31_im0=0.404912115
++ k31_re1=0.0237025955
++ k31_im1=0.204631186
++ a31=0.19164517
++ iq=0.0022315612
 + ib=0.000374685489
-+ irect=0.00908320056
-+ arect=0.458211976
-+ order=1.51150766
-+ sharp=3.20259892
-+ kb=0.00941174193
-+ overshoot=0.357087085
-+ tau=1.26242804e-08
++ irect=0.0135298333
++ arect=0.582952488
++ order=1.607142
++ sharp=18965707.9
++ kb=0.00391848619
++ overshoot=0.520261157
++ tau=1.56511859e-08
 + vref=1.17436448
 + iref0=5.10755935e-05
++ kgm=0.0606458292
++ kgm2=-0.0172149783
++ kiq=0.0897761058
++ kiq2=-0.0206659224
++ kib=0.102934951
++ kib2=-0.010144491
++ kirect=-0.219952399
++ kirect2=0.0515927744

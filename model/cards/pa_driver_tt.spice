@@ -1,9 +1,10 @@
-* make model-cards: signoff sim signoff/pa.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 1 --out build/model-cards (commit 7ab6fcd)
+* model/cards/write_cards.py from signoff run signoff/pa.toml (make test in a clean-clone .ci/run) (commit 92e13f2)
 * corner tt: process tt, vdd 2.5 V, 27 C, extracted core
-* model against transistors at their P1dB drive: 0.0146518 dB
+* model against transistors at their P1dB drive: 0.170944 dB
 .model pa_model pa_driver_va
 + f0=2.44e+09
-+ amax=1.15665989
++ amax=0.522397947
++ vfit=2.5
 + g12=3.18553e-05
 + c12=-4.22467665e-15
 + g22=0.00193256
@@ -12,37 +13,45 @@
 + c32=3.99742426e-13
 + r33=19.6562445
 + c33=8.67561677e-12
-+ g11_0=0.00119659311
-+ g11_1=-0.00295073128
-+ g11_2=0.00559123513
-+ g11_3=-0.00420727778
-+ g11_4=0.00114114799
-+ c11_0=4.64779193e-13
-+ c11_1=-3.26305645e-13
-+ c11_2=6.39542119e-13
-+ c11_3=-4.51354416e-13
-+ c11_4=1.07850195e-13
-+ gm=0.041922786
-+ asat=0.546322622
-+ smooth=3.73920351
-+ expansion=0.0172050868
-+ theta21=-35.0510034
-+ phimax=17.9390303
-+ aphi=0.138414897
-+ phi2=-0.846378893
-+ k31_re0=-0.00966082524
-+ k31_im0=0.401302487
-+ k31_re1=0.0171209231
-+ k31_im1=0.200239703
-+ a31=0.112492104
-+ iq=0.00242563729
++ g11_0=0.00115158078
++ g11_1=-0.00253626194
++ g11_2=0.00428458441
++ g11_3=-0.00234725181
++ c11_0=4.59091989e-13
++ c11_1=-2.57949204e-13
++ c11_2=4.05965226e-13
++ c11_3=-1.67237459e-13
++ smooth=2.5
++ vknee=0
++ gm=0.044604898
++ soft1=-0.566752987
++ soft2=1.36864737
++ asat=0.480547404
++ theta21=-32.3678823
++ phimax=17.9718764
++ aphi=0.194940601
++ phi2=-2.21212599
++ k31_re0=-0.00857037878
++ k31_im0=0.362813878
++ k31_re1=0.0180256838
++ k31_im1=0.184213236
++ a31=0.154080875
++ iq=0.00242563726
 + ib=0.000385145495
-+ irect=0.0144695127
-+ arect=0.499072635
-+ order=1.53251868
-+ sharp=2.49311395
-+ kb=0.0054424292
-+ overshoot=0.208158522
-+ tau=1.265195e-08
++ irect=0.0203902137
++ arect=0.639623762
++ order=1.54092541
++ sharp=341219.728
++ kb=0.00224271682
++ overshoot=0.231396197
++ tau=1.47764785e-08
 + vref=1.1122404
 + iref0=5.13877144e-05
++ kgm=0.0508024526
++ kgm2=-0.0169965091
++ kiq=0.084960745
++ kiq2=-0.0226796243
++ kib=0.103093621
++ kib2=-0.00751841089
++ kirect=-0.171955072
++ kirect2=0.00291936412

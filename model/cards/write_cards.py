@@ -70,7 +70,8 @@ def main():
 
     # DELIVERED CARDS
     for corner, (text, error) in cards.items():
-        header = [f"* make model-cards: {' '.join(command)} (commit {source})", corner_line(corner),
+        generator = "model/cards/write_cards.py from" if arguments.run else "make model-cards:"
+        header = [f"* {generator} {' '.join(command)} (commit {source})", corner_line(corner),
                   f"* model against transistors at their P1dB drive: {error} dB"]
         path = CARDS / f"pa_driver_{corner}.spice"
         path.write_text("\n".join(header) + "\n" + text)

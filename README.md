@@ -40,7 +40,7 @@ bench, a reset test in Icarus and the OpenROAD flow) do not apply to it.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the conditions, the curves and every row at
 every corner on the schematics, the extracted core and the model. The summary below comes from the clean-clone
-`.ci/run` of commit 7ab6fcd (`signoff run` on every configuration in signoff/), with pa_rf and pa_bias extracted
+`.ci/run` of commit 92e13f2 (`signoff run` on every configuration in signoff/), with pa_rf and pa_bias extracted
 (capacitance only) and pa_gate as schematic. The limits are the specification's. Rows not met are on
 signoff/pending.
 
@@ -65,8 +65,8 @@ signoff/pending.
 | Q2's least Vce at the P1dB step (sense_vce, own row) | at least 0.3 V | 0.055 V | 0.038 V ff_cold | missed, pending |
 | Supply current back within 2 % after the drive (recover, own row) | at most 1000 ns | 150 ns | 170 ns ss_cold | met |
 | Highest Vce of a conducting npn13G2 through the enable (vce_enable, own row) | at most 1.5 V | 1.05 V | 1.23 V ff_hot | met |
-| Model against transistors, output power at P1dB drive (model_error) | at most 0.5 dB | 0.015 dB | 0.023 dB ss_cold | met |
-| Two-tone IM3 at 2 dBm a tone, from the model (im3, stretch) | at most -25 dBc | -26.6 dBc | -25.4 dBc ff_cold | met at every corner (stretch) |
+| Model against transistors' own p1db run, output power at P1dB drive (model_error) | at most 0.5 dB | 0.171 dB | 0.171 dB tt | met |
+| Two-tone IM3 at 2 dBm a tone, from the model (im3, stretch) | at most -25 dBc | -25.9 dBc | -25.2 dBc ff_cold | met at every corner (stretch); the transistors give -22.3 to -25.1 dBc |
 
 The drawn core's own configurations, signoff/pa_rf.toml and signoff/pa_bias.toml, end in SIGNOFF PASS in the same
 run: zero DRC errors, an LVS match, Q1's idle current over Q2's within 36 to 44 and pa_bias's idle current within
@@ -91,11 +91,11 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 into a failing one. The two circuit slips are made in the schematic and the layout script alike, so LVS still
 matches and the row itself must find them.
 
-| Fault | Slip | Caught by | With the fault (clean-clone CI run of commit 7ab6fcd) |
+| Fault | Slip | Caught by | With the fault (clean-clone CI run of commit 92e13f2) |
 |---|---|---|---|
 | pa_rf_q1a_emitter | the vss tie of Q1a's emitter ballast left out of the layout | lvs:pa_rf (signoff/pa_rf.toml) | mismatch |
 | pa_rf_q2_unit_size | Q2 drawn at a Q1 unit's size (Nx=5) | spec:pq_mismatch (signoff/pa.toml) | 8.27 mW highest of 8 samples, one above 8 mW (clean: 7.20 mW) |
-| pa_rf_q2_ballast_parallel | Q2's five emitter ballast units drawn in parallel | spec:sense_ratio (signoff/pa_rf.toml) | 23.3 to 29.6 at every corner |
+| pa_rf_q2_ballast_parallel | Q2's five emitter ballast units drawn in parallel | spec:sense_ratio (signoff/pa_rf.toml) | 20.3 to 29.5 at every corner |
 
 Q2 drawn at a Q1 unit's size moves a figure of the model: Q1's idle current, which the model carries as iq, rises
 from 2.35 to 2.76 mA at tt (idle bench on a patched copy of the extracted core before the redraw of pa_rf; not rerun
@@ -143,7 +143,10 @@ supply terms are checked by `make model-supply`, which runs the bench at tt, ss_
 and records both P1dBs, PAEs and supply currents in doc/sweeps.rst. One model bench run starts four transistor
 runs, at most three at once, and its fitted card is written to the run folder as model_params.spice. The model holds
 near 2.44 GHz with the bench's 50 uA reference and its package. Its AM-AM and AM-PM are static, so the memory of the
-bias loop shows only in the supply current.
+bias loop shows only in the supply current. The transistors have more memory than that: with two tones (`make
+twotone`, doc/sweeps.rst) they give -22.3 to -25.1 dBc of IM3 at 2 dBm a tone, and the model reads it better at every
+corner, by 0.1 dB at ff_cold up to 6.6 dB at ss_hot (-28.9 dBc in the CI run of commit 92e13f2). The design notes give
+three attempts at a lagged gain ("The model's IM3 on the redrawn core, and a lagged gain").
 
 ## Using the model
 
@@ -151,7 +154,9 @@ The fitted cards of the five corners are delivered in model/cards, one file a co
 pa_driver_ss_cold.spice, pa_driver_ss_hot.spice, pa_driver_ff_cold.spice and pa_driver_ff_hot.spice). `make
 model-cards` makes them. It runs the model bench at every corner on the extracted core and copies each run's fitted
 card under three comment lines, which give the target, the command and the commit, then the corner's process, supply
-and temperature, then the model's error against the transistors at their P1dB drive. Each card defines the model
+and temperature, then the model's error against the transistors at their P1dB drive. `python3
+model/cards/write_cards.py --run DIR --command ... --commit ...` takes the cards from an earlier run instead, such
+as the model bench of a whole sign-off run, and names that run in the same lines. Each card defines the model
 pa_model of module pa_driver_va and holds only at its own corner.
 
 A system deck loads build/model/pa_driver.osdi (`make model`) before its netlist is read, either with `pre_osdi` in
@@ -160,7 +165,7 @@ after the netlist is read, so ngspice drops the instance as an unknown model. Th
 the model on the driver's six pins in the order of spice/pa_driver.spice. The cards were fitted with the network of
 benches/network.spice around the pins (the 50 uA reference from vdd, the input and output matches, the choke and the
 package), so a deck keeps that network or its own equivalent. Run from the project's root, this deck
-gives -2.95 dBm at the load for a -20 dBm tone with the typical card:
+gives -2.78 dBm at the load for a -20 dBm tone with the typical card:
 
 ```
 pa_driver model at the typical corner
@@ -194,7 +199,7 @@ make datasheet-extracted datasheet-schematic datasheet-model   # the datasheet's
 make plots    # the datasheet's curves in doc/plots and its table, from those runs and make mismatch
 ```
 
-`.ci/run` installs the Python packages, runs `make` and `make test`, and prints signoff/pending. The last clean-clone run of `.ci/run`, on commit 7ab6fcd on 2026-12-23 with an empty HOME, took 18.5 minutes on 8 cores with nothing else running, and ended green, with SIGNOFF OPEN for pa (the two loop-range rows on the pending list) and SIGNOFF PASS for pa_rf and pa_bias. About half of the CPU time is p1db, which runs at eight corner and supply points of about 8 minutes each.
+`.ci/run` installs the Python packages, runs `make` and `make test`, and prints signoff/pending. The last clean-clone run of `.ci/run`, on commit 92e13f2 on 2026-12-23 with an empty HOME, took 26.6 minutes on 8 cores with nothing else running, and ended green, with SIGNOFF OPEN for pa (the two loop-range rows on the pending list) and SIGNOFF PASS for pa_rf and pa_bias. signoff/pa.toml took 19.3 minutes of it, where p1db at eight corner and supply points and the model bench, which runs its own p1db and three staircases, take most of the CPU, and signoff/pa_rf.toml took 6.3 minutes, mostly its fault run of rf_idle, which now simulates the whole driver.
 
 ## Ports
 

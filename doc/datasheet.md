@@ -169,12 +169,17 @@ were:
 | Two-tone IM3 at 2 dBm a tone, model | -25.9 dBc | -28.9 dBc | -25.2 dBc |
 
 The model's small-signal gain lies 0.16 to 0.25 dB below the transistors', which makes up most of error_db. Its
-AM-PM, fitted up to -7 dBm and held beyond, reads 8 degrees too much at ff_cold. `make datasheet-model` and `make
-model-supply` were not run on this commit. `make twotone` was not rerun on the redrawn core. On the core before the
-redraw the transistors with the same two tones gave -22.5 dBc (ss_hot) to -24.6 dBc (ff_cold), missing the stretch
-row at every corner, and the model read IM3 up to 4.7 dB better than the transistors at the slow corners. The model
-column of the results table gives the fitted model's own gain, P1dB, PAE and supply current ratio. Its AM-AM and
-AM-PM are static, so the memory of the bias loop shows only in the supply current.
+AM-PM, fitted up to -7 dBm and held beyond, reads 8 degrees too much at ff_cold. In the clean-clone CI run of commit
+92e13f2 error_db was 0.071 to 0.171 dB at the five corners, and the delivered cards in model/cards come from that
+run. `make datasheet-model` and `make model-supply` were not run on this model, so the model column of the results
+table above still comes from the fit before it (commit 3f267d4), which the table's caption names.
+
+With two tones on the transistors (`make twotone` on commit 7ab6fcd, doc/sweeps.rst) IM3 at 2 dBm a tone is -22.3
+dBc (ss_hot) to -25.1 dBc (ff_cold), and the transistors miss the stretch row at every corner but ff_cold. The
+model reads IM3 better, by 0.1 dB at ff_cold up to 6.6 dB at ss_hot. Its AM-AM and AM-PM are static, and the runs
+put most of the transistors' memory at Q1's base, whose ballast and input capacitance recover in about 20 ns. A
+lagged gain brought tt and the fast corners within 1 dB of the transistors in scratch fits and left the slow corners
+1.6 and 3.2 dB too good (design notes).
 
 ## Open items
 
@@ -185,8 +190,10 @@ AM-PM are static, so the memory of the bias loop shows only in the supply curren
 - Margins aimed at beyond the limits: P1dB at ss_hot 8.16 dBm against an aim of 8.5 dBm (7.90 dBm with pre_layout=1
   on the extracted MOS, 2.07 dBm on the schematics), and M1's drain peak at ff_cold 7 mV under 3.3 V against an aim
   of 50 mV. Also Q1 above 0.3 V at P1dB and 10 dBm at the slow corners.
-- Two-tone IM3: the transistors were not rerun on the redrawn core; before the redraw they missed -25 dBc at every
-  corner (-22.5 to -24.6 dBc), and the model's static AM-AM and AM-PM read IM3 better than they do.
+- Two-tone IM3: the model reads it 0.1 to 6.6 dB better than the transistors (-22.3 to -25.1 dBc), worst at
+  ss_hot; three attempts at a lagged gain are in the design notes.
+- The model's supply terms: `make model-supply` was not run; bench runs at 2.25 and 2.75 V at tt, ss_hot and
+  ff_cold gave P1dB within 0.13 to 0.28 dB of the transistors, against an aim of 0.25 dB.
 - Quiescent power with mismatch at tt: 17 of 300 samples lie above 8 mW (`make mismatch` on the redrawn core, mean
   7.16 mW, sigma 0.52 mW, highest 8.75 mW); the limit holds at the typical corner without mismatch (7.16 mW) and
   for the sign-off's 8 fixed-seed samples (7.20 mW).
