@@ -80,6 +80,13 @@ current by at most 1.2 %, the idle voltages by at most 0.22 mV and the tone gain
 into the burst, so the burst keeps the header's reltol. A third of p1db's points are in its no-RF steps, but ngspice
 has one maximum step for a whole run and the RF steps need 10 ps, so p1db stays as it is.
 
+The clean-clone CI run of commit 92e13f2 took 26.6 minutes on 8 cores, after 18.5 minutes for commit 7ab6fcd. The
+model bench now runs p1db's deck and three staircases of its own at every corner, up to three ngspice runs at once
+inside one signoff job, so the machine's load reached 13 while they ran. rf_idle now simulates the whole driver for
+1.7 us, and signoff/pa_rf.toml, which runs after signoff/pa.toml, took 6.3 minutes with its fault run. Running the
+three configurations side by side, and sharing one transistor p1db run between the p1db and model benches, are the
+next steps. Neither is done.
+
 Recovery from deep compression
 ------------------------------
 

@@ -141,7 +141,8 @@ that gives 2 dBm a tone with two tones 20 MHz apart, and prints im3_dbc there (b
 The fit always runs at the corner's own supply, also when the run is moved with `--at vdd=...`, so the model's
 supply terms are checked by `make model-supply`, which runs the bench at tt, ss_hot and ff_cold at 2.25 and 2.75 V
 and records both P1dBs, PAEs and supply currents in doc/sweeps.rst. One model bench run starts four transistor
-runs, at most three at once, and its fitted card is written to the run folder as model_params.spice. The model holds
+runs, at most three at once, and its fitted card is written to the run folder as model_params.spice, from which
+`make model-cards` delivers the cards (below). The model holds
 near 2.44 GHz with the bench's 50 uA reference and its package. Its AM-AM and AM-PM are static, so the memory of the
 bias loop shows only in the supply current. The transistors have more memory than that: with two tones (`make
 twotone`, doc/sweeps.rst) they give -22.3 to -25.1 dBc of IM3 at 2 dBm a tone, and the model reads it better at every
