@@ -249,8 +249,8 @@ own runs in doc/sweeps.rst.
        lagged gain (design notes) brings tt and the fast corners within 1 dB of the transistors but leaves ss_cold
        and ss_hot 1.6 and 3.2 dB too good.
      - model_error in CI at every corner (0.07 to 0.17 dB at tt, ss_hot and ff_cold in the model bench runs of
-       commit 2bc4328), make model-supply (not run yet; bench runs at 2.25 and 2.75 V gave 0.13 to 0.28 dB on
-       P1dB), make twotone recorded in doc/sweeps.rst.
+       commit 2bc4328), make model-supply recorded in doc/sweeps.rst (P1dB within -0.28 to +0.16 dB at 2.25 and 2.75
+       V at tt, ss_hot and ff_cold, commit 4d7cee9), make twotone recorded there too.
    * - DR28
      - The block benches fed and loaded each drawn cell with ideal stand-ins for the other blocks.
      - major

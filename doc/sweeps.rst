@@ -2446,3 +2446,119 @@ Rows as signoff judged them:
 
 - model_error, met on the schematic: 0.0226684 dB (at most 0.5) at ss_cold; 5 values from 0.0089817 to 0.022668
 - im3, met on the schematic: -25.4264 dBc (at most -25) at ff_cold; 5 values from -28.771 to -25.426
+
+Model against transistors at 2.25 and 2.75 V
+--------------------------------------------
+
+The model bench at tt, ss_hot and ff_cold with the supply moved to 2.25 and 2.75 V. Each run fits the model at the corner's own supply (the column Fit supply) with its supply terms from staircases at the other two of 2.25, 2.5 and 2.75 V, all below compression, then runs the fitted model and the transistors, the latter with the p1db bench's deck, at the moved supply. Each figure is read at its own P1dB, the supply current as its mean there.
+
+``make model-supply`` ran ``signoff sim signoff/pa.toml model --corner tt,ss_hot,ff_cold --at vdd=2.25,2.75 -j 2 --out build/sweeps/model-supply`` on commit 4d7cee9, starting 2026-12-23 08:58 UTC, with pa_rf extracted, pa_bias extracted, pa_gate schematic. It took 18.0 minutes and signoff exited with 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Minutes
+     - Fit supply (V)
+     - P1dB out (dBm) transistors
+     - model
+     - difference
+     - PAE (%) transistors
+     - model
+     - difference
+     - Supply current (mA) transistors
+     - model
+     - difference
+     - error_db
+     - Result
+   * - ff_cold_vdd_2.25
+     - 5.9
+     - 2.75
+     - 11.63
+     - 11.76
+     - +0.128
+     - 37.07
+     - 38.16
+     - +1.086
+     - 17.14
+     - 17.17
+     - +0.024
+     - 0.07069
+     - ran
+   * - ff_cold_vdd_2.75
+     - 5.8
+     - 2.75
+     - 13.59
+     - 13.74
+     - +0.159
+     - 38.4
+     - 40.12
+     - +1.719
+     - 21.26
+     - 21.11
+     - -0.147
+     - 0.0708
+     - ran
+   * - ss_hot_vdd_2.25
+     - 6.0
+     - 2.25
+     - 8.157
+     - 8.051
+     - -0.106
+     - 25.04
+     - 24.88
+     - -0.153
+     - 11.12
+     - 10.89
+     - -0.230
+     - 0.1208
+     - ran
+   * - ss_hot_vdd_2.75
+     - 6.1
+     - 2.25
+     - 10.3
+     - 10.02
+     - -0.279
+     - 26.98
+     - 26.82
+     - -0.161
+     - 13.88
+     - 13.04
+     - -0.837
+     - 0.2804
+     - ran
+   * - tt_vdd_2.25
+     - 6.0
+     - 2.5
+     - 10.15
+     - 10.02
+     - -0.127
+     - 32.04
+     - 31.67
+     - -0.372
+     - 13.99
+     - 13.73
+     - -0.250
+     - 0.1261
+     - ran
+   * - tt_vdd_2.75
+     - 5.9
+     - 2.5
+     - 12.17
+     - 11.98
+     - -0.182
+     - 33.68
+     - 33.74
+     - +0.062
+     - 17.36
+     - 16.6
+     - -0.761
+     - 0.1824
+     - ran
+
+The largest P1dB difference is -0.279 dB (ss_hot_vdd_2.75), outside the aim of 0.25 dB.
+
+Rows as signoff judged them:
+
+- model_error, met on the schematic: 0.280353 dB (at most 0.5) at ss_hot vdd=2.75; 6 values from 0.07069 to 0.28035
+- im3, met on the schematic: -25.1896 dBc (at most -25) at ff_cold vdd=2.75; 6 values from -28.855 to -25.19

@@ -171,8 +171,10 @@ were:
 The model's small-signal gain lies 0.16 to 0.25 dB below the transistors', which makes up most of error_db. Its
 AM-PM, fitted up to -7 dBm and held beyond, reads 8 degrees too much at ff_cold. In the clean-clone CI run of commit
 92e13f2 error_db was 0.071 to 0.171 dB at the five corners, and the delivered cards in model/cards come from that
-run. `make datasheet-model` and `make model-supply` were not run on this model, so the model column of the results
-table above still comes from the fit before it (commit 3f267d4), which the table's caption names.
+run. `make model-supply` (commit 4d7cee9, doc/sweeps.rst) put the model's P1dB within -0.28 to +0.16 dB of the
+transistors' at 2.25 and 2.75 V at tt, ss_hot and ff_cold, outside the 0.25 dB aim only at ss_hot and 2.75 V. `make
+datasheet-model` was not run on this model, so the model column of the results table above still comes from the fit
+before it (commit 3f267d4), which the table's caption names.
 
 With two tones on the transistors (`make twotone` on commit 7ab6fcd, doc/sweeps.rst) IM3 at 2 dBm a tone is -22.3
 dBc (ss_hot) to -25.1 dBc (ff_cold), and the transistors miss the stretch row at every corner but ff_cold. The
@@ -192,8 +194,8 @@ lagged gain brought tt and the fast corners within 1 dB of the transistors in sc
   of 50 mV. Also Q1 above 0.3 V at P1dB and 10 dBm at the slow corners.
 - Two-tone IM3: the model reads it 0.1 to 6.6 dB better than the transistors (-22.3 to -25.1 dBc), worst at
   ss_hot; three attempts at a lagged gain are in the design notes.
-- The model's supply terms: `make model-supply` was not run; bench runs at 2.25 and 2.75 V at tt, ss_hot and
-  ff_cold gave P1dB within 0.13 to 0.28 dB of the transistors, against an aim of 0.25 dB.
+- The model's supply terms: in `make model-supply` the model's P1dB at ss_hot and 2.75 V lies 0.28 dB under the
+  transistors', against an aim of 0.25 dB, and its supply current there 0.84 mA low.
 - Quiescent power with mismatch at tt: 17 of 300 samples lie above 8 mW (`make mismatch` on the redrawn core, mean
   7.16 mW, sigma 0.52 mW, highest 8.75 mW); the limit holds at the typical corner without mismatch (7.16 mW) and
   for the sign-off's 8 fixed-seed samples (7.20 mW).
