@@ -249,15 +249,6 @@ def bias_transient(drive, lowest_dbm=-math.inf):
 
 
 # FIT
-def forward(drive, ports):
-    """Input envelope, output swing envelope and forward transadmittance of each step."""
-    steps = drive.steps
-    vin = np.array([step.vin for step in steps])
-    swing = np.array([step.vout - step.vpin for step in steps])
-    iout = np.array([step.iout for step in steps])
-    return np.abs(vin), np.abs(swing), (iout - ports["y22"] * swing) / vin
-
-
 def fit(drive, ports):
     """The model's parameters from the transistors' staircase and their small-signal admittances at f0, both at the
     supply vfit."""
@@ -291,7 +282,7 @@ def fit(drive, ports):
             p[f"{part}_{power}"] = float(value)
 
     # forward: AM-AM and AM-PM
-    _, _, y21 = forward(drive, ports)
+    y21 = (iout - y["y22"] * swing) / vin
     magnitude = np.abs(y21)
     p["smooth"] = SMOOTH
     p["vknee"] = VKNEE

@@ -21,9 +21,9 @@ def cells(text):
     return rows
 
 
-def write_table(tmp_path, *options):
+def write_table(tmp_path, *options, extracted=CASE / "extracted"):
     out = tmp_path / "results.md"
-    arguments = ["--schematic", str(CASE / "schematic"), "--extracted", str(CASE / "extracted"),
+    arguments = ["--schematic", str(CASE / "schematic"), "--extracted", str(extracted),
                  "--model", str(tmp_path / "absent"), "--out", str(out), "--datasheet", "-", *options]
     assert table.main(arguments) == 0
     return cells(out.read_text())
@@ -142,11 +142,7 @@ def test_samples_read_where_signoff_left_the_row_out(tmp_path):
         else:
             (run / "run.log").write_text("ngspice done\n")
             (run / "post.log").write_text(f"pq_mw = {power}\niq1_ma = 2.3\n")
-    out = tmp_path / "results.md"
-    arguments = ["--schematic", str(CASE / "schematic"), "--extracted", str(folder),
-                 "--model", str(tmp_path / "absent"), "--out", str(out), "--datasheet", "-"]
-    assert table.main(arguments) == 0
-    rows = cells(out.read_text())
+    rows = write_table(tmp_path, extracted=folder)
     assert rows["pq_mismatch"]["ss_hot extracted"] == "8.3 (highest of 6, 2 of 8 samples failed) *"
     assert rows["pq_mismatch"]["tt extracted"] == "7.78 (highest of 3)"
     assert rows["pq_mismatch"]["ss_cold extracted"] == "no value"
@@ -154,5 +150,5 @@ def test_samples_read_where_signoff_left_the_row_out(tmp_path):
     # every sample failed
     for number in (1, 2, 3, 5, 7, 8):
         (folder / "spec" / "idle" / f"ss_hot_sample_{number}" / "post.log").write_text("rfmeas idle: garbled\n")
-    assert table.main(arguments) == 0
-    assert cells(out.read_text())["pq_mismatch"]["ss_hot extracted"] == "no value (8 of 8 samples failed)"
+    assert write_table(tmp_path, extracted=folder)["pq_mismatch"]["ss_hot extracted"] == \
+        "no value (8 of 8 samples failed)"
