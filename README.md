@@ -72,13 +72,14 @@ The drawn core's own configurations, signoff/pa_rf.toml and signoff/pa_bias.toml
 run: zero DRC errors, an LVS match, Q1's idle current over Q2's within 36 to 44 and pa_bias's idle current within
 10 % of its design value at every corner, and their faults caught.
 
-The margins that the redraw aimed at are not all reached. P1dB at ss_hot is 8.16 dBm against an aim of 8.5 dBm,
-and the drain peak at ff_cold leaves 7 mV under the 3.3 V row where 50 mV was aimed at. The design notes give the
+The margins that the redraw aimed at are not all reached. P1dB at ss_hot is 8.16 dBm against an aim of 8.5 dBm, and
+the drain peak at ff_cold leaves 7 mV under the 3.3 V row where 50 mV was aimed at. The design notes give the
 attempts ("Output P1dB at ss_hot after the stabilised redraw"). With pre_layout=1 on every extracted MOS, `make
 prelayout` gives K of 1.34 or more at every corner, and S21 moves 0.43 to 0.55 dB from the sign-off's netlist
 (doc/sweeps.rst). P1dB at ss_hot rests on a gain expansion of about 0.3 dB that the extracted core shows: the same
 core with pre_layout=1 gives 7.90 dBm there, and the schematics, which lose gain from the first drive step, give
-2.07 dBm (design notes, "P1dB at ss_hot rests on the drawn core's gain expansion").
+2.07 dBm (design notes, "P1dB at ss_hot rests on the drawn core's gain expansion"). P1dB at ss_hot also lies within
+the step error of the npn13G2 model, and fails the row at a 0.5 ps maximum step (datasheet, Conditions).
 
 The bias loop's range (sense_headroom, sense_vce) is open after six recorded attempts. Q2 takes all of Ia at the
 P1dB step at every corner. A capacitive divider at Q2's base, with a threshold in Q3's emitter and Ia raised to

@@ -30,9 +30,13 @@ at every corner for system simulation.
 ## Conditions
 
 Every figure below is taken with the board network of the testbenches: a 50 ohm source and load, the input and
-output networks above with inductors at Q 15 and capacitors at Q 50 at 2.44 GHz, a 0.15 nH bond wire in the vdd
-pin and three coupled bond wires on the vss pads. The stability factors are taken with lossless networks. Power is the power available from the source
-or delivered into the 50 ohm load.
+output networks above with inductors at Q 15 and capacitors at Q 50 at 2.44 GHz, a 0.15 nH bond wire in the vdd pin
+and three coupled bond wires on the vss pads. The large-signal figures (P1dB, PAE, supply current and peak
+voltages) come from transients at a 10 ps maximum step, reltol 1e-3 and gear integration. The npn13G2 model does
+not converge with the step once a device saturates, as Q1 and Q2 do near P1dB, so a finer step reads a lower
+output. At ss_hot P1dB sits at the 8 dBm limit with a 2 ps step and fails it with a 0.5 ps step. The stability
+factors are taken with lossless networks. Power is the power available from the source or delivered into the 50 ohm
+load.
 
 | Corner | Process | Supply | Temperature | Resistors, capacitors, HBT |
 |---|---|---|---|---|
