@@ -201,7 +201,7 @@ make datasheet-extracted datasheet-schematic datasheet-model   # the datasheet's
 make plots    # the datasheet's curves in doc/plots and its table, from those runs and make mismatch
 ```
 
-`.ci/run` installs the Python packages, runs `make` and `make test`, and prints signoff/pending. The last clean-clone run of `.ci/run`, on commit ff67c18 on 2026-12-23 with an empty HOME, took 36.0 minutes on 8 cores with nothing else running, over the 30-minute aim, and ended green, with SIGNOFF OPEN for pa (the two loop-range rows on the pending list) and SIGNOFF PASS for pa_rf and pa_bias. The spec check of signoff/pa.toml took 25.7 minutes of it, where p1db at eight corner and supply points and the model bench, which runs its own p1db and three staircases, take most of the CPU, and the spec and fault checks of signoff/pa_rf.toml took 2.1 and 6.9 minutes, mostly the fault run of rf_idle, which simulates the whole driver. The run before it, of commit 92e13f2, took 26.6 minutes, 19.3 of them in signoff/pa.toml; the cause of the difference was not looked for.
+`.ci/run` installs the Python packages, runs `make` and `make test`, and prints signoff/pending. The last clean-clone run of `.ci/run`, on commit ff67c18 on 2026-12-23 with an empty HOME, took 36.0 minutes on 8 cores with nothing else running, over the 30-minute aim, and ended green, with SIGNOFF OPEN for pa (the two loop-range rows on the pending list) and SIGNOFF PASS for pa_rf and pa_bias. The spec check of signoff/pa.toml took 25.7 minutes of it, where p1db at eight corner and supply points and the model bench, which runs its own p1db and three staircases, take most of the CPU, and the spec and fault checks of signoff/pa_rf.toml took 2.1 and 6.9 minutes; both run rf_idle, which simulates the whole driver, and the fault check runs it for each of its two faults. The run before it, of commit 92e13f2, took 26.6 minutes, 19.3 of them in signoff/pa.toml; the cause of the difference was not looked for.
 
 ## Ports
 
